@@ -1,0 +1,82 @@
+* oneshot bench: gietally_oneshot T_P, t_OFF, TRIG delay, reset, supply; 15 pF on a twin's PULSE
+* supplies: X1 (10 fF on PULSE) and X2 (15 pF on PULSE) have separate VDD sources
+VDD1 vdd1 0 {vdd}
+VDD2 vdd2 0 {vdd}
+* VCM: 0.60 V through 1 kOhm, one per instance
+VCMS vcms 0 0.6
+RCM1 vcms vcm1 1k
+RCM2 vcms vcm2 1k
+* bias sinks: 0.5 uA pulled out of IOS and ICMP (stands in for the reference sink)
+IOS1 ios1 0 0.5u
+ICMP1 icmp1 0 0.5u
+IOS2 ios2 0 0.5u
+ICMP2 icmp2 0 0.5u
+* TRIG: 5 ns edges; low 100 ns once every 2 us (1, 3, 5, 7 us), then held low 9-13.5 us
+VTRIG trig 0 PWL(0 {vdd} 1u {vdd} 1.005u 0 1.1u 0 1.105u {vdd}
++ 3u {vdd} 3.005u 0 3.1u 0 3.105u {vdd} 5u {vdd} 5.005u 0 5.1u 0 5.105u {vdd}
++ 7u {vdd} 7.005u 0 7.1u 0 7.105u {vdd} 9u {vdd} 9.005u 0 13.5u 0 13.505u {vdd})
+X1 vdd1 0 trig vcm1 ios1 icmp1 pint1 pulse1 gietally_oneshot
+X2 vdd2 0 trig vcm2 ios2 icmp2 pint2 pulse2 gietally_oneshot
+* PULSE_INT loads: 5 fF plus a minimum inverter input
+CPI1 pint1 0 5f
+XLN1 li1 pint1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLP1 li1 pint1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CPI2 pint2 0 5f
+XLN2 li2 pint2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLP2 li2 pint2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* PULSE loads: X1 a minimum inverter input plus 10 fF; X2 15 pF (tester)
+CPO1 pulse1 0 10f
+XLN3 lo1 pulse1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLP3 lo1 pulse1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CPO2 pulse2 0 15p
+
+.control
+set num_threads=1
+save v(trig) v(pint1) v(pulse1) v(pint2) v(x1.ramp) v(vcm1) vdd1#branch
+tran 1n 13.5u 0 2n
+let vh = v(trig)[0] / 2
+* TRIG falling to PULSE_INT rising, second TRIG pulse (3 us)
+meas tran t_trig trig v(trig) val=$&vh fall=2 targ v(pint1) val=$&vh rise=2
+* PULSE_INT, PULSE and the 15 pF twin's PULSE_INT width, second pulse
+meas tran tr2 when v(pint1)=$&vh rise=2
+meas tran tf2 when v(pint1)=$&vh fall=2
+meas tran pr2 when v(pulse1)=$&vh rise=2
+meas tran pf2 when v(pulse1)=$&vh fall=2
+meas tran qr2 when v(pint2)=$&vh rise=2
+meas tran qf2 when v(pint2)=$&vh fall=2
+* comparator trip on the second pulse: the ramp's peak, where the trip resets C_OS
+meas tran vramp_co max v(x1.ramp) from=3u to=4.5u
+meas tran vcm_co find v(vcm1) at=3.5u
+* held low from 9 us: fifth pulse, its fall, and the re-firing (sixth rise)
+meas tran tf5 when v(pint1)=$&vh fall=5
+meas tran tr6 when v(pint1)=$&vh rise=6
+meas tran tf6 when v(pint1)=$&vh fall=6
+meas tran tr7 when v(pint1)=$&vh rise=7
+let t200 = tf5 + 200n
+let tpre = tr6 - 3n
+meas tran vramp_200 find v(x1.ramp) at=$&t200
+meas tran vramp_pre find v(x1.ramp) at=$&tpre
+* supply: two whole 2 us periods of TRIG pulsed low (3-7 us)
+meas tran iavg avg vdd1#branch from=3u to=7u
+let t_p_ns = (tf2 - tr2) * 1e9
+let t_p_pulse_ns = (pf2 - pr2) * 1e9
+let t_p_15p_shift_pct = ((qf2 - qr2) - (tf2 - tr2)) / (tf2 - tr2) * 100
+let t_off_ns = (tr6 - tf5) * 1e9
+let t_off2_ns = (tr7 - tf6) * 1e9
+let t_trig_ns = t_trig * 1e9
+let ramp_reset_mv = vramp_pre * 1000
+let ramp_200ns_mv = vramp_200 * 1000
+let idd_ua = -iavg * 1e6
+let ramp_end_mv = (vramp_co - vcm_co) * 1000
+echo "t_p_ns = $&t_p_ns"
+echo "t_p_pulse_ns = $&t_p_pulse_ns"
+echo "t_p_15p_shift_pct = $&t_p_15p_shift_pct"
+echo "t_off_ns = $&t_off_ns"
+echo "t_off2_ns = $&t_off2_ns"
+echo "t_trig_ns = $&t_trig_ns"
+echo "ramp_reset_mv = $&ramp_reset_mv"
+echo "ramp_200ns_mv = $&ramp_200ns_mv"
+echo "idd_ua = $&idd_ua"
+echo "ramp_end_mv = $&ramp_end_mv"
+.endc
+.end

@@ -1,0 +1,18 @@
+gietally supply: mean VDD current at 1 uA
+* Supply ramp 1 us, 1 uA on from t = 0; PULSE loaded as the counter loads it. The rail's
+* current includes I_REF, which the bench draws from VDD. benches/measure.py averages it
+* over the whole PULSE periods in 15-45 us.
+.param trise=1u
+.include $ROOT/benches/harness.sp
+ISRC VCM IIN 1u
+VTEST TEST_SRC 0 0
+VATEST ATEST_SRC 0 0
+.control
+set num_threads=1
+save v(pulse) i(vddsrc)
+tran 10n 45u 0 50n
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt v(pulse) i(vddsrc)
+.endc
+.end

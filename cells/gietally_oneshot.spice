@@ -1,0 +1,111 @@
+* gietally_oneshot: the charge packet's timer. TRIG low fires PULSE_INT and PULSE for
+* T_P = C_OS*VCM/I_OS (0.5 uA ramps C_OS to VCM), then holds off t_OFF (~0.4 us) and re-fires
+* while TRIG stays low. Ports: VDD VSS TRIG (low = fire) VCM (0.60 V) IOS ICMP (bias pins, 0.5 uA
+* pulled out of each) PULSE_INT (sink steering, ~5 fF) PULSE (pin driver, up to 15 pF).
+* Budget: T_P 1.00 us +-2% at tt, flat in VDD; comparator error <= 2%; t_OFF 300-660 ns; ~2.5 uA.
+.subckt gietally_oneshot VDD VSS TRIG VCM IOS ICMP PULSE_INT PULSE
+
+*** bias: the two pins, each a diode PMOS; long L for low lambda, wide for a low Vsg (pin headroom)
+* I_OS diode: 0.5 uA pulled out by the reference sink; its copies set the ramp and the off-time
+XMOD IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* I_CMP diode: 0.5 uA pulled out by the reference sink; biases the comparator
+XMCD ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+*** ramp: a current-starved inverter charges C_OS with a cascoded copy of I_OS
+* ramp source, same size as the diode: 1:1 copy of I_OS; its match to the diode sets the packet
+XMPR rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascode, lvt with its gate on IOS: holds rs ~0.6 V below VDD so I_ramp does not follow VDD
+XMPC rc IOS rs VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* starving switch, minimum: small source node, little charge dumped on C_OS at the start
+XMPS ramp ctl rc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* idle dump, on while the latch is idle: I_OS keeps flowing and holds rc near 0 V, the ramp's own
+* start, so no charge that depends on the idle time (the packet rate) is dumped onto C_OS at the start
+XMND rc ctl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset switch, short and 1 um wide: C_OS to 0.1% in a few ns (spec 200 ns)
+XMNS ramp ctl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* C_OS: T_P = C_OS*VCM/I_OS plus the comparator and logic delay; 782 fF nominal sets T_P = 1.00 us
+* in the loop at typical (steps bench, tt, schematic: 249.6 kHz at 0.5 uA)
+XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=19.78 l=19.78
+* wire load estimate, removed once drawn
+CW_RAMP ramp VSS 3f
+
+*** comparator: lvt PMOS pair, ramp against VCM, mirror load, NMOS gain stage
+* tail, two copies of I_CMP (1 uA): gm of the pair sets the comparator's lag behind the ramp
+XMT1 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT2 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair, lvt, 8 um2 each for a ~2 mV offset sigma; weak inversion for the most gm per uA
+XM1 x1 ramp tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 x2 VCM tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascodes, gates at VSS: hide the pair's drain capacitance from the fast node d2
+XMC1 d1 VSS x1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC2 d2 VSS x2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* mirror load, long for match; its gates sit on the slow, small-swing node d1
+XMN1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output side 10% narrower: d2 leaves VSS ~4 mV early, a lead that offsets part of the ~20 ns lag
+XMN2 d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=2 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* gain stage, lvt, 1 um wide: trips at d2 ~0.4 V against its 62 nA load, ~4 fF on d2
+XMCS co d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* its load, an eighth of I_CMP: flows only after the trip, until C_OS is reset
+XMCL co ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire load estimate, removed once drawn
+CW_D2 d2 VSS 0.5f
+
+*** logic: TRIG low and ready sets the latch, the comparator resets it
+* TRIG buffer: tn high asks for a pulse
+XMNTI tn TRIG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPTI tn TRIG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* comparator output buffer: rb low ends the pulse; first stage trips high (~1.1 V), co need not fall far
+XMNCB1 cmp co VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPCB1 cmp co VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNCB2 rb cmp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPCB2 rb cmp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* set: TRIG low and the off-time over
+XMNSNA sb tn nSN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNSNB nSN rdy VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPSNA sb tn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPSNB sb rdy VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* NAND latch: q high is the pulse; set dominates nothing, set and reset never overlap
+XMNLQA q sb nLQ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNLQB nLQ qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPLQA q sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPLQB q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNLBA qb rb nLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNLBB nLB q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPLBA qb rb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPLBB qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ramp control: high holds C_OS at 0 V
+XMNCT ctl q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPCT ctl q VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* buffered pulse state for the off-timer
+XMNQD qd ctl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPQD qd ctl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+*** off-timer: a half-size copy of I_CMP charges C_OFF from the end of the pulse
+* 0.25 uA from the comparator's bias, not from I_OS: at 600 kHz C_OFF is still charging when the
+* next ramp starts, and its drain's swing, coupled into the I_OS gate, moved the ramp current by 1.7%
+XMPF rf ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* starving switch and reset: C_OFF is held at 0 V for the whole pulse
+XMPFS coff qd rf VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNFS coff qd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* C_OFF: t_OFF ~ C_OFF*V_trip/0.25 uA (169 fF)
+XCOFF coff VSS sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+* threshold inverter, long: little crowbar current while C_OFF ramps through it
+XMNRD1 rdyb coff VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPRD1 rdyb coff VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNRD2 rdy rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPRD2 rdy rdyb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+*** outputs: PULSE_INT and PULSE from separate chains; PULSE's load never reaches PULSE_INT
+* PULSE_INT: two inverters from q, sized for ~10 fF
+XMNPI1 pib q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPPI1 pib q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNPI2 PULSE_INT pib VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPPI2 PULSE_INT pib VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* PULSE: three inverters from qb, taper x4, last stage drives 15 pF in ~10 ns
+XMNPO1 po1 qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPPO1 po1 qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNPO2 po2 po1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPPO2 po2 po1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMNPO3 PULSE po2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XMPPO3 PULSE po2 VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
+.ends gietally_oneshot
