@@ -1,34 +1,28 @@
 gietally detector_delay: threshold crossing at the detector input to PULSE, at full-scale slope
-* 1. The static lower threshold V_L of this very instance: TEST = 1, a DC sweep of ATEST
-*    downwards, read where DET_OUT crosses VDD/2.
-* 2. TEST = 0, 1 uA in from the supply ramp on: INT, and DET_IN behind the test mux, fall at
-*    0.2 V/us; the delay runs from DET_IN crossing V_L to PULSE rising through VDD/2, taken
-*    at the fourth packet.
+* 1. The static lower threshold V_L of this very instance: TEST = 1, ATEST ramps down at
+*    1 mV/us from VDD/2 + 140 mV to VDD/2 - 60 mV (the whole circuit has no DC solution while
+*    the one-shot re-fires; the detector bench shows a 1 mV/us ramp within 0.3 mV of a DC
+*    sweep); V_L is DET_IN where DET_OUT falls through VDD/2.
+* 2. TEST = 0 from 210 us and 1 uA in from 212 us: INT, and DET_IN behind the test mux, fall
+*    at 0.2 V/us; the delay runs from DET_IN crossing V_L to PULSE rising through VDD/2, taken
+*    at the sixth packet after the input starts.
 .param trise=1u
 .include $ROOT/benches/harness.sp
-ISRC VCM IIN 1u
-VTEST TEST_SRC 0 {vdd}
-VATEST ATEST_SRC 0 0
+ISRC VCM IIN pwl(0 0 212u 0 213u 1u)
+VTEST TEST_SRC 0 pwl(0 {vdd} 210u {vdd} 210.01u 0)
+VATEST ATEST_SRC 0 pwl(0 {vdd/2+0.14} 5u {vdd/2+0.14} 205u {vdd/2-0.06})
 .control
 set num_threads=1
-op
-let t = v(vdd)/2
-set half = $&t
-let t = v(vdd)/2 + 0.25
-set hi = $&t
-let t = v(vdd)/2 - 0.25
-set lo = $&t
-dc vatest $hi $lo -0.2m
-meas dc vl_v when v(x1.det_out)=$half fall=1
+save v(x1.det_in) v(x1.det_out) v(pulse) v(vdd)
+tran 10n 240u 0 20n
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran vl_v find v(x1.det_in) when v(x1.det_out)=$&half fall=1 from=5u to=206u
 let t = vl_v
 set vl = $&t
-alter vtest dc = 0
-save v(x1.det_in) v(pulse)
-tran 5n 12u 0 5n
-meas tran tcross_s when v(x1.det_in)=$vl fall=4
+meas tran tcross_s when v(x1.det_in)=$vl fall=6 from=212u
 let t = tcross_s
 set tc = $&t
-meas tran tedge_s when v(pulse)=$half rise=1 td=$tc
+meas tran tedge_s when v(pulse)=$&half rise=1 td=$tc
 let t_ns = (tedge_s - tcross_s) * 1e9
 let vl_mv = vl_v * 1000
 echo "vl_mv = $&vl_mv"

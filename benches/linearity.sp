@@ -10,7 +10,7 @@ VATEST ATEST_SRC 0 0
 .control
 set num_threads=1
 save v(pulse)
-tran 10n 520u 0 100n
+tran 10n 520u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata linearity.txt v(pulse)

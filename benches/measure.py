@@ -22,8 +22,9 @@ SIGNOFF_DIR set. Each option adds one figure, printed as "name = value" for sign
                              fails unless s+ < 0 < s-
   --pm NAME=IIN:VCM          phase margin in degrees of T = H / (1 - H), H = v(IIN) / v(VCM),
                              from an AC table, at the first |T| = 1 crossing
-  --fall NAME=T0:T1          largest fall of the frequency from one PULSE period to the next
-                             in [T0, T1], in % (0 when it never falls): an over-range ramp
+  --fall NAME=T0:T1:N        largest fall of the frequency from one window to the next, [T0, T1]
+                             cut into N equal windows, each measured as --freq does, in % (0
+                             when it never falls): an over-range ramp
   --min NAME=A,B,...         the smallest of figures made above (the worst case of a margin)
 
 Times take SPICE suffixes (120u). Any missing file, column or edge, or a line that does not
@@ -112,12 +113,19 @@ def frequency(edges, t0, t1):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def largest_fall(edges):
-    """Largest drop of 1/period between neighbouring periods, in % of the earlier one."""
-    if len(edges) < 3:
-        raise MeasureError(f"{len(edges)} PULSE edges: no two periods to compare")
-    f = [1 / (b - a) for a, b in zip(edges, edges[1:])]
-    return max(0.0, max((x - y) / x * 100 for x, y in zip(f, f[1:])))
+def largest_fall(rates):
+    """Largest drop between neighbouring rates, in % of the earlier one (0 if none falls)."""
+    if len(rates) < 2:
+        raise MeasureError(f"{len(rates)} rates: nothing to compare")
+    return max(0.0, max((x - y) / x * 100 for x, y in zip(rates, rates[1:])))
+
+
+def window_rates(edges, t0, t1, n):
+    """--freq in each of n equal windows of [t0, t1]."""
+    if n < 2:
+        raise MeasureError("--fall needs at least two windows")
+    w = (t1 - t0) / n
+    return [frequency(edges, t0 + k * w, t0 + (k + 1) * w) for k in range(n)]
 
 
 def mean_over(t, y, t0, t1):
@@ -286,8 +294,8 @@ def run(argv, env):
         out.append((name, figures[name]))
     for spec in a.fall:
         name, win = named(spec)
-        t0, t1 = (number(x) for x in split(win, 2, "--fall"))
-        out.append((name, largest_fall(edges_in(edges, t0, t1))))
+        t0, t1, n = split(win, 3, "--fall")
+        out.append((name, largest_fall(window_rates(edges, number(t0), number(t1), int(n)))))
     for spec in a.ratio:
         name, body = named(spec)
         frac, ideal = split(body, 2, "--ratio")

@@ -12,7 +12,7 @@ VATEST ATEST_SRC 0 pwl(0 0 300u 0 300.01u {vdd})
 .control
 set num_threads=1
 save v(pulse) v(iin) v(x1.int)
-tran 10n 640u 0 100n
+tran 10n 640u 0 20n
 let dev = abs(v(iin) - 0.6)
 let iin_excursion_mv = vecmax(dev) * 1000
 echo "iin_excursion_mv = $&iin_excursion_mv"

@@ -10,7 +10,7 @@ VATEST ATEST_SRC 0 0
 .control
 set num_threads=1
 save v(pulse) i(vddsrc)
-tran 10n 45u 0 50n
+tran 10n 60u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata supply.txt v(pulse) i(vddsrc)

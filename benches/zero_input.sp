@@ -11,7 +11,7 @@ VATEST ATEST_SRC 0 0
 .control
 set num_threads=1
 save v(x1.int) v(pulse)
-tran 10n 280u 0 200n
+tran 10n 280u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata zero_input.txt v(x1.int) v(pulse)

@@ -104,23 +104,40 @@ class Frequency(unittest.TestCase):
 
 
 class Fall(unittest.TestCase):
-    def test_rising_then_flat_never_falls(self):
+    @staticmethod
+    def edges(periods):
         e = [0.0]
-        for p in (10e-6, 8e-6, 6e-6, 4e-6, 2e-6, 1.4e-6, 1.4e-6, 1.4e-6):
+        for p in periods:
             e.append(e[-1] + p)
-        self.assertAlmostEqual(measure.largest_fall(e), 0.0, delta=1e-9)
+        return e
+
+    def test_rising_then_flat_never_falls(self):
+        self.assertAlmostEqual(measure.largest_fall([100.0, 200.0, 400.0, 700.0, 700.0]), 0.0, delta=1e-9)
 
     def test_known_fall_in_both_orders(self):
-        # periods 2, 2.5 (a 20% fall), 2, 2.2 (a 9.09% fall): the largest is 20%
-        for ps in ((2e-6, 2.5e-6, 2e-6, 2.2e-6), (2e-6, 2.2e-6, 2e-6, 2.5e-6)):
-            e = [0.0]
-            for p in ps:
-                e.append(e[-1] + p)
-            self.assertAlmostEqual(measure.largest_fall(e), 20.0, delta=1e-9)
+        # falls of 20% and 10%, then of 10% and 20%: the largest is 20% in either order
+        self.assertAlmostEqual(measure.largest_fall([500.0, 400.0, 700.0, 630.0]), 20.0, delta=1e-9)
+        self.assertAlmostEqual(measure.largest_fall([700.0, 630.0, 900.0, 720.0]), 20.0, delta=1e-9)
 
-    def test_too_few_edges_fails(self):
+    def test_windows_average_the_jitter(self):
+        # a saturated rate that alternates 1.35 and 1.38 us periods never falls window to window
+        e = self.edges([1.35e-6, 1.38e-6] * 40)
+        rates = measure.window_rates(e, 0.0, e[-1], 4)
+        self.assertLess(measure.largest_fall(rates), 0.5)
+        self.assertAlmostEqual(rates[0] / 1e3, 2 / 2.73e-6 / 1e3, delta=10)
+
+    def test_a_stall_is_a_fall(self):
+        # 10 periods of 1 us, then 10 of 2 us; windows 0-15 us (edges 0..10, 12, 14: 12 periods
+        # in 14 us) and 15-30 us (edges 16..30: 7 periods in 14 us): a fall of 5/12
+        e = self.edges([1e-6] * 10 + [2e-6] * 10)
+        rates = measure.window_rates(e, 0.0, 30e-6, 2)
+        self.assertAlmostEqual(measure.largest_fall(rates), 500 / 12, delta=1e-6)
+
+    def test_too_few_fails(self):
         with self.assertRaises(measure.MeasureError):
-            measure.largest_fall([0.0, 1e-6])
+            measure.largest_fall([5.0])
+        with self.assertRaises(measure.MeasureError):
+            measure.window_rates(self.edges([1e-6] * 10), 0.0, 10e-6, 1)
 
 
 class Linearity(unittest.TestCase):
