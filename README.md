@@ -1,0 +1,97 @@
+# gietally
+
+gietally is the coulomb-counting front end of a battery fuel gauge on SKY130: a
+charge-balancing current-to-frequency converter with a gated counter. Every packet of charge
+that the sense node receives is paid back by one reference packet of 2 pC, so the pulse rate
+is f = I_IN / Q: 1 uA full scale gives 500 kHz, with 0.5% of full scale INL, from 1.62 to
+1.98 V and 0 to 70 C. The packet is ratiometric, Q = (I_SINK / I_OS) * C_OS * VCM: a mirror
+ratio, a MIM capacitor and the common-mode voltage, with no term from VDD or I_REF.
+
+The analog core is hand-written ngspice SPICE in five blocks on the kit's transistors,
+capacitors and resistors; the counter, the real-number model, the OpenROAD flow and the drawn
+core are not built yet (signoff/pending lists them).
+
+```
+ IIN o--+---------- C_F 5 pF ----------+                 IREF o (2 uA)
+ (sense)|                              |                      |
+        +--(-)                         |        +-------------v-------------+
+ VCM o-----(+) gietally_integrator ----+ INT    | gietally_refsink          |
+        |      two-stage Miller OTA    |        | cascoded NMOS mirror:     |
+        |      lvt PMOS input pair     |        | I_SINK 2 uA, I_OS, I_CMP, |
+        +-- clamp IIN..VCM             |        | I_B; make-before-break    |
+        |                              v        | steering IIN <-> VCM      |
+        |   ATEST o--------> gietally_testmux   +--^-------------^----------+
+        |   TEST  o--------> TGs, TESTB ---------- | TESTB        | PULSE_INT
+        |                    DTEST o <-- buffer    |              |
+        |                              | DET_IN    |              |
+        |                    gietally_detector     |              |
+        |                    5T Schmitt + 2 inverters             |
+        |                              | DET_OUT (low: ask)       |
+        |                    gietally_oneshot: I_OS ramps C_OS,   |
+        |                    a comparator ends the pulse at VCM --+
+        |                              `--> own buffer --> PULSE o --> counter
+        +-- sink current pulled out of IIN for T_P = 1 us per packet
+```
+
+## Results
+
+Made from the last `signoff run signoff/gietally.toml` (its `spec/values.csv`) by
+`make table`; every figure is from the transistor-level schematic (view "schematic"), since no
+block is drawn yet. Corners: tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, res/cap high), fast
+(ff, 1.98 V, 70 C, res/cap low); mismatch is 10 fixed seeds at tt.
+
+<!-- results:begin -->
+<!-- written by docs/make_table.py from signoff's spec/values.csv; do not edit by hand -->
+| row | limit | unit | tt | slow | fast | mismatch, 10 seeds at tt | view | run | status |
+|---|---|---|---|---|---|---|---|---|---|
+| linearity | <= 0.5 | % of f(1 uA) | 0.04058 | 0.1427 | 0.0383 |  | schematic | signoff run, bench linearity | met |
+| full_scale | >= 375 and <= 625 | kHz |  |  |  | 477.1 to 509.2 | schematic | signoff run, bench full_scale | met |
+| zero_input | <= 1000 | pA | 4.805 | 3.699 | 7.65 | 1.435 to 19.41 | schematic | signoff run, bench zero_input | met |
+| detector_delay | <= 100 | ns |  | 43.9 |  |  | schematic | signoff run, bench detector_delay | met |
+| hysteresis | >= 30 and <= 80 | mV |  |  |  | 57.31 to 59.36 | schematic | signoff run, bench hysteresis | met |
+| test_thresholds | <= 5 | mV |  |  |  | 1.16 to 1.268 | schematic | signoff run, bench hysteresis | met |
+| ota_phase_margin | >= 55 | deg | 67.68 | 69.34 | 65.74 |  | schematic | signoff run, bench ota_loop | met |
+| supply_current | <= 24 | uA | 14.48 |  |  |  | schematic | signoff run, bench supply | met |
+| inl_stretch | <= 0.1 | % of f(1 uA) | 0.04058 |  |  |  | schematic | signoff run, bench linearity | met (stretch) |
+| zero_input_stretch | <= 200 | pA | 4.805 | 3.699 | 7.65 | 1.435 to 19.41 | schematic | signoff run, bench zero_input | met (stretch) |
+| function_typical | >= 237.5 and <= 262.5 | kHz | 249.6 |  |  |  | schematic | signoff run, bench steps | met |
+| function_corners | <= 1 | % | 0.08519 | 0.09149 | 0.07887 |  | schematic | signoff run, bench steps | met |
+| startup | <= 50 | us | 21.13 | 22.11 | 21.08 |  | schematic | signoff run, bench startup | met |
+| model_agreement | <= 1 | % |  |  |  |  |  |  | pending: not built yet: the real-number model (model/gietally_afe.sv) and its command bench do not exist |
+| logic_bench | <= 0 |  |  |  |  |  |  |  | pending: not built yet: rtl/gietally_counter.sv and its self-checking bench do not exist |
+| logic_reset | <= 0 |  |  |  |  |  |  |  | pending: not built yet: no counter RTL, so no Icarus reset test |
+| flow_routed | <= 0 |  |  |  |  |  |  |  | pending: not built yet: no counter RTL, so no OpenROAD flow script |
+| flow_setup_slow | >= 0 | ns |  |  |  |  |  |  | pending: not built yet: no OpenROAD flow, so no slow-corner setup slack |
+| flow_hold_slow | >= 0 | ns |  |  |  |  |  |  | pending: not built yet: no OpenROAD flow, so no slow-corner hold slack |
+| flow_setup_fast | >= 0 | ns |  |  |  |  |  |  | pending: not built yet: no OpenROAD flow, so no fast-corner setup slack |
+| flow_hold_fast | >= 0 | ns |  |  |  |  |  |  | pending: not built yet: no OpenROAD flow, so no fast-corner hold slack |
+| flow_derate | >= 5 | % |  |  |  |  |  |  | pending: not built yet: no OpenROAD flow, so no derate figure |
+<!-- results:end -->
+
+## Set-up
+
+The project needs the sign-off tool `signoff` (installed on the machine, with ngspice and the
+sky130A kit under `$PDK_ROOT`). Only a run whose last line is SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+Run the converter at typical and print its frequency at 20 nA, 0.5 uA and 1.2 uA:
+
+    make demo
+
+Run the project's own tests (the measurement code of the benches):
+
+    make test
+
+`make sim BENCH=linearity CORNER=slow` runs one bench at one corner; `make signoff` runs the
+whole sign-off; `.ci/run` is what CI runs on a clean clone.
+
+## Layout of the project
+
+- `cells/`: one block a file (`gietally_integrator`, `_detector`, `_oneshot`, `_refsink`,
+  `_testmux`) and `gietally_top`, which only wires them.
+- `benches/`: plain ngspice decks, one a row group, the shared source harness
+  (`harness.sp`), and `measure.py`, the measurement code that turns their waveforms into
+  figures.
+- `signoff/`: the configuration, the locked limits and the pending list.
+- `tests/`: tests of the measurement code, its cases, and the planted fault patches.
+- `docs/`: the review table (`review.md`) and the design notes (`design-notes.md`).

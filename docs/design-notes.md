@@ -1,0 +1,82 @@
+# gietally: design notes
+
+Each design failure met while building the circuit: what failed, its cause, its fix. Figures
+name their run (bench, corner, view). All views here are schematic: nothing is drawn yet.
+
+## Whole circuit
+
+- **The loop's frequency moved by several percent with the simulator's time step.** With the
+  default trapezoidal integration, f(1.2 uA) read 643, 613 and 569 kHz for maximum steps of
+  100, 20 and 10 ns (steps bench, tt). Cause: trapezoidal ringing on the latch nodes, and one
+  spurious latch flip with neither set nor reset active; the comparator's trip was also caught
+  one step late, so pulse widths came in steps of the maximum step (982.7, 993.2, 1001.7 ns).
+  Fix: `method=gear` and `trtol=1` for every simulation ([spice] options), maximum step 20 ns in
+  the whole-circuit benches. Widths then repeat to 0.1 ns from packet to packet.
+- **Pulse width followed the packet rate (0.8% longer at 600 kHz than at 250 kHz).** Seen as
+  ratio_err_pct 0.83% (steps, tt). Cause: the one-shot's off-timer was a copy of I_OS; at
+  600 kHz its C_OFF is still charging when the next ramp starts, and its drain's swing,
+  coupled into the I_OS gate, lowered the ramp current by 1.7% during the ramp. Fix: the
+  off-timer takes its 0.25 uA from I_CMP. Ratio error 0.09% after (steps, tt).
+- **Charge dumped onto C_OS at the start of each pulse depended on the idle time.** Cause: the
+  starving switch's source node floated towards VDD while idle, so a longer idle dumped more
+  charge (about 13 fC, 2.6% of the packet's ramp). Fix: an idle dump switch keeps I_OS flowing
+  to ground while idle, holding that node near 0 V, the ramp's own start. C_OS was then trimmed
+  from 819 to 782 fF for 1.00 us in the loop (steps, tt: 249.6 kHz at 0.5 uA).
+- **Static thresholds by DC sweep did not run on the whole circuit.** Each point of a DC sweep
+  of the top level failed gmin and source stepping and fell back to a transient operating
+  point (over 10 minutes for one sweep): with DET_OUT asking, the one-shot re-fires, so the
+  circuit has no stable DC state. Fix: the static thresholds come from a 1 mV/us ramp on ATEST
+  (hysteresis and detector_delay benches); the detector bench shows such a ramp within 0.3 mV
+  of a DC sweep of the detector alone.
+- **A DC sweep read zero hysteresis.** Cause: signoff's ngspice runs in HSPICE compatibility,
+  where each DC point is solved afresh. Fix: a `.nodeset` on the Schmitt trigger's feedback
+  node B picks the branch (detector bench).
+- **full_scale read 588 kHz at 1 uA, typical.** Cause: the window (15-45 us) held the start-up
+  burst: while the supply ramps, the input charges IIN's 10 pF up to the soft clamp, and the
+  loop pays that charge back at its top rate for about 25 us. Fix: the window is 30-60 us;
+  499.6 kHz after (full_scale, tt).
+
+## Integrator (first cut by a helper; figures from the integrator bench)
+
+- A phase read with `db()` over the whole AC vector failed ("argument out of range"): magnitudes
+  are read with `meas ... find vm()` instead.
+- The slow operating point failed with a 0.42/20 nfet_01v8 clamp (a singular matrix at ss,
+  0 C): the clamp is two lvt 8/2 diodes, which also conduct usefully (0.12 uA at 400 mV, tt).
+- A0 was 69.6 dB at the top of the INT range at fast: the 4/4 lvt load ran out of V_DSAT; 8/4
+  units fixed it.
+- Offset sigma was 3.7 mV (lvt matches poorly): pair 48/3 and mirror 3/9 bring it to 1.5 mV
+  (60 mismatch samples at tt in a scratch deck).
+- The larger devices lowered the mirror pole and the margin fell to 61.6 deg: C_C 0.8 pF and
+  R_Z 28 kOhm bring it back to 66-70 deg.
+- A 1 MH bias inductor stalled the transient at t = 0 under signoff's start-up file: the block
+  bench switches it to 1 kH before its transient.
+
+## Detector (first cut by a helper; figures from the detector bench)
+
+- A regular pfet MP1 could not trip near VDD/2 at about 1 uA: MP1 is lvt.
+- MP3 at 0.42/7 gave 118 mV of hysteresis: l = 14 gives 57-61 mV at every corner; an hvt MP3
+  spread it to 39-52 mV and was dropped.
+- The delay was 68-80 ns at slow: MN1's drain-gate charge loaded node A and OUT waited for B's
+  slow fall; shorter MN1 and MP1, an lvt MN2 and a high-trip first buffer give 43 ns.
+- Node A is sensitive: 3 fF more on A gives 61 ns at slow. The drawn detector must keep A's
+  wire under about 2.5 fF.
+
+## One-shot (first cut by a helper; figures from the oneshot bench)
+
+- A plain mirror-load comparator at 0.5 uA lagged the ramp by 24 mV (40 ns): a 1 uA tail,
+  cascodes that keep the pair's drain capacitance off the gain node, a small lvt gain stage
+  and a high-threshold first buffer bring it to 12-16 mV; XMN2 10% narrower leads by 4 mV.
+- A cross-coupled comparator was rejected: fast enough only with an offset sigma of 10-15 mV.
+- The first off-time was 304 ns (the long-L inverter trips near 0.75 V): C_OFF 169 fF gives
+  363-433 ns.
+
+## Reference sink
+
+- The output resistance was 0.75 GOhm (1 GOhm wanted) with L = 1 cascodes and 0.2 V across the
+  low-voltage cascode resistor: the mirror's own r_o was low at 0.3 V of V_DS. Cascodes at
+  L = 4 and 150 kOhm (0.3 V) give 1.2-1.5 GOhm (refsink bench, all corners).
+
+## Test mux
+
+- R_on was 31.7 kOhm at mid-rail at slow with regular devices: lvt devices in the integrator
+  path give 3.5 kOhm (testmux bench, slow).
