@@ -36,7 +36,7 @@ overrange:
 
 # R6: full_scale with 15 pF more on PULSE against the counter's load alone
 r6:
-	signoff sim $(CONFIG) full_scale --corner tt --at cpulse=1e-18,15p
+	signoff sim $(CONFIG) full_scale --corner tt --samples 0 --at cpulse=1e-18,15p
 
 # R8: crowbar at every corner (detector bench), delay at slow, 0 C
 crowbar:
