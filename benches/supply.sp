@@ -1,7 +1,8 @@
 gietally supply: mean VDD current at 1 uA
 * Supply ramp 1 us, 1 uA on from t = 0; PULSE loaded as the counter loads it. The rail's
 * current includes I_REF, which the bench draws from VDD. benches/measure.py averages it
-* over the whole PULSE periods in 15-45 us.
+* over the whole PULSE periods in 40-70 us (the first 25-32 us pay back the charge that the
+* input left on IIN while the supply ramped).
 .param trise=1u
 .include $ROOT/benches/harness.sp
 ISRC VCM IIN 1u
@@ -10,7 +11,7 @@ VATEST ATEST_SRC 0 0
 .control
 set num_threads=1
 save v(pulse) i(vddsrc)
-tran 10n 60u 0 20n
+tran 10n 70u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata supply.txt v(pulse) i(vddsrc)

@@ -6,14 +6,15 @@
 .subckt gietally_oneshot VDD VSS TRIG VCM IOS ICMP PULSE_INT PULSE
 
 *** bias: the two pins, each a diode PMOS; long L for low lambda, wide for a low Vsg (pin headroom)
-* I_OS diode: 0.5 uA pulled out by the reference sink; its copies set the ramp and the off-time
-XMOD IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* I_OS diode: 0.5 uA pulled out by the reference sink; its copy sets the ramp. 8/16 (128 um2):
+* sigma(V_T) about 0.5 mV, so the diode-to-ramp copy adds about 0.7% (1 sigma) to the packet
+XMOD IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * I_CMP diode: 0.5 uA pulled out by the reference sink; biases the comparator
 XMCD ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 *** ramp: a current-starved inverter charges C_OS with a cascoded copy of I_OS
 * ramp source, same size as the diode: 1:1 copy of I_OS; its match to the diode sets the packet
-XMPR rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPR rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cascode, lvt with its gate on IOS: holds rs ~0.6 V below VDD so I_ramp does not follow VDD
 XMPC rc IOS rs VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * starving switch, minimum: small source node, little charge dumped on C_OS at the start
@@ -23,9 +24,9 @@ XMPS ramp ctl rc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMND rc ctl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch, short and 1 um wide: C_OS to 0.1% in a few ns (spec 200 ns)
 XMNS ramp ctl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* C_OS: T_P = C_OS*VCM/I_OS plus the comparator and logic delay; 782 fF nominal sets T_P = 1.00 us
-* in the loop at typical (steps bench, tt, schematic: 249.6 kHz at 0.5 uA)
-XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=19.78 l=19.78
+* C_OS: T_P = C_OS*VCM/I_OS plus the comparator and logic delay; 772 fF nominal sets T_P = 1.00 us
+* in the loop at typical (steps bench, tt, schematic: 249.9 kHz at 0.5 uA)
+XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=19.65 l=19.65
 * wire load estimate, removed once drawn
 CW_RAMP ramp VSS 3f
 

@@ -45,11 +45,11 @@ block is drawn yet. Corners: tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, res/cap h
 | row | limit | unit | tt | slow | fast | mismatch, 10 seeds at tt | view | run | status |
 |---|---|---|---|---|---|---|---|---|---|
 | linearity | <= 0.5 | % of f(1 uA) | 0.04058 | 0.1427 | 0.0383 |  | schematic | signoff run, bench linearity | met |
-| full_scale | >= 375 and <= 625 | kHz |  |  |  | 477.1 to 509.2 | schematic | signoff run, bench full_scale | met |
+| full_scale | >= 375 and <= 625 | kHz | 498.9 to 500 | 444.1 to 458.7 | 562 to 564.2 | 477.1 to 509.2 | schematic | signoff run, bench full_scale | met |
 | zero_input | <= 1000 | pA | 4.805 | 3.699 | 7.65 | 1.435 to 19.41 | schematic | signoff run, bench zero_input | met |
 | detector_delay | <= 100 | ns |  | 43.9 |  |  | schematic | signoff run, bench detector_delay | met |
-| hysteresis | >= 30 and <= 80 | mV |  |  |  | 57.31 to 59.36 | schematic | signoff run, bench hysteresis | met |
-| test_thresholds | <= 5 | mV |  |  |  | 1.16 to 1.268 | schematic | signoff run, bench hysteresis | met |
+| hysteresis | >= 30 and <= 80 | mV | 57.92 | 57.22 | 61.49 | 57.31 to 59.36 | schematic | signoff run, bench hysteresis | met |
+| test_thresholds | <= 5 | mV | 1.205 | 1.704 | 1.096 | 1.16 to 1.268 | schematic | signoff run, bench hysteresis | met |
 | ota_phase_margin | >= 55 | deg | 67.68 | 69.34 | 65.74 |  | schematic | signoff run, bench ota_loop | met |
 | supply_current | <= 24 | uA | 14.48 |  |  |  | schematic | signoff run, bench supply | met |
 | inl_stretch | <= 0.1 | % of f(1 uA) | 0.04058 |  |  |  | schematic | signoff run, bench linearity | met (stretch) |
