@@ -44,19 +44,19 @@ block is drawn yet. Corners: tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, res/cap h
 <!-- written by docs/make_table.py from signoff's spec/values.csv; do not edit by hand -->
 | row | limit | unit | tt | slow | fast | mismatch, 10 seeds at tt | view | run | status |
 |---|---|---|---|---|---|---|---|---|---|
-| linearity | <= 0.5 | % of f(1 uA) | 0.04058 | 0.1427 | 0.0383 |  | schematic | signoff run, bench linearity | met |
-| full_scale | >= 375 and <= 625 | kHz | 498.9 to 500 | 444.1 to 458.7 | 562 to 564.2 | 477.1 to 509.2 | schematic | signoff run, bench full_scale | met |
-| zero_input | <= 1000 | pA | 4.805 | 3.699 | 7.65 | 1.435 to 19.41 | schematic | signoff run, bench zero_input | met |
-| detector_delay | <= 100 | ns |  | 43.9 |  |  | schematic | signoff run, bench detector_delay | met |
-| hysteresis | >= 30 and <= 80 | mV | 57.92 | 57.22 | 61.49 | 57.31 to 59.36 | schematic | signoff run, bench hysteresis | met |
-| test_thresholds | <= 5 | mV | 1.205 | 1.704 | 1.096 | 1.16 to 1.268 | schematic | signoff run, bench hysteresis | met |
+| linearity | <= 0.5 | % of f(1 uA) | 0.04351 | 0.04512 | 0.0399 |  | schematic | signoff run, bench linearity | met |
+| full_scale | >= 375 and <= 625 | kHz | 499 to 500.8 | 442.1 to 444.1 | 564.7 to 567.3 | 488.5 to 506.6 | schematic | signoff run, bench full_scale | met |
+| zero_input | <= 1000 | pA | 4.681 | 3.835 | 7.519 | 1.285 to 19.29 | schematic | signoff run, bench zero_input | met |
+| detector_delay | <= 100 | ns |  | 43.8 |  |  | schematic | signoff run, bench detector_delay | met |
+| hysteresis | >= 30 and <= 80 | mV | 57.91 | 57.24 | 61.49 | 57.32 to 59.36 | schematic | signoff run, bench hysteresis | met |
+| test_thresholds | <= 5 | mV | 1.235 | 1.691 | 1.097 | 1.181 to 1.268 | schematic | signoff run, bench hysteresis | met |
 | ota_phase_margin | >= 55 | deg | 67.68 | 69.34 | 65.74 |  | schematic | signoff run, bench ota_loop | met |
-| supply_current | <= 24 | uA | 14.48 |  |  |  | schematic | signoff run, bench supply | met |
-| inl_stretch | <= 0.1 | % of f(1 uA) | 0.04058 |  |  |  | schematic | signoff run, bench linearity | met (stretch) |
-| zero_input_stretch | <= 200 | pA | 4.805 | 3.699 | 7.65 | 1.435 to 19.41 | schematic | signoff run, bench zero_input | met (stretch) |
-| function_typical | >= 237.5 and <= 262.5 | kHz | 249.6 |  |  |  | schematic | signoff run, bench steps | met |
-| function_corners | <= 1 | % | 0.08519 | 0.09149 | 0.07887 |  | schematic | signoff run, bench steps | met |
-| startup | <= 50 | us | 21.13 | 22.11 | 21.08 |  | schematic | signoff run, bench startup | met |
+| supply_current | <= 24 | uA | 14.47 |  |  |  | schematic | signoff run, bench supply | met |
+| inl_stretch | <= 0.1 | % of f(1 uA) | 0.04351 |  |  |  | schematic | signoff run, bench linearity | met (stretch) |
+| zero_input_stretch | <= 200 | pA | 4.681 | 3.835 | 7.519 | 1.285 to 19.29 | schematic | signoff run, bench zero_input | met (stretch) |
+| function_typical | >= 237.5 and <= 262.5 | kHz | 249.9 |  |  |  | schematic | signoff run, bench steps | met |
+| function_corners | <= 1 | % | 0.09017 | 0.07957 | 0.082 |  | schematic | signoff run, bench steps | met |
+| startup | <= 50 | us | 19.54 | 23.94 | 20.07 |  | schematic | signoff run, bench startup | met |
 | model_agreement | <= 1 | % |  |  |  |  |  |  | pending: not built yet: the real-number model (model/gietally_afe.sv) and its command bench do not exist |
 | logic_bench | <= 0 |  |  |  |  |  |  |  | pending: not built yet: rtl/gietally_counter.sv and its self-checking bench do not exist |
 | logic_reset | <= 0 |  |  |  |  |  |  |  | pending: not built yet: no counter RTL, so no Icarus reset test |

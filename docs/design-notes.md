@@ -22,6 +22,11 @@ name their run (bench, corner, view). All views here are schematic: nothing is d
   charge (about 13 fC, 2.6% of the packet's ramp). Fix: an idle dump switch keeps I_OS flowing
   to ground while idle, holding that node near 0 V, the ramp's own start. C_OS was then trimmed
   from 819 to 782 fF for 1.00 us in the loop (steps, tt: 249.6 kHz at 0.5 uA).
+- **Mismatch spread the full-scale frequency by 2.2% (1 sigma).** full_scale over 10 seeds at
+  tt read 477 to 509 kHz, sigma 10.8 kHz. Cause: the one-shot's I_OS diode and its ramp copy
+  (pfet 8/4, 32 um2) in weak inversion, about 1.5% each. Fix: 8/16 (128 um2); sigma 5.4 kHz
+  (1.1%) at 1.62 V. The larger gate load moved T_P by 1.4%, so C_OS went from 782 to 772 fF
+  (steps, tt: 249.9 kHz at 0.5 uA).
 - **Static thresholds by DC sweep did not run on the whole circuit.** Each point of a DC sweep
   of the top level failed gmin and source stepping and fell back to a transient operating
   point (over 10 minutes for one sweep): with DET_OUT asking, the one-shot re-fires, so the
@@ -34,7 +39,9 @@ name their run (bench, corner, view). All views here are schematic: nothing is d
 - **full_scale read 588 kHz at 1 uA, typical.** Cause: the window (15-45 us) held the start-up
   burst: while the supply ramps, the input charges IIN's 10 pF up to the soft clamp, and the
   loop pays that charge back at its top rate for about 25 us. Fix: the window is 30-60 us;
-  499.6 kHz after (full_scale, tt).
+  499.6 kHz after (full_scale, tt). At slow and 1.98 V the burst lasts 32 us, and the same
+  window read 458.7 kHz against 444.1 kHz at 1.62 V, where the periods were equal (2.25 us at
+  both): the window is now 40-70 us.
 
 ## Integrator (first cut by a helper; figures from the integrator bench)
 
