@@ -108,18 +108,18 @@ echo "int_pulse_v = $&int_pulse_v"
 
 save i(vk)
 dc vk 0.2 1.0 0.005
-meas dc ik_p find i(vk) at=0.61
-meas dc ik_n find i(vk) at=0.59
-meas dc ik_up find i(vk) at=1.0
-meas dc ik_dn find i(vk) at=0.2
-let lk_p = abs(ik_p)*1e12
-let lk_n = abs(ik_n)*1e12
+meas dc ik_p_a find i(vk) at=0.61
+meas dc ik_n_a find i(vk) at=0.59
+meas dc ik_up_a find i(vk) at=1.0
+meas dc ik_dn_a find i(vk) at=0.2
+let lk_p = abs(ik_p_a)*1e12
+let lk_n = abs(ik_n_a)*1e12
 let clamp_leak_pa = lk_p
 if lk_n > lk_p
   let clamp_leak_pa = lk_n
 end
-let clamp_up_400mv_ua = abs(ik_up)*1e6
-let clamp_dn_400mv_ua = abs(ik_dn)*1e6
+let clamp_up_400mv_ua = abs(ik_up_a)*1e6
+let clamp_dn_400mv_ua = abs(ik_dn_a)*1e6
 echo "clamp_leak_pa = $&clamp_leak_pa"
 echo "clamp_up_400mv_ua = $&clamp_up_400mv_ua"
 echo "clamp_dn_400mv_ua = $&clamp_dn_400mv_ua"
@@ -135,24 +135,24 @@ let ts_db = db(ts)
 let tr_ph = 180/pi*cph(tr)
 let tp_ph = 180/pi*cph(tp)
 let ts_ph = 180/pi*cph(ts)
-meas ac mo1 find vm(int_a1) at=0.1
-meas ac mi1 find vm(iin_a1) at=0.1
-meas ac mo2 find vm(int_a2) at=0.1
-meas ac mi2 find vm(iin_a2) at=0.1
-meas ac mo3 find vm(int_a3) at=0.1
-meas ac mi3 find vm(iin_a3) at=0.1
-let a0_db = 20*log10(mo1/mi1)
-let a0_lo_db = 20*log10(mo2/mi2)
-let a0_hi_db = 20*log10(mo3/mi3)
-meas ac ugf_r when tr_db=0 fall=1
-meas ac ugf_p when tp_db=0 fall=1
-meas ac ugf_s when ts_db=0 fall=1
-meas ac ph_r find tr_ph at=ugf_r
-meas ac ph_p find tp_ph at=ugf_p
-meas ac ph_s find ts_ph at=ugf_s
-let pm_rest_deg = 180+ph_r
-let pm_pulse_deg = 180+ph_p
-let pm_sink_deg = 180+ph_s
+meas ac mo1_v find vm(int_a1) at=0.1
+meas ac mi1_v find vm(iin_a1) at=0.1
+meas ac mo2_v find vm(int_a2) at=0.1
+meas ac mi2_v find vm(iin_a2) at=0.1
+meas ac mo3_v find vm(int_a3) at=0.1
+meas ac mi3_v find vm(iin_a3) at=0.1
+let a0_db = 20*log10(mo1_v/mi1_v)
+let a0_lo_db = 20*log10(mo2_v/mi2_v)
+let a0_hi_db = 20*log10(mo3_v/mi3_v)
+meas ac ugf_r_hz when tr_db=0 fall=1
+meas ac ugf_p_hz when tp_db=0 fall=1
+meas ac ugf_sink_hz when ts_db=0 fall=1
+meas ac ph_r_deg find tr_ph at=ugf_r_hz
+meas ac ph_p_deg find tp_ph at=ugf_p_hz
+meas ac ph_sink_deg find ts_ph at=ugf_sink_hz
+let pm_rest_deg = 180+ph_r_deg
+let pm_pulse_deg = 180+ph_p_deg
+let pm_sink_deg = 180+ph_sink_deg
 * the unwrapped phase may carry a 360 deg step from the sub-Hz end: fold each margin into (-180, 180]
 while pm_rest_deg > 180
   let pm_rest_deg = pm_rest_deg-360
@@ -179,8 +179,8 @@ end
 if pm_sink_deg < pm_deg
   let pm_deg = pm_sink_deg
 end
-let ugf_mhz = ugf_r/1e6
-let ugf_pulse_mhz = ugf_p/1e6
+let ugf_mhz = ugf_r_hz/1e6
+let ugf_pulse_mhz = ugf_p_hz/1e6
 let a0_range_db = a0_lo_db
 if a0_hi_db < a0_range_db
   let a0_range_db = a0_hi_db
@@ -206,16 +206,16 @@ alter la2 1e3
 alter la3 1e3
 alter lt 1e3
 tran 10n 10u 0 10n
-meas tran v_a find v(int_t) at=0.95u
-meas tran v_b find v(int_t) at=5.95u
-let v20 = v_a+0.2*(v_b-v_a)
-let v80 = v_a+0.8*(v_b-v_a)
-meas tran tu20 when v(int_t)=$&v20 rise=1
-meas tran tu80 when v(int_t)=$&v80 rise=1
-meas tran td80 when v(int_t)=$&v80 fall=1
-meas tran td20 when v(int_t)=$&v20 fall=1
-let sr_up = 0.6*(v_b-v_a)/(tu80-tu20)/1e6
-let sr_dn = 0.6*(v_b-v_a)/(td20-td80)/1e6
+meas tran v_a_v find v(int_t) at=0.95u
+meas tran v_b_v find v(int_t) at=5.95u
+let v20 = v_a_v+0.2*(v_b_v-v_a_v)
+let v80 = v_a_v+0.8*(v_b_v-v_a_v)
+meas tran tu20_s when v(int_t)=$&v20 rise=1
+meas tran tu80_s when v(int_t)=$&v80 rise=1
+meas tran td80_s when v(int_t)=$&v80 fall=1
+meas tran td20_s when v(int_t)=$&v20 fall=1
+let sr_up = 0.6*(v_b_v-v_a_v)/(tu80_s-tu20_s)/1e6
+let sr_dn = 0.6*(v_b_v-v_a_v)/(td20_s-td80_s)/1e6
 let slew_v_per_us = sr_up
 if sr_dn < sr_up
   let slew_v_per_us = sr_dn

@@ -36,38 +36,38 @@ save v(trig) v(pint1) v(pulse1) v(pint2) v(x1.ramp) v(vcm1) vdd1#branch
 tran 1n 13.5u 0 2n
 let vh = v(trig)[0] / 2
 * TRIG falling to PULSE_INT rising, second TRIG pulse (3 us)
-meas tran t_trig trig v(trig) val=$&vh fall=2 targ v(pint1) val=$&vh rise=2
+meas tran t_trig_s trig v(trig) val=$&vh fall=2 targ v(pint1) val=$&vh rise=2
 * PULSE_INT, PULSE and the 15 pF twin's PULSE_INT width, second pulse
-meas tran tr2 when v(pint1)=$&vh rise=2
-meas tran tf2 when v(pint1)=$&vh fall=2
-meas tran pr2 when v(pulse1)=$&vh rise=2
-meas tran pf2 when v(pulse1)=$&vh fall=2
-meas tran qr2 when v(pint2)=$&vh rise=2
-meas tran qf2 when v(pint2)=$&vh fall=2
+meas tran tr2_s when v(pint1)=$&vh rise=2
+meas tran tf2_s when v(pint1)=$&vh fall=2
+meas tran pr2_s when v(pulse1)=$&vh rise=2
+meas tran pf2_s when v(pulse1)=$&vh fall=2
+meas tran qr2_s when v(pint2)=$&vh rise=2
+meas tran qf2_s when v(pint2)=$&vh fall=2
 * comparator trip on the second pulse: the ramp's peak, where the trip resets C_OS
-meas tran vramp_co max v(x1.ramp) from=3u to=4.5u
-meas tran vcm_co find v(vcm1) at=3.5u
+meas tran vramp_co_v max v(x1.ramp) from=3u to=4.5u
+meas tran vcm_co_v find v(vcm1) at=3.5u
 * held low from 9 us: fifth pulse, its fall, and the re-firing (sixth rise)
-meas tran tf5 when v(pint1)=$&vh fall=5
-meas tran tr6 when v(pint1)=$&vh rise=6
-meas tran tf6 when v(pint1)=$&vh fall=6
-meas tran tr7 when v(pint1)=$&vh rise=7
-let t200 = tf5 + 200n
-let tpre = tr6 - 3n
-meas tran vramp_200 find v(x1.ramp) at=$&t200
-meas tran vramp_pre find v(x1.ramp) at=$&tpre
+meas tran tf5_s when v(pint1)=$&vh fall=5
+meas tran tr6_s when v(pint1)=$&vh rise=6
+meas tran tf6_s when v(pint1)=$&vh fall=6
+meas tran tr7_s when v(pint1)=$&vh rise=7
+let t200 = tf5_s + 200n
+let tpre = tr6_s - 3n
+meas tran vramp_200_v find v(x1.ramp) at=$&t200
+meas tran vramp_pre_v find v(x1.ramp) at=$&tpre
 * supply: two whole 2 us periods of TRIG pulsed low (3-7 us)
-meas tran iavg avg vdd1#branch from=3u to=7u
-let t_p_ns = (tf2 - tr2) * 1e9
-let t_p_pulse_ns = (pf2 - pr2) * 1e9
-let t_p_15p_shift_pct = ((qf2 - qr2) - (tf2 - tr2)) / (tf2 - tr2) * 100
-let t_off_ns = (tr6 - tf5) * 1e9
-let t_off2_ns = (tr7 - tf6) * 1e9
-let t_trig_ns = t_trig * 1e9
-let ramp_reset_mv = vramp_pre * 1000
-let ramp_200ns_mv = vramp_200 * 1000
-let idd_ua = -iavg * 1e6
-let ramp_end_mv = (vramp_co - vcm_co) * 1000
+meas tran iavg_a avg vdd1#branch from=3u to=7u
+let t_p_ns = (tf2_s - tr2_s) * 1e9
+let t_p_pulse_ns = (pf2_s - pr2_s) * 1e9
+let t_p_15p_shift_pct = ((qf2_s - qr2_s) - (tf2_s - tr2_s)) / (tf2_s - tr2_s) * 100
+let t_off_ns = (tr6_s - tf5_s) * 1e9
+let t_off2_ns = (tr7_s - tf6_s) * 1e9
+let t_trig_ns = t_trig_s * 1e9
+let ramp_reset_mv = vramp_pre_v * 1000
+let ramp_200ns_mv = vramp_200_v * 1000
+let idd_ua = -iavg_a * 1e6
+let ramp_end_mv = (vramp_co_v - vcm_co_v) * 1000
 echo "t_p_ns = $&t_p_ns"
 echo "t_p_pulse_ns = $&t_p_pulse_ns"
 echo "t_p_15p_shift_pct = $&t_p_15p_shift_pct"
