@@ -3,7 +3,8 @@
 
 Usage: python3 docs/make_table.py build/signoff/gietally/spec/values.csv README.md
 
-One line for each row of the specification (the locked limits), in their order. The corner
+One line for each row of the specification (the locked limits), in their order, then one for
+each printed (stretch) row of the project's configuration, the blocks' budgets. The corner
 columns gather every value of that figure at that corner, from the row itself and from the
 project's rows that hold the same figure at more corners, at the row's own corners only; the mismatch column gathers the
 fixed-seed samples. A cell with several values shows their range. The table is written
@@ -56,7 +57,9 @@ def main(values_csv, readme):
     for r in records:
         by_row.setdefault(r["row"], []).append(r)
 
-    rows = limits["spec"]
+    # the specification's rows, then the project's printed budget rows (its corner rows fold
+    # into the specification's rows of the same figure)
+    rows = limits["spec"] + [r for r in config.get("spec", []) if r.get("stretch")]
     same_figure = {}
     for r in rows + config.get("spec", []):
         same_figure.setdefault(r["figure"], []).append(r["name"])

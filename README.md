@@ -37,7 +37,8 @@ core are not built yet (signoff/pending lists them).
 
 Made from the last `signoff run signoff/gietally.toml` (its `spec/values.csv`) by
 `make table`; every figure is from the transistor-level schematic (view "schematic"), since no
-block is drawn yet. Corners: tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, res/cap high), fast
+block is drawn yet. The rows named budget_* are the blocks' budgets from their own benches:
+they are printed at every corner and gate nothing. Corners: tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, res/cap high), fast
 (ff, 1.98 V, 70 C, res/cap low); mismatch is 10 fixed seeds at tt.
 
 <!-- results:begin -->

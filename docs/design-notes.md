@@ -77,6 +77,13 @@ name their run (bench, corner, view). All views here are schematic: nothing is d
 - The first off-time was 304 ns (the long-L inverter trips near 0.75 V): C_OFF 169 fF gives
   363-433 ns.
 
+- **Still open: the one-shot's supply is over its 2.5 uA budget** (2.87 / 2.73 / 3.69 uA at
+  tt / slow / fast, oneshot bench at 500 kHz; printed by the budget_oneshot_supply row). Its
+  comparator's tail takes 1 uA for speed, on top of the 0.5 uA I_OS and I_CMP diode legs, the
+  0.5 uA ramp copy and the 0.25 uA off-timer. The whole core is within its row (14.5 uA against
+  24 uA at tt, I_REF included); halving the tail would raise the comparator's lag, which is
+  already at its 2% budget (11.8 mV of 600 mV at tt).
+
 ## Reference sink
 
 - The output resistance was 0.75 GOhm (1 GOhm wanted) with L = 1 cascodes and 0.2 V across the
