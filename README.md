@@ -67,6 +67,24 @@ they are printed at every corner and gate nothing. Corners: tt (1.80 V, 27 C), s
 | flow_setup_fast | >= 0 | ns |  |  |  |  |  |  | pending: not built yet: no OpenROAD flow, so no fast-corner setup slack |
 | flow_hold_fast | >= 0 | ns |  |  |  |  |  |  | pending: not built yet: no OpenROAD flow, so no fast-corner hold slack |
 | flow_derate | >= 5 | % |  |  |  |  |  |  | pending: not built yet: no OpenROAD flow, so no derate figure |
+| budget_integrator_supply | <= 9 | uA |  |  |  |  |  |  | not measured |
+| budget_integrator_gain | >= 70 | dB |  |  |  |  |  |  | not measured |
+| budget_integrator_slew | >= 1 | V/us |  |  |  |  |  |  | not measured |
+| budget_integrator_clamp | <= 30 | pA |  |  |  |  |  |  | not measured |
+| budget_detector_crowbar | <= 1.5 | uA |  |  |  |  |  |  | not measured |
+| budget_detector_delay | <= 60 | ns |  |  |  |  |  |  | not measured |
+| budget_oneshot_width | >= 980 and <= 1020 | ns |  |  |  |  |  |  | not measured |
+| budget_oneshot_off_time | >= 300 and <= 660 | ns |  |  |  |  |  |  | not measured |
+| budget_oneshot_trigger | <= 20 | ns |  |  |  |  |  |  | not measured |
+| budget_oneshot_supply | <= 2.5 | uA |  |  |  |  |  |  | not measured |
+| budget_refsink_rout | >= 1 | GOhm |  |  |  |  |  |  | not measured |
+| budget_refsink_leak | <= 40 | pA |  |  |  |  |  |  | not measured |
+| budget_testmux_ron | <= 20 | kOhm |  |  |  |  |  |  | not measured |
+| budget_testmux_leak | <= 10 | pA |  |  |  |  |  |  | not measured |
+| budget_testmux_dtest | <= 100 | ns |  |  |  |  |  |  | not measured |
+| overrange_never_falls | <= 1 | % |  |  |  |  |  |  | not measured |
+| supply_every_corner | <= 24 | uA | 14.47 |  |  |  | schematic | signoff run, bench supply | met (stretch) |
+| detector_delay_every_corner | <= 100 | ns |  | 43.8 |  |  | schematic | signoff run, bench detector_delay | met (stretch) |
 <!-- results:end -->
 
 ## Set-up
