@@ -67,24 +67,24 @@ they are printed at every corner and gate nothing. Corners: tt (1.80 V, 27 C), s
 | flow_setup_fast | >= 0 | ns |  |  |  |  |  |  | pending: not built yet: no OpenROAD flow, so no fast-corner setup slack |
 | flow_hold_fast | >= 0 | ns |  |  |  |  |  |  | pending: not built yet: no OpenROAD flow, so no fast-corner hold slack |
 | flow_derate | >= 5 | % |  |  |  |  |  |  | pending: not built yet: no OpenROAD flow, so no derate figure |
-| budget_integrator_supply | <= 9 | uA |  |  |  |  |  |  | not measured |
-| budget_integrator_gain | >= 70 | dB |  |  |  |  |  |  | not measured |
-| budget_integrator_slew | >= 1 | V/us |  |  |  |  |  |  | not measured |
-| budget_integrator_clamp | <= 30 | pA |  |  |  |  |  |  | not measured |
-| budget_detector_crowbar | <= 1.5 | uA |  |  |  |  |  |  | not measured |
-| budget_detector_delay | <= 60 | ns |  |  |  |  |  |  | not measured |
-| budget_oneshot_width | >= 980 and <= 1020 | ns |  |  |  |  |  |  | not measured |
-| budget_oneshot_off_time | >= 300 and <= 660 | ns |  |  |  |  |  |  | not measured |
-| budget_oneshot_trigger | <= 20 | ns |  |  |  |  |  |  | not measured |
-| budget_oneshot_supply | <= 2.5 | uA |  |  |  |  |  |  | not measured |
-| budget_refsink_rout | >= 1 | GOhm |  |  |  |  |  |  | not measured |
-| budget_refsink_leak | <= 40 | pA |  |  |  |  |  |  | not measured |
-| budget_testmux_ron | <= 20 | kOhm |  |  |  |  |  |  | not measured |
-| budget_testmux_leak | <= 10 | pA |  |  |  |  |  |  | not measured |
-| budget_testmux_dtest | <= 100 | ns |  |  |  |  |  |  | not measured |
-| overrange_never_falls | <= 1 | % |  |  |  |  |  |  | not measured |
-| supply_every_corner | <= 24 | uA | 14.47 |  |  |  | schematic | signoff run, bench supply | met (stretch) |
-| detector_delay_every_corner | <= 100 | ns |  | 43.8 |  |  | schematic | signoff run, bench detector_delay | met (stretch) |
+| budget_integrator_supply | <= 9 | uA | 8.071 | 7.991 | 8.15 |  | schematic | signoff run, bench integrator | met (stretch) |
+| budget_integrator_gain | >= 70 | dB | 84.69 | 84.69 | 82.87 |  | schematic | signoff run, bench integrator | met (stretch) |
+| budget_integrator_slew | >= 1 | V/us | 1.221 | 1.117 | 1.338 |  | schematic | signoff run, bench integrator | met (stretch) |
+| budget_integrator_clamp | <= 30 | pA | 1.261 | 1.222 | 3.69 |  | schematic | signoff run, bench integrator | met (stretch) |
+| budget_detector_crowbar | <= 1.5 | uA | 1.164 | 0.3612 | 2.673 |  | schematic | signoff run, bench detector | missed (stretch) |
+| budget_detector_delay | <= 60 | ns | 28.2 | 43.26 | 22.2 |  | schematic | signoff run, bench detector | met (stretch) |
+| budget_oneshot_width | >= 980 and <= 1020 | ns | 1001 |  |  |  | schematic | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_off_time | >= 300 and <= 660 | ns | 377 | 392.8 | 364.7 |  | schematic | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_trigger | <= 20 | ns | 0.4728 | 0.9252 | 0.3525 |  | schematic | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_supply | <= 2.5 | uA | 2.866 | 2.735 | 3.69 |  | schematic | signoff run, bench oneshot | missed (stretch) |
+| budget_refsink_rout | >= 1 | GOhm | 1.491 | 1.48 | 1.221 |  | schematic | signoff run, bench refsink | met (stretch) |
+| budget_refsink_leak | <= 40 | pA | 0.6112 | 0.61 | 0.7428 |  | schematic | signoff run, bench refsink | met (stretch) |
+| budget_testmux_ron | <= 20 | kOhm | 1.027 | 3.514 | 0.7123 |  | schematic | signoff run, bench testmux | met (stretch) |
+| budget_testmux_leak | <= 10 | pA | 0.293 | 0.02051 | 6.713 |  | schematic | signoff run, bench testmux | met (stretch) |
+| budget_testmux_dtest | <= 100 | ns | 5.288 | 7.733 | 4.246 |  | schematic | signoff run, bench testmux | met (stretch) |
+| overrange_never_falls | <= 1 | % | 0.0001061 | 0.02355 | 0.03516 |  | schematic | signoff run, bench overrange | met (stretch) |
+| supply_every_corner | <= 24 | uA | 14.47 | 13.13 | 18.58 |  | schematic | signoff run, bench supply | met (stretch) |
+| detector_delay_every_corner | <= 100 | ns | 27.7 | 43.8 | 21.2 |  | schematic | signoff run, bench detector_delay | met (stretch) |
 <!-- results:end -->
 
 ## Set-up
@@ -102,7 +102,10 @@ Run the project's own tests (the measurement code of the benches):
     make test
 
 `make sim BENCH=linearity CORNER=slow` runs one bench at one corner; `make signoff` runs the
-whole sign-off; `.ci/run` is what CI runs on a clean clone.
+whole sign-off; `.ci/run` is what CI runs on a clean clone. Its last run, on a clean clone with
+an empty HOME on this 8-core machine, took 449 s (7.5 minutes) from the tests to the end of
+`signoff run`, against an aim of 30 minutes; it ended SIGNOFF OPEN, with everything that
+failed on the pending list.
 
 ## Layout of the project
 

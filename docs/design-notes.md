@@ -67,6 +67,11 @@ name their run (bench, corner, view). All views here are schematic: nothing is d
   slow fall; shorter MN1 and MP1, an lvt MN2 and a high-trip first buffer give 43 ns.
 - Node A is sensitive: 3 fF more on A gives 61 ns at slow. The drawn detector must keep A's
   wire under about 2.5 fF.
+- Printed, not fixed: the crowbar is 2.67 uA at fast (1.16 uA at tt, 0.36 uA at slow; detector
+  bench, budget_detector_crowbar row), over the 1.5 uA that the supply budget gives the
+  detector; the supply row is at typical and met. Node B carries about 24 fF, more than the
+  10 fF asked of inner nodes, because MP3's long gate sits on it; the high-trip first buffer
+  switches OUT as B starts to fall, so B's load costs little delay.
 
 ## One-shot (first cut by a helper; figures from the oneshot bench)
 
