@@ -2,7 +2,8 @@
 * T_P = C_OS*VCM/I_OS (0.5 uA ramps C_OS to VCM), then holds off t_OFF (~0.4 us) and re-fires
 * while TRIG stays low. Ports: VDD VSS TRIG (low = fire) VCM (0.60 V) IOS ICMP (bias pins, 0.5 uA
 * pulled out of each) PULSE_INT (sink steering, ~5 fF) PULSE (pin driver, up to 15 pF).
-* Budget: T_P 1.00 us +-2% at tt, flat in VDD; comparator error <= 2%; t_OFF 300-660 ns; ~2.5 uA.
+* Budget: T_P 1.00 us +-2% at tt, flat in VDD; comparator error <= 2%; t_OFF 300-660 ns; 2.5 uA
+* of supply (not met: 2.9 uA at tt, oneshot bench; see the design notes).
 .subckt gietally_oneshot VDD VSS TRIG VCM IOS ICMP PULSE_INT PULSE
 
 *** bias: the two pins, each a diode PMOS; long L for low lambda, wide for a low Vsg (pin headroom)
