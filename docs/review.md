@@ -15,7 +15,7 @@ name, which runs `signoff sim` on one bench. Parts not built yet say so.
 | R5 | test_offset could not fail, and hysteresis was biased by ramp lag. | hysteresis bench (signoff run): internal thresholds on a 1 mV/us ramp read at DET_OUT (the whole circuit has no DC solution while the one-shot re-fires; the detector bench shows such a ramp within 0.3 mV of a DC sweep); tester thresholds = ATEST at DTEST's 50% edge with 15 pF and a 10 mV/us ramp. | hysteresis 57.9 / 57.2 / 61.5 mV (tt / slow / fast), 57.3 to 59.4 mV over 10 seeds at tt; test offset 1.24 / 1.69 / 1.10 mV, 1.18 to 1.27 mV over the seeds (limit 5). | fixed |
 | R6 | One PULSE net drove the steering switches and the pin. | PULSE_INT drives the sink; PULSE has its own three-stage buffer (one-shot). `make r6`: full_scale at tt with and without 15 pF more on PULSE, at 1.62 and 1.98 V. supply bench loads PULSE as the counter does. | f(1 uA) 499.03 kHz with and without 15 pF at 1.62 V; 500.79 and 500.80 kHz at 1.98 V: 0.002% (limit 0.2%); supply 14.5 uA at tt. | fixed |
 | R7 | T_P +-5% used up the whole function_typical window. | C_OS set so that T_P = 1.00 us in the loop; function_typical (steps bench, signoff run). | 249.9 kHz at 0.5 uA (window 237.5 to 262.5); T_P 1001.0 / 996.9 ns in the loop at 1 uA, 1.62 / 1.98 V (full_scale, tt). | fixed |
-| R8 | 45 ns for Schmitt and buffers at slow, 0 C did not fit long devices near 1 uA of crowbar. | detector_delay bench at slow (signoff run). `make crowbar`: detector bench at tt, slow, fast. `make delay`. | delay 43.8 ns at slow (whole path, limit 100, budget 85); detector alone 43.3 ns at slow; crowbar 1.16 / 0.36 / 2.67 uA (tt / slow / fast); 20 nA slope 113.9 / 161.4 / 76.1 ns. | fixed |
+| R8 | 45 ns for Schmitt and buffers at slow, 0 C did not fit long devices near 1 uA of crowbar. | detector_delay bench at slow (signoff run; `make delay` runs it alone). `make crowbar`: detector bench at tt, slow, fast. | delay 43.8 ns at slow (whole path, limit 100, budget 85); detector alone 43.3 ns at slow; crowbar 1.16 / 0.36 / 2.67 uA (tt / slow / fast); 20 nA slope 113.9 / 161.4 / 76.1 ns. | fixed |
 | R9 | A standard PMOS input pair had no headroom at VCM 0.60 V at slow and cold. | pfet_01v8_lvt input pair with its well on the tail (integrator). ota_loop bench (signoff run); the integrator bench prints the tail's headroom. | phase margin 67.7 / 69.3 / 65.7 deg (tt / slow / fast); tail V_DS - V_DSAT 312 mV at slow (integrator bench, slow, first cut). | fixed |
 | R10 | The zero-input budget did not add up, and the model left it out. | zero_input_stretch row (signoff run); the model's I_0 from a block bench. | 19.3 pA worst (10 seeds at tt, 70 C) against 200 pA. The model is not built yet. | met in the core; model not built yet |
 | R11 | The supply budget left out the counter on the same rail. | supply bench (signoff run) for the core; the flow's power report for the counter. | core 14.5 uA at tt, including the 2 uA of I_REF drawn from VDD (row 24 uA, budget 16 uA). The counter and its flow are not built yet. | core met; counter not built yet |
