@@ -61,7 +61,7 @@ def main(values_csv, readme):
     # into the specification's rows of the same figure)
     rows = limits["spec"] + [r for r in config.get("spec", []) if r.get("stretch")]
     same_figure = {}
-    for r in rows + config.get("spec", []):
+    for r in limits["spec"] + config.get("spec", []):
         same_figure.setdefault(r["figure"], []).append(r["name"])
 
     lines = [
