@@ -1,25 +1,39 @@
 gietally detector_delay: threshold crossing at the detector input to PULSE, at full-scale slope
-* 1. The static lower threshold V_L of this very instance: TEST = 1, ATEST ramps down at
-*    1 mV/us from VDD/2 + 140 mV to VDD/2 - 60 mV (the whole circuit has no DC solution while
-*    the one-shot re-fires; the detector bench shows a 1 mV/us ramp within 0.3 mV of a DC
-*    sweep); V_L is DET_IN where DET_OUT falls through VDD/2.
-* 2. TEST = 0 from 210 us and 1 uA in from 212 us: INT, and DET_IN behind the test mux, fall
-*    at 0.2 V/us; the delay runs from DET_IN crossing V_L to PULSE rising through VDD/2, taken
-*    at the sixth packet after the input starts.
+* Two transients:
+* 1. A first reading of the lower threshold: TEST = 1, ATEST ramps down at 10 mV/us from
+*    VDD/2 + 140 mV to VDD/2 - 60 mV; V_L is near DET_IN where DET_OUT falls through VDD/2.
+* 2. The static V_L of this very instance: TEST = 1, ATEST brought fast to 15 mV above the first
+*    reading, then down at 1 mV/us for 30 mV through it (the whole circuit has no DC solution
+*    while the one-shot re-fires; the detector bench shows a 1 mV/us ramp within 0.3 mV of a DC
+*    sweep). Then TEST = 0 from 38 us and 1 uA in from 40 us: INT, and DET_IN behind the test
+*    mux, fall at 0.2 V/us; the delay runs from DET_IN crossing V_L to PULSE rising through
+*    VDD/2, taken at the sixth packet after the input starts.
 .param trise=1u
 .include $ROOT/benches/harness.sp
-ISRC VCM IIN pwl(0 0 212u 0 213u 1u)
-VTEST TEST_SRC 0 pwl(0 {vdd} 210u {vdd} 210.01u 0)
-VATEST ATEST_SRC 0 pwl(0 {vdd/2+0.14} 5u {vdd/2+0.14} 205u {vdd/2-0.06})
+ISRC VCM IIN pwl(0 0 40u 0 41u 1u)
+VTEST TEST_SRC 0 pwl(0 {vdd} 38u {vdd} 38.01u 0)
+VATEST ATEST_SRC 0 pwl(0 {vdd/2+0.14} 5u {vdd/2+0.14} 25u {vdd/2-0.06})
 .control
 set num_threads=1
-save v(x1.det_in) v(x1.det_out) v(pulse) v(vdd)
-tran 10n 240u 0 20n
+save v(x1.det_in) v(x1.det_out) v(pulse) v(vdd) v(atest)
+* ---- 1: first reading at 10 mV/us ----
+tran 10n 25u 0 20n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran vl_v find v(x1.det_in) when v(x1.det_out)=$&half fall=1 from=5u to=206u
+meas tran vl_first_v find v(x1.det_in) when v(x1.det_out)=$&half fall=1 from=5u to=25u
+let x = v(atest)[0]
+set whi = $&x
+let x = vl_first_v + 0.015
+set a1 = $&x
+let x = vl_first_v - 0.015
+set a2 = $&x
+* ---- 2: static V_L at 1 mV/us, then the loop at full-scale slope ----
+alter @vatest[pwl] = [ 0 $whi 5u $whi 6u $a1 36u $a2 ]
+tran 10n 68u 0 20n
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran vl_v find v(x1.det_in) when v(x1.det_out)=$&half fall=1 from=6u to=36u
 let t = vl_v
 set vl = $&t
-meas tran tcross_s when v(x1.det_in)=$vl fall=6 from=212u
+meas tran tcross_s when v(x1.det_in)=$vl fall=6 from=40u
 let t = tcross_s
 set tc = $&t
 meas tran tedge_s when v(pulse)=$&half rise=1 td=$tc

@@ -1,34 +1,60 @@
 gietally hysteresis: detector thresholds on the internal node, and as a tester reads them
-* TEST = 1 throughout, so ATEST drives DET_IN through the test mux's gate.
-* 1. Static thresholds on the internal node: ATEST ramps at 1 mV/us up through the whole window
-*    where V_H can lie, then down through V_L's (VDD/2 - 60 mV to VDD/2 + 140 mV); a threshold
-*    is DET_IN where DET_OUT crosses VDD/2. The whole circuit has no DC solution while the
-*    one-shot re-fires, so the sweep is this slow ramp: the detector bench shows a 1 mV/us ramp
-*    within 0.3 mV of a DC sweep of the detector alone.
-* 2. The tester's view: ATEST ramps at 10 mV/us over the same window; a threshold is ATEST at
-*    DTEST's 50% edge, with 15 pF on DTEST (the harness's tester load).
-* test_offset_mv is the larger of the rising and falling differences from the static thresholds.
+* TEST = 1 throughout, so ATEST drives DET_IN through the test mux's gate. Two transients:
+* 1. The tester's view: ATEST ramps at 10 mV/us up then down over the window where the
+*    thresholds can lie (VDD/2 - 60 mV to VDD/2 + 140 mV); a tester's threshold is ATEST at
+*    DTEST's 50% edge, with 15 pF on DTEST (the harness's tester load). The same ramp gives
+*    first readings of the internal thresholds (DET_IN at DET_OUT's VDD/2 crossing).
+* 2. Static thresholds on the internal node: ATEST is brought fast to 15 mV short of each first
+*    reading, then ramps at 1 mV/us for 30 mV through it (up through V_H, then down through
+*    V_L). The whole circuit has no DC solution while the one-shot re-fires, so this slow ramp
+*    stands for the DC sweep: the detector bench shows a 1 mV/us ramp within 0.3 mV of a DC
+*    sweep of the detector alone, and the 10 mV/us readings lie within a few mV of the static
+*    ones, well inside the 15 mV.
+* test_offset_mv is the larger of the rising and falling differences between the tester's
+* thresholds and the static ones.
 .param trise=1u
 .include $ROOT/benches/harness.sp
 ISRC VCM IIN 0
 VTEST TEST_SRC 0 {vdd}
 .param wlo={vdd/2-0.06} whi={vdd/2+0.14}
-VATEST ATEST_SRC 0 pwl(0 {wlo} 5u {wlo} 205u {whi} 210u {whi} 410u {wlo} 420u {wlo} 440u {whi} 450u {whi} 470u {wlo})
+VATEST ATEST_SRC 0 pwl(0 {wlo} 5u {wlo} 25u {whi} 27u {whi} 47u {wlo})
 .control
 set num_threads=1
 save v(atest) v(x1.det_in) v(x1.det_out) v(dtest) v(vdd)
-tran 20n 470u 0 50n
+* ---- 1: the tester's 10 mV/us ramps ----
+tran 10n 47u 0 20n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran vh_v find v(x1.det_in) when v(x1.det_out)=$&half rise=1 from=5u to=210u
-meas tran vl_v find v(x1.det_in) when v(x1.det_out)=$&half fall=1 from=210u to=410u
-meas tran vh_test_v find v(atest) when v(dtest)=$&half rise=1 from=420u to=450u
-meas tran vl_test_v find v(atest) when v(dtest)=$&half fall=1 from=450u to=470u
+meas tran vh_test_v find v(atest) when v(dtest)=$&half rise=1 from=5u to=27u
+meas tran vl_test_v find v(atest) when v(dtest)=$&half fall=1 from=27u to=47u
+meas tran vh_first_v find v(x1.det_in) when v(x1.det_out)=$&half rise=1 from=5u to=27u
+meas tran vl_first_v find v(x1.det_in) when v(x1.det_out)=$&half fall=1 from=27u to=47u
+* values that the next transient uses are kept as control variables: vectors live in one plot
+let x = vh_test_v
+set vht = $&x
+let x = vl_test_v
+set vlt = $&x
+let x = v(atest)[0]
+set wlo = $&x
+let x = vh_first_v - 0.015
+set a1 = $&x
+let x = vh_first_v + 0.015
+set a2 = $&x
+let x = vl_first_v + 0.015
+set b1 = $&x
+let x = vl_first_v - 0.015
+set b2 = $&x
+* ---- 2: static thresholds, 1 mV/us through each first reading ----
+alter @vatest[pwl] = [ 0 $wlo 5u $wlo 6u $a1 36u $a2 37u $b1 67u $b2 ]
+tran 10n 67u 0 20n
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran vh_v find v(x1.det_in) when v(x1.det_out)=$&half rise=1 from=6u to=36u
+meas tran vl_v find v(x1.det_in) when v(x1.det_out)=$&half fall=1 from=37u to=67u
 let vh_mv = vh_v * 1000
 let vl_mv = vl_v * 1000
 let hyst_mv = (vh_v - vl_v) * 1000
-let vh_test_mv = vh_test_v * 1000
-let vl_test_mv = vl_test_v * 1000
-let test_offset_mv = max(abs(vh_test_v - vh_v), abs(vl_test_v - vl_v)) * 1000
+let vh_test_mv = $vht * 1000
+let vl_test_mv = $vlt * 1000
+let test_offset_mv = max(abs($vht - vh_v), abs($vlt - vl_v)) * 1000
 echo "vh_mv = $&vh_mv"
 echo "vl_mv = $&vl_mv"
 echo "hyst_mv = $&hyst_mv"

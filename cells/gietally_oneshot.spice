@@ -1,8 +1,8 @@
 * gietally_oneshot: the charge packet's timer. TRIG low fires PULSE_INT and PULSE for
-* T_P = C_OS*VCM/I_OS (0.5 uA ramps C_OS to VCM), then holds off t_OFF (~0.4 us) and re-fires
+* T_P = C_OS*VCM/I_OS (0.5 uA ramps C_OS to VCM), then holds off t_OFF (~0.38 us) and re-fires
 * while TRIG stays low. Ports: VDD VSS TRIG (low = fire) VCM (0.60 V) IOS ICMP (bias pins, 0.5 uA
 * pulled out of each) PULSE_INT (sink steering, ~5 fF) PULSE (pin driver, up to 15 pF).
-* Budget: T_P 1.00 us +-2% at tt, flat in VDD; comparator error <= 2%; t_OFF 300-660 ns; 2.5 uA
+* Budget: T_P 1.00 us +-2% at tt, flat in VDD; comparator error <= 2%; t_OFF 300-450 ns; 2.5 uA
 * of supply (not met: 2.9 uA at tt, oneshot bench; see the design notes).
 .subckt gietally_oneshot VDD VSS TRIG VCM IOS ICMP PULSE_INT PULSE
 
@@ -89,11 +89,15 @@ XMPF rf ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 * starving switch and reset: C_OFF is held at 0 V for the whole pulse
 XMPFS coff qd rf VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNFS coff qd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* C_OFF: t_OFF ~ C_OFF*V_trip/0.25 uA (169 fF)
-XCOFF coff VSS sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
-* threshold inverter, long: little crowbar current while C_OFF ramps through it
+* C_OFF: t_OFF ~ (C_OFF + XMPRD1's gate) * V_trip / 0.25 uA; 8.6 x 8.6 (about 150 fF) centres t_OFF
+* in 300-450 ns: 312-429 ns over the three corners and five crossings (oneshot bench)
+XCOFF coff VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+* threshold inverter nfet, long: little crowbar current while C_OFF ramps through it
 XMNRD1 rdyb coff VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPRD1 rdyb coff VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* threshold inverter pfet, 0.42/14: weak, so the trip sits below VDD/2 and follows VDD less; its
+* 50 fF of gate is a quarter of C_OFF that does not follow the MIM's spread (with a 1 um pfet
+* t_OFF spanned 300-480 ns, proportional to C_MIM x VDD)
+XMPRD1 rdyb coff VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNRD2 rdy rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPRD2 rdy rdyb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
