@@ -1,10 +1,11 @@
 # gietally: one target for each way a designer works. The benches run through signoff, which
 # supplies the kit's models, the corner and the cells; only SIGNOFF PASS is signed off.
+SHELL  := /bin/bash
 CONFIG ?= signoff/gietally.toml
 BENCH  ?= steps
 CORNER ?= tt
 
-.PHONY: help sim demo test signoff tp overrange r6 crowbar delay table clean
+.PHONY: help sim demo test signoff tp overrange r6 crowbar delay table crossings yield clean
 
 help:
 	@echo "make demo                         the converter at typical: f at 20 nA, 0.5 uA, 1.2 uA"
@@ -13,6 +14,8 @@ help:
 	@echo "make signoff                      signoff run, whole"
 	@echo "make tp | overrange | r6 | crowbar | delay   the review runs (docs/review.md)"
 	@echo "make table                        README's results table from the last signoff run"
+	@echo "make crossings                    block benches and steps at the crossings (docs/corners.md)"
+	@echo "make yield                        100 fixed seeds at tt (docs/corners.md)"
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -43,6 +46,35 @@ crowbar:
 	for c in tt slow fast; do signoff sim $(CONFIG) detector --corner $$c; done
 delay:
 	signoff sim $(CONFIG) detector_delay --corner slow
+
+# Crossings of process, passives, supply and temperature (signoff/crossings/corners.toml): each
+# leaf's block bench and the steps bench once at each, and the slow corner, crossing (a).
+# Benches run side by side, the corners of one bench one after another (they share a run folder).
+XCONFIG  := signoff/crossings/gietally_crossings.toml
+XCORNERS := slow ff_lowv ss_rclow ff_rchigh sf fs
+XBENCHES := detector oneshot refsink refsink_vdsat testmux steps
+crossings:
+	rm -rf build/crossings && mkdir -p build/crossings
+	for b in $(XBENCHES); do \
+	  ( for c in $(XCORNERS); do \
+	      flag=; [ $$b = refsink_vdsat ] && flag=--schematic; \
+	      signoff sim $(XCONFIG) $$b --corner $$c --samples 0 $$flag > build/crossings/$$b.$$c.log 2>&1 || exit 1; \
+	    done ) & \
+	done; fail=0; for b in $(XBENCHES); do wait -n || fail=1; done; exit $$fail
+	python3 docs/make_corners.py crossings build/crossings docs/corners.md
+
+# 100 fixed seeds at tt: full_scale (both supply ends), zero_input at 70 C, hysteresis and
+# test_thresholds; signoff sim runs the seeds side by side
+YIELD_SEEDS ?= 100
+yield:
+	rm -rf build/yield && mkdir -p build/yield
+	signoff sim $(CONFIG) full_scale --corner tt --samples $(YIELD_SEEDS) > build/yield/full_scale.log 2>&1
+	cp build/signoff/gietally.sim.full_scale/spec/values.csv build/yield/full_scale.csv
+	signoff sim $(CONFIG) zero_input --corner tt --samples $(YIELD_SEEDS) > build/yield/zero_input.log 2>&1
+	cp build/signoff/gietally.sim.zero_input/spec/values.csv build/yield/zero_input.csv
+	signoff sim $(CONFIG) hysteresis --corner tt --samples $(YIELD_SEEDS) > build/yield/hysteresis.log 2>&1
+	cp build/signoff/gietally.sim.hysteresis/spec/values.csv build/yield/hysteresis.csv
+	python3 docs/make_corners.py yield build/yield/full_scale.csv build/yield/zero_input.csv build/yield/hysteresis.csv docs/corners.md
 
 table:
 	python3 docs/make_table.py build/signoff/gietally/spec/values.csv README.md

@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Writes the tables of docs/corners.md (generator of those tables): the crossings and the yield.
+
+  python3 docs/make_corners.py crossings LOGDIR docs/corners.md
+      LOGDIR holds BENCH.CORNER.log, each what `signoff sim CONFIG BENCH --corner CORNER`
+      printed. One table a bench: a line a corner, a column a figure that the bench printed,
+      each value marked where it misses a limit of the project's configurations.
+  python3 docs/make_corners.py yield VALUES.csv [VALUES.csv ...] docs/corners.md
+      Each VALUES.csv is the spec/values.csv that `signoff sim ... --samples N` left. For each
+      row and condition (corner, at-values): how many seeds meet the row's limits, the worst
+      seed and its figure, mean and sigma.
+
+Limits come from the rows of signoff/*.toml and the files that they include, read where a row
+holds at every corner (a row bound to fewer corners, such as function_typical at tt, is not
+applied to a crossing). A missing file, a log without the bench's line, a figure that does not
+parse or a table with no sample stops the script with an error and a non-zero exit. Each table
+is written between its markers in the output file; nothing else there changes.
+"""
+
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# the figures that each crossing table shows, in order (the bench prints more)
+FIGURES = {
+    "detector": ["crowbar_ua", "hyst_mv", "t_ns", "t_20n_ns"],
+    "oneshot": ["t_p_ns", "t_off_ns", "t_trig_ns", "idd_ua"],
+    "refsink": ["i_sink_ua", "ratio_err_pct", "rout_gohm", "leak_iin_pa", "min_headroom_mv"],
+    "refsink_vdsat": ["min_margin_mv"],
+    "testmux": ["r_on_kohm", "leak_det_in_pa", "t_dtest_ns", "test_offset_mv"],
+    "steps": ["f_20n_khz", "f_500n_khz", "f_1200n_khz", "ratio_err_pct", "t_p_ns"],
+}
+YIELD_ROWS = ["full_scale", "zero_input", "hysteresis", "test_thresholds"]
+
+
+class CornersError(Exception):
+    """An input that cannot be read: the table is not written."""
+
+
+def rows_of(config, seen=None):
+    """Every [[spec]] row of a configuration and of the files it includes."""
+    seen = set() if seen is None else seen
+    path = (ROOT / config).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    data = tomllib.loads(path.read_text())
+    include = data.get("include", [])
+    rows = []
+    for inc in [include] if isinstance(include, str) else include:
+        rows += rows_of(inc, seen)
+    return rows + data.get("spec", [])
+
+
+def limits():
+    """figure -> list of (row name, min, max) from rows that hold at every corner."""
+    out = {}
+    seen = set()
+    for cfg in sorted((ROOT / "signoff").glob("*.toml")):
+        if cfg.name.endswith(".limits.toml"):
+            continue
+        for r in rows_of(cfg.relative_to(ROOT), seen):
+            if "corners" in r:
+                continue
+            out.setdefault(r["figure"], []).append((r["name"], r.get("min"), r.get("max")))
+    return out
+
+
+def limit_text(lo, hi):
+    return " and ".join(t for t in (f">= {lo:g}" if lo is not None else "", f"<= {hi:g}" if hi is not None else "") if t)
+
+
+def misses(value, bounds):
+    return any((lo is not None and value < lo) or (hi is not None and value > hi) for _, lo, hi in bounds)
+
+
+def parse_log(path, bench, corner):
+    """The figures of the line 'BENCH CORNER: a=1, b=2' that signoff sim printed."""
+    if not path.is_file():
+        raise CornersError(f"no log {path}")
+    head = f"{bench} {corner}:"
+    for line in path.read_text().splitlines():
+        if line.startswith(head):
+            figures = {}
+            for item in line[len(head):].split(","):
+                name, eq, value = item.strip().partition("=")
+                if not eq:
+                    raise CornersError(f"{path}: cannot read '{item.strip()}'")
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    raise CornersError(f"{path}: {name} is '{value}', not a number") from None
+            return figures
+    raise CornersError(f"{path}: no line '{head} ...' (the run printed no figures)")
+
+
+def crossings_table(logdir):
+    logdir = Path(logdir)
+    logs = sorted(logdir.glob("*.log"))
+    if not logs:
+        raise CornersError(f"no logs in {logdir}")
+    found = {}
+    for log in logs:
+        m = re.fullmatch(r"(\w+)\.(\w+)\.log", log.name)
+        if not m or m.group(1) not in FIGURES:
+            raise CornersError(f"{log}: not a BENCH.CORNER.log of a known bench")
+        found.setdefault(m.group(1), []).append(m.group(2))
+    bounds = limits()
+    out = []
+    for bench in FIGURES:
+        if bench not in found:
+            continue
+        names = FIGURES[bench]
+        out.append(f"**{bench}** (`signoff sim signoff/crossings/gietally_crossings.toml {bench} --corner C`)\n")
+        out.append("| corner | " + " | ".join(names) + " |")
+        out.append("|---" * (len(names) + 1) + "|")
+        for corner in found[bench]:
+            figs = parse_log(logdir / f"{bench}.{corner}.log", bench, corner)
+            cells = []
+            for n in names:
+                if n not in figs:
+                    raise CornersError(f"{bench} at {corner} printed no {n}")
+                b = bounds.get(f"{bench}.{n}", [])
+                text = f"{figs[n]:.4g}"
+                cells.append(f"**{text} (missed)**" if misses(figs[n], b) else text)
+            out.append(f"| {corner} | " + " | ".join(cells) + " |")
+        limit_notes = [f"{bench}.{n}: " + ", ".join(f"{row} {limit_text(lo, hi)}" for row, lo, hi in bounds[f"{bench}.{n}"])
+                       for n in names if f"{bench}.{n}" in bounds]
+        if limit_notes:
+            out.append("\nLimits applied: " + "; ".join(limit_notes) + ".")
+        out.append("")
+    return "\n".join(out)
+
+
+def stats(values):
+    n = len(values)
+    mean = sum(values) / n
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (n - 1)) if n > 1 else 0.0
+    return mean, sigma
+
+
+def worst(samples, lo, hi):
+    """The (seed, value) nearest to, or furthest past, a limit; ties go to the first seed."""
+    def margin(item):
+        v = item[1]
+        m = []
+        if lo is not None:
+            m.append(v - lo)
+        if hi is not None:
+            m.append(hi - v)
+        return min(m)
+    return min(samples, key=margin)
+
+
+def yield_table(paths):
+    spec = {r["name"]: r for r in rows_of("signoff/gietally.limits.toml")}
+    groups = {}
+    for p in paths:
+        p = Path(p)
+        if not p.is_file():
+            raise CornersError(f"no table {p}")
+        with p.open(newline="") as fh:
+            reader = csv.DictReader(fh)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise CornersError(f"{p}: not a values.csv (row, where, value)")
+            for rec in reader:
+                where = rec["where"].split()
+                if "sample" not in where or rec["row"] not in YIELD_ROWS:
+                    continue
+                i = where.index("sample")
+                try:
+                    seed = int(where[i + 1])
+                    value = float(rec["value"])
+                except (IndexError, ValueError):
+                    raise CornersError(f"{p}: cannot read {rec}") from None
+                cond = " ".join(where[:i] + where[i + 2:])
+                groups.setdefault((rec["row"], cond), []).append((seed, value))
+    if not groups:
+        raise CornersError("no mismatch samples of " + ", ".join(YIELD_ROWS))
+    out = ["| row | where | limit | seeds | pass | worst seed | its figure | mean | sigma |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for row in YIELD_ROWS:
+        for (name, cond), samples in sorted(groups.items()):
+            if name != row:
+                continue
+            r = spec[row]
+            lo, hi = r.get("min"), r.get("max")
+            values = [v for _, v in samples]
+            passed = sum(1 for v in values if not misses(v, [(row, lo, hi)]))
+            seed, wv = worst(samples, lo, hi)
+            mean, sigma = stats(values)
+            out.append(f"| {row} | {cond} | {limit_text(lo, hi)} {r.get('unit', '')} | {len(samples)} | {passed} | "
+                       f"{seed} | {wv:.4g} | {mean:.4g} | {sigma:.3g} |")
+    return "\n".join(out)
+
+
+def write_between(path, key, body, source):
+    begin, end = f"<!-- {key}:begin -->", f"<!-- {key}:end -->"
+    text = Path(path).read_text()
+    if begin not in text or end not in text:
+        raise CornersError(f"{path} has no {key} markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    note = f"<!-- written by docs/make_corners.py from {source}; do not edit by hand -->"
+    Path(path).write_text(head + begin + "\n" + note + "\n" + body.rstrip() + "\n" + end + tail)
+
+
+def main(argv):
+    if len(argv) < 3 or argv[0] not in ("crossings", "yield"):
+        raise SystemExit(__doc__)
+    try:
+        if argv[0] == "crossings":
+            if len(argv) != 3:
+                raise SystemExit(__doc__)
+            write_between(argv[2], "crossings", crossings_table(argv[1]), "the logs of make crossings")
+        else:
+            write_between(argv[-1], "yield", yield_table(argv[1:-1]), "the values.csv of make yield")
+    except CornersError as e:
+        raise SystemExit(f"make_corners: {e}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

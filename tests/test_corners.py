@@ -1,0 +1,106 @@
+"""Tests of docs/make_corners.py: tables with known answers, the worst seed picked in both
+orders, a missed limit marked, and missing or garbled inputs, which must fail."""
+
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases")
+SCRIPT = os.path.join(ROOT, "docs", "make_corners.py")
+
+
+def run(args, doc_text="x\n<!-- crossings:begin -->\n<!-- crossings:end -->\n<!-- yield:begin -->\n<!-- yield:end -->\ny\n"):
+    """Runs the generator on a scratch copy of a page with both markers; returns (result, page)."""
+    folder = tempfile.mkdtemp()
+    try:
+        page = os.path.join(folder, "corners.md")
+        with open(page, "w") as fh:
+            fh.write(doc_text)
+        res = subprocess.run([sys.executable, SCRIPT] + args + [page], capture_output=True, text=True)
+        with open(page) as fh:
+            return res, fh.read()
+    finally:
+        shutil.rmtree(folder)
+
+
+def table_line(page, first):
+    for line in page.splitlines():
+        if line.startswith(f"| {first} |"):
+            return [c.strip() for c in line.strip("|").split("|")]
+    raise AssertionError(f"no line for {first} in\n{page}")
+
+
+class Crossings(unittest.TestCase):
+    def test_known_values_and_a_miss(self):
+        res, page = run(["crossings", os.path.join(CASES, "crossings_logs")])
+        self.assertEqual(res.returncode, 0, res.stderr)
+        sf = table_line(page, "sf")
+        self.assertEqual(sf[1:5], ["0.9343", "56", "30.6", "136.4"])
+        ff = table_line(page, "ff_lowv")
+        # 2.67 uA misses the crowbar budget of 1.5 uA; 61.5 mV meets 30-80 mV
+        self.assertEqual(ff[1], "**2.67 (missed)**")
+        self.assertEqual(ff[2], "61.5")
+        self.assertTrue(page.startswith("x\n") and page.endswith("y\n"))
+
+    def test_garbled_figure_fails(self):
+        res, page = run(["crossings", os.path.join(CASES, "crossings_garbled")])
+        self.assertNotEqual(res.returncode, 0)
+        self.assertIn("not a number", res.stderr)
+
+    def test_log_without_figures_fails(self):
+        res, _ = run(["crossings", os.path.join(CASES, "crossings_noline")])
+        self.assertNotEqual(res.returncode, 0)
+
+    def test_missing_folder_fails(self):
+        res, _ = run(["crossings", os.path.join(CASES, "no_such_folder")])
+        self.assertNotEqual(res.returncode, 0)
+
+    def test_page_without_markers_fails(self):
+        res, page = run(["crossings", os.path.join(CASES, "crossings_logs")], doc_text="no markers\n")
+        self.assertNotEqual(res.returncode, 0)
+        self.assertEqual(page, "no markers\n")
+
+
+class Yield(unittest.TestCase):
+    def check(self, csv_name, worst_hyst_seed, worst_zero_seed):
+        res, page = run(["yield", os.path.join(CASES, csv_name)])
+        self.assertEqual(res.returncode, 0, res.stderr)
+        hyst = table_line(page, "hysteresis")
+        # seeds, pass, worst seed, its figure, mean, sigma: 40, 75, 55 mV against 30-80 mV;
+        # 75 mV is 5 mV from a limit, 40 mV is 10 mV: 75 is the worst, in either order
+        self.assertEqual(hyst[3:9], ["3", "3", str(worst_hyst_seed), "75", "56.67", "17.6"])
+        zero = table_line(page, "zero_input")
+        # 900, 1200, 300 pA against at most 1000 pA: one seed misses, 1200 is the worst
+        self.assertEqual(zero[1], "tt temp=70")
+        self.assertEqual(zero[3:9], ["3", "2", str(worst_zero_seed), "1200", "800", "458"])
+
+    def test_known_answers(self):
+        self.check("yield_values.csv", 2, 2)
+
+    def test_worst_in_the_other_order(self):
+        self.check("yield_values_reversed.csv", 1, 2)
+
+    def test_nominal_values_are_not_seeds(self):
+        res, page = run(["yield", os.path.join(CASES, "yield_values.csv")])
+        self.assertNotIn("| full_scale |", page)
+
+    def test_garbled_value_fails(self):
+        res, _ = run(["yield", os.path.join(CASES, "yield_garbled.csv")])
+        self.assertNotEqual(res.returncode, 0)
+
+    def test_missing_table_fails(self):
+        res, _ = run(["yield", os.path.join(CASES, "no_such.csv")])
+        self.assertNotEqual(res.returncode, 0)
+
+    def test_table_without_samples_fails(self):
+        res, _ = run(["yield", os.path.join(CASES, "short_row_table.txt")])
+        self.assertNotEqual(res.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
