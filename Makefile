@@ -4,8 +4,10 @@ SHELL  := /bin/bash
 CONFIG ?= signoff/gietally.toml
 BENCH  ?= steps
 CORNER ?= tt
+# the Python that has the klayout module (set on this machine; python3 elsewhere)
+PYTHON_EXE ?= python3
 
-.PHONY: help sim demo test signoff tp overrange r6 crowbar delay table crossings yield clean
+.PHONY: help sim demo test signoff tp overrange r6 crowbar delay table crossings yield gds clean
 
 help:
 	@echo "make demo                         the converter at typical: f at 20 nA, 0.5 uA, 1.2 uA"
@@ -14,6 +16,7 @@ help:
 	@echo "make signoff                      signoff run, whole"
 	@echo "make tp | overrange | r6 | crowbar | delay   the review runs (docs/review.md)"
 	@echo "make table                        README's results table from the last signoff run"
+	@echo "make gds                          the drawn leaves, build/gds/CELL.gds (layout/draw_core.py)"
 	@echo "make crossings                    block benches and steps at the crossings (docs/corners.md)"
 	@echo "make yield                        100 fixed seeds at tt (docs/corners.md)"
 
@@ -78,6 +81,10 @@ yield:
 
 table:
 	python3 docs/make_table.py build/signoff/gietally/spec/values.csv README.md
+
+# the analog leaves drawn by layout/draw_core.py (klayout.db); signoff/gietally_<leaf>.toml checks each
+gds:
+	$(PYTHON_EXE) layout/draw_core.py
 
 clean:
 	rm -rf build

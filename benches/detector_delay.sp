@@ -1,7 +1,7 @@
 gietally detector_delay: threshold crossing at the detector input to PULSE, at full-scale slope
 * Two transients:
 * 1. A first reading of the lower threshold: TEST = 1, ATEST ramps down at 10 mV/us from
-*    VDD/2 + 140 mV to VDD/2 - 60 mV; V_L is near DET_IN where DET_OUT falls through VDD/2.
+*    VDD/2 + 200 mV to VDD/2 - 150 mV; V_L is near DET_IN where DET_OUT falls through VDD/2.
 * 2. The static V_L of this very instance: TEST = 1, ATEST brought fast to 15 mV above the first
 *    reading, then down at 1 mV/us for 30 mV through it (the whole circuit has no DC solution
 *    while the one-shot re-fires; the detector bench shows a 1 mV/us ramp within 0.3 mV of a DC
@@ -12,14 +12,14 @@ gietally detector_delay: threshold crossing at the detector input to PULSE, at f
 .include $ROOT/benches/harness.sp
 ISRC VCM IIN pwl(0 0 40u 0 41u 1u)
 VTEST TEST_SRC 0 pwl(0 {vdd} 38u {vdd} 38.01u 0)
-VATEST ATEST_SRC 0 pwl(0 {vdd/2+0.14} 5u {vdd/2+0.14} 25u {vdd/2-0.06})
+VATEST ATEST_SRC 0 pwl(0 {vdd/2+0.2} 5u {vdd/2+0.2} 40u {vdd/2-0.15})
 .control
 set num_threads=1
 save v(x1.det_in) v(x1.det_out) v(pulse) v(vdd) v(atest)
 * ---- 1: first reading at 10 mV/us ----
-tran 10n 25u 0 20n
+tran 10n 40u 0 20n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran vl_first_v find v(x1.det_in) when v(x1.det_out)=$&half fall=1 from=5u to=25u
+meas tran vl_first_v find v(x1.det_in) when v(x1.det_out)=$&half fall=1 from=5u to=40u
 let x = v(atest)[0]
 set whi = $&x
 let x = vl_first_v + 0.015

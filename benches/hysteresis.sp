@@ -1,7 +1,7 @@
 gietally hysteresis: detector thresholds on the internal node, and as a tester reads them
 * TEST = 1 throughout, so ATEST drives DET_IN through the test mux's gate. Two transients:
 * 1. The tester's view: ATEST ramps at 10 mV/us up then down over the window where the
-*    thresholds can lie (VDD/2 - 60 mV to VDD/2 + 140 mV); a tester's threshold is ATEST at
+*    thresholds can lie (VDD/2 - 150 mV to VDD/2 + 200 mV, wide enough for the sf and fs crossings); a tester's threshold is ATEST at
 *    DTEST's 50% edge, with 15 pF on DTEST (the harness's tester load). The same ramp gives
 *    first readings of the internal thresholds (DET_IN at DET_OUT's VDD/2 crossing).
 * 2. Static thresholds on the internal node: ATEST is brought fast to 15 mV short of each first
@@ -16,18 +16,18 @@ gietally hysteresis: detector thresholds on the internal node, and as a tester r
 .include $ROOT/benches/harness.sp
 ISRC VCM IIN 0
 VTEST TEST_SRC 0 {vdd}
-.param wlo={vdd/2-0.06} whi={vdd/2+0.14}
-VATEST ATEST_SRC 0 pwl(0 {wlo} 5u {wlo} 25u {whi} 27u {whi} 47u {wlo})
+.param wlo={vdd/2-0.15} whi={vdd/2+0.2}
+VATEST ATEST_SRC 0 pwl(0 {wlo} 5u {wlo} 40u {whi} 42u {whi} 77u {wlo})
 .control
 set num_threads=1
 save v(atest) v(x1.det_in) v(x1.det_out) v(dtest) v(vdd)
 * ---- 1: the tester's 10 mV/us ramps ----
-tran 10n 47u 0 20n
+tran 10n 77u 0 20n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran vh_test_v find v(atest) when v(dtest)=$&half rise=1 from=5u to=27u
-meas tran vl_test_v find v(atest) when v(dtest)=$&half fall=1 from=27u to=47u
-meas tran vh_first_v find v(x1.det_in) when v(x1.det_out)=$&half rise=1 from=5u to=27u
-meas tran vl_first_v find v(x1.det_in) when v(x1.det_out)=$&half fall=1 from=27u to=47u
+meas tran vh_test_v find v(atest) when v(dtest)=$&half rise=1 from=5u to=42u
+meas tran vl_test_v find v(atest) when v(dtest)=$&half fall=1 from=42u to=77u
+meas tran vh_first_v find v(x1.det_in) when v(x1.det_out)=$&half rise=1 from=5u to=42u
+meas tran vl_first_v find v(x1.det_in) when v(x1.det_out)=$&half fall=1 from=42u to=77u
 * values that the next transient uses are kept as control variables: vectors live in one plot
 let x = vh_test_v
 set vht = $&x

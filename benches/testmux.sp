@@ -4,7 +4,7 @@ gietally testmux bench: gate resistance, leakage into DET_IN, DTEST edge, thresh
 * 2. Leakage into DET_IN through the off tester gate: TEST=0, DET_IN at mid-rail, ATEST at each rail.
 * 3. DTEST edges into 15 pF: TEST=1, DET_OUT driven with 1 ns edges by a source.
 * 4. test_offset_mv, as a tester reads it: TEST=1, ATEST from a tester source through 1 kOhm
-*    ramping 10 mV/us up then down over the thresholds' window (VDD/2 - 60 mV to VDD/2 + 140 mV),
+*    ramping 10 mV/us up then down over the thresholds' window (VDD/2 - 150 mV to VDD/2 + 200 mV),
 *    on a second instance with its own supply; DET_IN loaded by the detector (the schematic gietally_detector), DET_OUT loaded as in the core
 *    by the one-shot's TRIG input, DTEST by 15 pF. Each threshold is ATEST at DTEST's 50% edge
 *    against DET_IN at DET_OUT's 50% edge; the larger of rising and falling is the figure.
@@ -19,7 +19,7 @@ CT DTEST 0 15p
 * step 4 on a second instance with its own supply: TEST=1, INT parked at VSS, ATEST from the
 * tester through 1 kOhm, DET_IN into the detector, DET_OUT into the detector's real loads
 VDD2 VDD2 0 {vdd}
-VAT2 ATS2 0 pwl(0 {vdd/2-0.06} 2u {vdd/2-0.06} 22u {vdd/2+0.14} 24u {vdd/2+0.14} 44u {vdd/2-0.06})
+VAT2 ATS2 0 pwl(0 {vdd/2-0.15} 2u {vdd/2-0.15} 37u {vdd/2+0.2} 39u {vdd/2+0.2} 74u {vdd/2-0.15})
 RAT2 ATS2 ATEST2 1k
 X2 VDD2 0 VDD2 0 DET_IN2 ATEST2 DET_OUT2 DTEST2 TESTB2 gietally_testmux
 .include $ROOT/cells/gietally_detector.spice
@@ -71,7 +71,7 @@ let t = max(tr_s, tf_s)*1e9
 set tdt = $&t
 * step 4: thresholds as a tester reads them (second instance)
 save v(atest2) v(det_in2) v(det_out2) v(dtest2)
-tran 5n 44u 0 10n
+tran 5n 74u 0 10n
 meas tran vh_in_v find v(det_in2) when v(det_out2)=$l2 rise=1
 meas tran vl_in_v find v(det_in2) when v(det_out2)=$l2 fall=1
 meas tran vh_at_v find v(atest2) when v(dtest2)=$l2 rise=1

@@ -35,8 +35,4 @@ XMP_D4 DN3 DN2 VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.90 as=3.90 pd
 * pin driver: 15 pF x 1.62 V in about 30 ns needs about 1 mA at slow, 0 C
 XMN_D5 DTEST DN3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP_D5 DTEST DN3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* wire load estimates, removed once drawn
-CW_DI DET_IN VSS 5f
-CW_TB TESTB VSS 5f
 .ends gietally_testmux

@@ -1,0 +1,488 @@
+#!/usr/bin/env python3
+"""gietally's analog leaves, drawn by written coordinates with klayout.db (sky130A).
+
+    $PYTHON_EXE layout/draw_core.py [CELL ...]      writes build/gds/CELL.gds, every leaf by default
+
+One function per leaf (draw_testmux, ...) places devices and wires them by coordinates. The drawing
+functions below are shared by the leaves:
+    mos         a transistor row: fingers on shared diffusion, S/D contacts, a gate contact head
+    via         a contact/via stack between two of li, m1, m2, m3, m4
+    tap         a substrate (ptap) or well (ntap) tap, contacted up to m1
+    guard_ring  four taps around a box
+    mim_cap     cap_mim_m3_1: capm on a met3 bottom plate, via3 to a met4 top plate
+    poly_res    res_high_po: p+ poly in RPM, slotted end contacts up to m1
+    finish      bridges sub-minimum gaps in the implant, threshold and NPC layers
+All coordinates are integers in nm (the database unit), on the kit's 5 nm grid. Device sizes are
+given in um, as in the schematic.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+# ---- layers: $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp (GDS layer, datatype) ----
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44),
+    "rpm": (86, 20), "polyres": (66, 13), "capm": (89, 44),
+}
+LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+METALS = ["li", "m1", "m2", "m3", "m4"]
+
+# ---- rules (nm). Names as in the kit's periphery rules; where Magic's full deck asks more, its figure ----
+GRID = 5            # x.1b manufacturing grid
+LICON = 170         # licon.1 contact size
+LICON_SP = 170      # licon.2 contact spacing
+DIFF_LICON = 60     # licon.5a/5c diffusion enclosure of a contact (0.04, and 0.06 in one direction: 0.06 kept)
+LICON_GATE = 55     # licon.11 diffusion contact to gate
+SD = LICON + 2 * DIFF_LICON   # one S/D region, 0.29: >= LICON + 2 x LICON_GATE, and poly.7's 0.25 past a gate
+ENDCAP = 130        # poly.8 poly extension past diffusion
+BAR_GAP = 190       # gate bar to diffusion: licon.14 poly contact to diff 0.19, with the head's 0.05 it meets
+                    # Magic's 0.235 to p diffusion (licon.9 + psdm.5a)
+POLY_LICON = 80     # licon.8a poly enclosure of a contact, one direction (licon.8: 0.05 the other)
+POLY_LICON_MIN = 50
+BAR = LICON + 2 * POLY_LICON_MIN      # gate bar height: 0.27
+HEAD_OFF = 200      # head contact beyond the last S/D region: keeps the head's m1 0.17 from the strip's (m1.2)
+HEAD_M1 = 80       # the head's m1 pad past its mcon: 0.26 x 0.33 meets m1.6's area (0.083) alone
+NPC_ENC = 100       # npc enclosure of a poly contact (Magic's NPC rule)
+LI_LICON = 80       # li.5 li enclosure of a contact, one direction
+MCON = 170          # ct.1
+MCON_SP = 190       # ct.2
+M1_MCON = 30        # m1.4; m1.5: 0.06 on two adjacent sides
+M1_MCON_END = 60
+MIN_AREA = {"li": 56100, "m1": 83000, "m2": 67600, "m3": 240000, "m4": 240000}  # li.6, m1.6, m2.6, m3.6, m4.4a (nm2)
+VIA1 = 150          # via.1a
+VIA1_SP = 170       # via.2
+M1_VIA1 = 55        # via.4a; via.5a: 0.085 on two adjacent sides
+VIA_END = 85
+M2_VIA1 = 55        # m2.4; m2.5: 0.085
+VIA2 = 200          # via2.1a
+VIA2_SP = 200       # via2.2
+M2_VIA2 = 40        # via2.4; 0.085 on two adjacent sides (via2.5)
+M3_VIA2 = 65        # m3.4
+VIA3 = 200          # via3.1
+VIA3_SP = 200       # via3.2
+M3_VIA3 = 60        # via3.4; 0.09 on two adjacent sides (via3.5)
+M4_VIA3 = 65        # m4.3
+WIRE = 260          # m1/m2 wire that takes a via1 with its enclosure (via.1a + 2 x via.4a)
+REACH = VIA1 // 2 + VIA_END   # a wire ends 0.16 past the centre of its last via1 (via.5a, m2.5)
+IMP_ENC = 125       # nsd.5a/psd.5a implant enclosure of diffusion
+IMP_MIN = 380       # nsdm/psdm.1-2 width and spacing
+VT_ENC = 180        # lvtn.4b/hvtp.4 marker enclosure of a gate
+VT_MIN = 380        # lvtn.1a/lvtn.2, hvtp.1/hvtp.2
+NW_DIFF = 180       # difftap.8 nwell enclosure of p diffusion; difftap.10 of an n tap
+TAP = 410           # a tap strip: a contact with licon.7's 0.12 tap enclosure on both sides
+TAP_LICON = 120     # licon.7
+CAPM_M3 = 140       # capm.3 met3 enclosure of capm
+CAPM_VIA3 = 200     # capm.4 capm enclosure of via3 0.14 (Magic: 0.08 beyond via3's 0.06 surround); 0.2 kept
+CAPM_M4 = 100       # the top plate's m4 inside capm's edge: m4.3's 0.065 around the outer via3
+CAPM_MIN = 1000     # capm.1
+RES_CONTACT = 2000  # licon.1c: a res_high_po contact slot is 0.19 x 2.0
+RES_SLOT = 190      # licon.1b
+RES_SLOT_SP = 350   # licon.2b
+RES_POLY_SLOT = 80  # poly enclosure of the slot
+RPM_POLY = 200      # rpm.3 rpm enclosure of the resistor's poly (Magic's generator: 0.2)
+RPM_MIN = 1270      # rpm.1a
+RES_NPC = 95        # npc enclosure of the resistor's poly (Magic's generator)
+
+
+def nm(um):
+    """um to nm on the 5 nm grid."""
+    return int(round(um * 1000 / GRID)) * GRID
+
+
+def snap(value):
+    """nm down to the grid."""
+    return value // GRID * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(cell.layout().layer(*LAYER[layer])).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def label(cell, metal, text, x, y):
+    """A port: text on the metal's label layer, at a point on that metal's shape."""
+    cell.shapes(cell.layout().layer(*LABEL[metal])).insert(db.Text(text, db.Trans(x, y)))
+
+
+def wire(cell, layer, x0, y0, x1, y1, width=WIRE):
+    """A straight wire of the given width between two points on one axis."""
+    if x0 == x1:
+        box(cell, layer, x0 - width // 2, y0, x0 + width // 2, y1)
+    else:
+        box(cell, layer, x0, y0 - width // 2, x1, y0 + width // 2)
+
+
+def cut_array(cell, layer, x0, y0, x1, y1, size, space, border=0):
+    """Square cuts of one size filling a box less border, centred, on the grid. Returns their count."""
+    nx = max(0, (x1 - x0 - 2 * border - size) // (size + space) + 1)
+    ny = max(0, (y1 - y0 - 2 * border - size) // (size + space) + 1)
+    sx = x0 + snap((x1 - x0 - (nx * size + (nx - 1) * space)) // 2)
+    sy = y0 + snap((y1 - y0 - (ny * size + (ny - 1) * space)) // 2)
+    for i in range(nx):
+        for j in range(ny):
+            box(cell, layer, sx + i * (size + space), sy + j * (size + space),
+                sx + i * (size + space) + size, sy + j * (size + space) + size)
+    return nx * ny
+
+
+# ---- contact/via stack ---------------------------------------------------------------------------------
+# (cut layer, cut size, cut spacing, lower enclosure (all sides, one direction), upper enclosure (all, one))
+CUTS = {
+    ("li", "m1"): ("mcon", MCON, MCON_SP, (0, 0), (M1_MCON, M1_MCON_END)),
+    ("m1", "m2"): ("via1", VIA1, VIA1_SP, (M1_VIA1, VIA_END), (M2_VIA1, VIA_END)),
+    ("m2", "m3"): ("via2", VIA2, VIA2_SP, (M2_VIA2, VIA_END), (M3_VIA2, M3_VIA2)),
+    ("m3", "m4"): ("via3", VIA3, VIA3_SP, (M3_VIA3, 90), (M4_VIA3, M4_VIA3)),
+}
+
+
+def via(cell, x, y, lo, hi, nx=1, ny=1):
+    """A stack of cuts centred at (x, y) from metal lo up to metal hi (li, m1, m2, m3, m4), nx by ny cuts at
+    each level, with every metal's pad enclosing its cuts by the rules (longer along x on even levels, along
+    y on odd ones, so that a stack of pads alternates). Returns the top pad as (x0, y0, x1, y1)."""
+    levels = METALS[METALS.index(lo):METALS.index(hi) + 1]
+    pad = None
+    for a, b in zip(levels, levels[1:]):
+        layer, size, space, enc_lo, enc_hi = CUTS[(a, b)]
+        wx, wy = nx * size + (nx - 1) * space, ny * size + (ny - 1) * space
+        x0, y0 = x - snap(wx // 2), y - snap(wy // 2)
+        for i in range(nx):
+            for j in range(ny):
+                box(cell, layer, x0 + i * (size + space), y0 + j * (size + space),
+                    x0 + i * (size + space) + size, y0 + j * (size + space) + size)
+        for metal, (side, end) in ((a, enc_lo), (b, enc_hi)):
+            ex, ey = (end, side) if (METALS.index(metal) % 2 == 0) else (side, end)
+            if metal == "li":
+                ex, ey = 0, LI_LICON                        # li only covers mcon (ct.4)
+            dx, dy = wx + 2 * ex, wy + 2 * ey
+            if dx * dy < MIN_AREA[metal]:                   # a pad alone keeps its metal's minimum area
+                if dx >= dy:
+                    ex += -(-(MIN_AREA[metal] // dy - dx) // (2 * GRID)) * GRID
+                else:
+                    ey += -(-(MIN_AREA[metal] // dx - dy) // (2 * GRID)) * GRID
+            pad = (x0 - ex, y0 - ey, x0 + wx + ex, y0 + wy + ey)
+            box(cell, metal, *pad)
+    return pad
+
+
+# ---- transistor row -------------------------------------------------------------------------------------
+class Device:
+    """What a drawn device offers for wiring: sd, the S/D strip centres (x); y0, y1, the diffusion's y range;
+    heads, the gate heads' centres {'left'|'right': (x, y)}; x0, x1, the footprint's x range (heads included);
+    gates, each finger's left edge (x), and L."""
+
+    def __init__(self, **values):
+        self.__dict__.update(values)
+
+
+def mos(cell, kind, x, y, w, l, nf=1, vt="", head="right", bar="top"):
+    """A transistor row: nf gate fingers of w x l um on one diffusion, lower left corner at (x, y) nm.
+
+    kind 'n' (nfet_01v8) or 'p' (pfet_01v8, with its own n-well); vt '' , 'lvt' (lvtn marker, both kinds)
+    or 'hvt' (hvtp marker, pfet). Every S/D region gets licons, an li strip, mcons and an m1 strip (WIRE wide)
+    over the diffusion; the caller extends the strips to their nets. The fingers join in a poly bar on the
+    'bar' side ('top' or 'bottom'), which runs out to a contact head beyond the diffusion: 'right', 'left',
+    or 'split' (the left half of the fingers to a left head, the right half to a right head: two gate nets).
+    Each head is contacted up to an m1 pad. Returns a Device."""
+    W, L = nm(w), nm(l)
+    D = nf * L + (nf + 1) * SD
+    sign = 1 if bar == "top" else -1
+    edge = y + W if bar == "top" else y                      # the diffusion edge that faces the bar
+    bar_y0, bar_y1 = sorted((edge + sign * BAR_GAP, edge + sign * (BAR_GAP + BAR)))
+    hy0, hy1 = bar_y0 + POLY_LICON_MIN, bar_y1 - POLY_LICON_MIN  # head licon
+    box(cell, "diff", x, y, x + D, y + W)
+    box(cell, "nsdm" if kind == "n" else "psdm", x - IMP_ENC, y - IMP_ENC, x + D + IMP_ENC, y + W + IMP_ENC)
+    if kind == "p":
+        box(cell, "nwell", x - NW_DIFF - 20, y - NW_DIFF - 20, x + D + NW_DIFF + 20, y + W + NW_DIFF + 20)
+    if vt:
+        box(cell, {"lvt": "lvtn", "hvt": "hvtp"}[vt], x - VT_ENC, y - VT_ENC, x + D + VT_ENC, y + W + VT_ENC)
+    gates = [x + SD + i * (L + SD) for i in range(nf)]
+    for g in gates:
+        far = y - ENDCAP if bar == "top" else y + W + ENDCAP
+        box(cell, "poly", g, far, g + L, bar_y1 if bar == "top" else bar_y0)
+    heads = {}
+    groups = {"right": [("right", gates)], "left": [("left", gates)],
+              "split": [("left", gates[:nf // 2]), ("right", gates[nf // 2:])]}[head]
+    for side, fingers in groups:
+        if side == "right":
+            lx0 = x + D + HEAD_OFF
+            box(cell, "poly", fingers[0], bar_y0, lx0 + LICON + POLY_LICON, bar_y1)
+        else:
+            lx0 = x - HEAD_OFF - LICON
+            box(cell, "poly", lx0 - POLY_LICON, bar_y0, fingers[-1] + L, bar_y1)
+        box(cell, "licon", lx0, hy0, lx0 + LICON, hy1)
+        box(cell, "npc", lx0 - NPC_ENC, hy0 - NPC_ENC, lx0 + LICON + NPC_ENC, hy1 + NPC_ENC)
+        box(cell, "li", lx0 - LI_LICON, hy0 - 20, lx0 + LICON + LI_LICON, hy1 + 20)
+        box(cell, "mcon", lx0, hy0, lx0 + LICON, hy1)
+        cx = lx0 + LICON // 2
+        box(cell, "m1", cx - WIRE // 2, hy0 - HEAD_M1, cx + WIRE // 2, hy1 + HEAD_M1)
+        heads[side] = (cx, (hy0 + hy1) // 2)
+    sd = []
+    for j in range(nf + 1):
+        cx = x + j * (L + SD) + SD // 2
+        n = (W - 2 * DIFF_LICON - LICON) // (LICON + LICON_SP) + 1
+        span = n * LICON + (n - 1) * LICON_SP
+        y0 = y + snap((W - span) // 2)
+        for k in range(n):
+            box(cell, "licon", cx - LICON // 2, y0 + k * (LICON + LICON_SP), cx + LICON // 2, y0 + k * (LICON + LICON_SP) + LICON)
+        box(cell, "li", cx - LICON // 2, y - 20, cx + LICON // 2, y + W + 20)
+        n = (W - 2 * DIFF_LICON - MCON) // (MCON + MCON_SP) + 1
+        span = n * MCON + (n - 1) * MCON_SP
+        y0 = y + snap((W - span) // 2)
+        for k in range(n):
+            box(cell, "mcon", cx - MCON // 2, y0 + k * (MCON + MCON_SP), cx + MCON // 2, y0 + k * (MCON + MCON_SP) + MCON)
+        box(cell, "m1", cx - WIRE // 2, y, cx + WIRE // 2, y + W)
+        sd.append(cx)
+    left = x - (HEAD_OFF + LICON + POLY_LICON if "left" in heads else 0)
+    right = x + D + (HEAD_OFF + LICON + POLY_LICON if "right" in heads else 0)
+    return Device(sd=sd, y0=y, y1=y + W, heads=heads, x0=left, x1=right, gates=gates, L=L)
+
+
+# ---- taps and guard rings -----------------------------------------------------------------------------------
+def tap(cell, kind, x0, y0, x1, y1, m1=True):
+    """A tap: 'p' (ptap, psdm, ties the substrate) or 'n' (ntap, nsdm, in an n-well that encloses it by 0.18).
+    Licons fill it at licon.7's 0.12 from every edge (so neither side is under 0.41 um), li covers it, and with
+    m1 mcons and an m1 cover join it to a rail. Returns the m1 box."""
+    box(cell, "tap", x0, y0, x1, y1)
+    box(cell, "psdm" if kind == "p" else "nsdm", x0 - IMP_ENC, y0 - IMP_ENC, x1 + IMP_ENC, y1 + IMP_ENC)
+    if kind == "n":
+        box(cell, "nwell", x0 - NW_DIFF - 20, y0 - NW_DIFF - 20, x1 + NW_DIFF + 20, y1 + NW_DIFF + 20)
+    cut_array(cell, "licon", x0, y0, x1, y1, LICON, LICON_SP, TAP_LICON)
+    box(cell, "li", x0, y0, x1, y1)
+    if not m1:
+        return None
+    cut_array(cell, "mcon", x0, y0, x1, y1, MCON, MCON_SP, M1_MCON_END)
+    box(cell, "m1", x0, y0, x1, y1)
+    return (x0, y0, x1, y1)
+
+
+def guard_ring(cell, kind, x0, y0, x1, y1, width=TAP):
+    """Four taps of one kind around the box (x0, y0, x1, y1), its outer edge; the sides run full height and the
+    top and bottom between them, so no two contacts meet at a corner. Returns the four m1 boxes."""
+    return [tap(cell, kind, x0, y0, x0 + width, y1), tap(cell, kind, x1 - width, y0, x1, y1),
+            tap(cell, kind, x0 + width, y0, x1 - width, y0 + width), tap(cell, kind, x0 + width, y1 - width, x1 - width, y1)]
+
+
+# ---- MIM capacitor and poly resistor -------------------------------------------------------------------------
+def mim_cap(cell, x, y, w, l):
+    """cap_mim_m3_1 of w x l um (capm, x by y) with its lower left corner at (x, y): met3 bottom plate enclosing
+    capm by capm.3, via3 array inside capm by capm.4, met4 top plate over it. Returns (top m4 box, bottom m3
+    box); the bottom plate is reached from met3 outside capm (capm.11: unrelated met3 0.5 away at least)."""
+    W, L = nm(w), nm(l)
+    assert min(W, L) >= CAPM_MIN, "capm.1"
+    box(cell, "capm", x, y, x + W, y + L)
+    bottom = (x - CAPM_M3, y - CAPM_M3, x + W + CAPM_M3, y + L + CAPM_M3)
+    box(cell, "m3", *bottom)
+    cut_array(cell, "via3", x, y, x + W, y + L, VIA3, VIA3_SP, CAPM_VIA3)
+    top = (x + CAPM_M4, y + CAPM_M4, x + W - CAPM_M4, y + L - CAPM_M4)
+    box(cell, "m4", *top)
+    return top, bottom
+
+
+def poly_res(cell, x, y, w, l):
+    """res_high_po of w x l um, vertical, lower left corner of its body at (x, y): p+ poly in RPM and NPC with
+    the poly-resistor marker over the body, and at each end a 2 um contact region with 0.19 x 2.0 licon slots
+    (licon.1b/1c), li and m1 over mcons. Returns (bottom m1 box, top m1 box), the two terminals."""
+    W, L = nm(w), nm(l)
+    end = RES_CONTACT + RES_POLY_SLOT                       # a contact region's poly beyond the body
+    p0, p1 = y - end, y + L + end
+    box(cell, "poly", x, p0, x + W, p1)
+    box(cell, "polyres", x, y, x + W, y + L)
+    rx = max(RPM_POLY, snap((RPM_MIN - W + GRID) // 2))     # rpm.1a: at least 1.27 wide
+    box(cell, "rpm", x - rx, p0 - RPM_POLY, x + W + rx, p1 + RPM_POLY)
+    box(cell, "psdm", x - rx, p0 - RPM_POLY, x + W + rx, p1 + RPM_POLY)
+    box(cell, "npc", x - RES_NPC, p0 - RES_NPC, x + W + RES_NPC, p1 + RES_NPC)
+    n = max(1, (W - 2 * RES_POLY_SLOT + RES_SLOT_SP) // (RES_SLOT + RES_SLOT_SP))
+    sx = x + snap((W - (n * RES_SLOT + (n - 1) * RES_SLOT_SP)) // 2)
+    terminals = []
+    for c0 in (y - RES_CONTACT, y + L):                      # the slots touch the body's ends
+        for i in range(n):
+            box(cell, "licon", sx + i * (RES_SLOT + RES_SLOT_SP), c0, sx + i * (RES_SLOT + RES_SLOT_SP) + RES_SLOT, c0 + RES_CONTACT)
+        box(cell, "li", x, c0 - RES_POLY_SLOT, x + W, c0 + RES_CONTACT + RES_POLY_SLOT)
+        cx = x + W // 2
+        k = cut_array(cell, "mcon", cx - MCON // 2, c0, cx + MCON // 2, c0 + RES_CONTACT, MCON, MCON_SP, 0)
+        m1 = (cx - max(W // 2, WIRE // 2), c0 - 50, cx + max(W // 2, WIRE // 2), c0 + RES_CONTACT + 50)
+        box(cell, "m1", *m1)
+        terminals.append(m1)
+    return tuple(terminals)
+
+
+# ---- finishing -----------------------------------------------------------------------------------------------
+def finish(cell):
+    """Merge every layer, and close gaps under the minimum spacing in the implant, threshold-marker and NPC
+    layers (nsdm/psdm.1, lvtn.2, hvtp.2, npc.2) as a mask shop would; nsdm gives way to drawn psdm and the
+    other way round, so that no closed gap puts both implants on one diffusion."""
+    ly = cell.layout()
+    region = {name: db.Region(cell.shapes(ly.layer(*LAYER[name]))) for name in LAYER}
+    closed = {name: region[name].sized(half).sized(-half) for name, half in
+              (("nsdm", IMP_MIN // 2), ("psdm", IMP_MIN // 2), ("lvtn", VT_MIN // 2), ("hvtp", VT_MIN // 2), ("npc", 135))}
+    closed["nsdm"] -= region["psdm"]
+    closed["psdm"] -= region["nsdm"]
+    for name in LAYER:
+        merged = closed.get(name, region[name]).merged()
+        if name in ("licon", "mcon", "via1", "via2", "via3"):
+            continue                                         # cuts stay single squares
+        shapes = cell.shapes(ly.layer(*LAYER[name]))
+        shapes.clear()
+        shapes.insert(merged)
+
+
+# ---- gietally_testmux ---------------------------------------------------------------------------------------
+def draw_testmux(layout):
+    """The test mux: NMOS row over the VSS rail, PMOS row under the VDD rail, and between them a channel of
+    m2 tracks. Left to right: the ATEST gate and the INT gate beside DET_IN, the two TEST inverters, the NAND,
+    then the tapered DTEST driver at the far end from DET_IN. Within a column the NMOS and PMOS S/D strips
+    and gate heads lie at one x, so a drain pair or a gate pair is one straight m1 line across the channel."""
+    c = layout.create_cell("gietally_testmux")
+    G = 350                                   # between device footprints (poly.2, m1.2, difftap.3 with margin)
+    tap_y0, tap_y1 = 0, TAP                   # ptap under the VSS rail
+    NT = tap_y1 + 300 + 2000                  # top of the NMOS diffusions (widest finger 2.0 um)
+    T = [NT + 850 + 500 * k for k in range(4)]  # channel tracks, m2
+    PB = NT + 3300                            # bottom of the PMOS diffusions
+    PT = PB + 4000                            # widest PMOS finger 4.0 um
+    ntap_y0, ntap_y1 = PT + 300, PT + 300 + TAP
+    n = lambda x, w, l, nf=1, **k: mos(c, "n", x, NT - nm(w), w, l, nf, bar="top", **k)
+    p = lambda x, w, l, nf=1, **k: mos(c, "p", x, PB, w, l, nf, bar="bottom", **k)
+    up = lambda d, j, yt: wire(c, "m1", d.sd[j], d.y0, d.sd[j], yt + REACH)      # N strip up to a track
+    down = lambda d, j, yt: wire(c, "m1", d.sd[j], yt - REACH, d.sd[j], d.y1)  # P strip down to a track
+    line = lambda dn, dp, j: wire(c, "m1", dn.sd[j], dn.y0, dp.sd[j], dp.y1)    # N strip to P strip
+    gate = lambda dn, dp, s: wire(c, "m1", dn.heads[s][0], dn.heads[s][1], dp.heads[s][0], dp.heads[s][1])  # head to head
+    vss = lambda d, j: wire(c, "m1", d.sd[j], tap_y0, d.sd[j], d.y1)
+    vdd = lambda d, j: wire(c, "m1", d.sd[j], d.y0, d.sd[j], ntap_y1)
+    v1 = lambda x, y: via(c, x, y, "m1", "m2")
+    track = lambda y, xs: wire(c, "m2", min(xs) - REACH, y, max(xs) + REACH, y)
+    TESTI, TESTB, INT, DETIN = T                 # the tracks, from the NMOS side up; ATEST shares INT's height
+    ATEST = INT
+
+    # ATEST gate (2 fingers, 4/0.5 and 8/0.5): ATEST | DET_IN | ATEST; NMOS gate TESTI, PMOS gate TESTB
+    x = 500
+    ga_n, ga_p = n(x, 2.0, 0.5, 2), p(x, 4.0, 0.5, 2)
+    for j in range(3):
+        line(ga_n, ga_p, j)
+    hx, hy = ga_n.heads["right"]
+    wire(c, "m1", hx, hy, hx, TESTI + REACH)
+    v1(hx, TESTI)
+    hx, hy = ga_p.heads["right"]
+    wire(c, "m1", hx, TESTB - REACH, hx, hy)
+    v1(hx, TESTB)
+    testi_xs, testb_xs = [ga_n.heads["right"][0]], [ga_p.heads["right"][0]]
+    v1(ga_n.sd[0], ATEST), v1(ga_n.sd[2], ATEST)
+    track(ATEST, [ga_n.sd[0], ga_n.sd[2]])
+    x = ga_n.x1 + G
+
+    # INT gate, lvt (2 fingers, 2/0.15 and 6/0.35): INT | DET_IN | INT, DET_IN strips aligned; NMOS gate TESTB
+    # (head left), PMOS gate TESTI (head right)
+    gi_p_x = x + (HEAD_OFF + LICON + POLY_LICON) - nm(0.2)
+    gi_p = p(gi_p_x, 3.0, 0.35, 2, vt="lvt")
+    gi_n = n(gi_p_x + nm(0.2), 1.0, 0.15, 2, vt="lvt", head="left")
+    line(gi_n, gi_p, 1)
+    track(DETIN, [ga_n.sd[1], gi_n.sd[1]])
+    v1(ga_n.sd[1], DETIN), v1(gi_n.sd[1], DETIN)
+    for j in (0, 2):
+        up(gi_n, j, INT)
+        down(gi_p, j, INT)
+    v1(gi_n.sd[0], INT), v1(gi_n.sd[2], INT)   # the PMOS strips, 0.2 um aside, overlap these in m1 at the track
+    track(INT, [gi_n.sd[0], gi_n.sd[2]])
+    hx, hy = gi_n.heads["left"]
+    wire(c, "m1", hx, hy, hx, TESTB + REACH)
+    v1(hx, TESTB)
+    testb_xs.append(hx)
+    hx, hy = gi_p.heads["right"]
+    wire(c, "m1", hx, TESTI - REACH, hx, hy)
+    v1(hx, TESTI)
+    testi_xs.append(hx)
+    x = max(gi_p.x1, gi_n.x1) + G
+
+    # TEST inverters: TESTB = not TEST, TESTI = not TESTB
+    t1_n, t1_p = n(x, 0.42, 0.15), p(x, 0.84, 0.15)
+    vss(t1_n, 0), vdd(t1_p, 0), line(t1_n, t1_p, 1), gate(t1_n, t1_p, "right")
+    v1(t1_n.sd[1], TESTB)
+    testb_xs.append(t1_n.sd[1])
+    x = t1_n.x1 + G
+    t2_n, t2_p = n(x, 0.42, 0.15), p(x, 0.84, 0.15)
+    vss(t2_n, 0), vdd(t2_p, 0), line(t2_n, t2_p, 1), gate(t2_n, t2_p, "right")
+    v1(t2_n.sd[1], TESTI), v1(t2_n.heads["right"][0], TESTB)
+    testi_xs.append(t2_n.sd[1])
+    testb_xs.append(t2_n.heads["right"][0])
+    x = t2_n.x1 + G
+
+    # NAND: NMOS VSS | TESTI | DX | DET_OUT | DN1; PMOS VDD | TESTI | DN1 | DET_OUT | VDD. TESTI's gate faces
+    # the TEST inverters and DN1 leaves to the right, so no switching wire crosses or runs beside TESTI or TESTB
+    # (they drive the large transmission-gate gates, which would pass a kick on to DET_IN)
+    x += HEAD_OFF + LICON + POLY_LICON
+    nd_n, nd_p = n(x, 0.42, 0.15, 2, head="split"), p(x, 0.42, 0.15, 2, head="split")
+    vss(nd_n, 0), vdd(nd_p, 0), vdd(nd_p, 2)
+    gate(nd_n, nd_p, "left"), gate(nd_n, nd_p, "right")
+    v1(nd_n.heads["left"][0], TESTI)
+    testi_xs.append(nd_n.heads["left"][0])
+    up(nd_n, 2, TESTB), down(nd_p, 1, TESTB)                 # DN1 on TESTB's height, right of TESTB's end
+    v1(nd_n.sd[2], TESTB), v1(nd_p.sd[1], TESTB)
+    x = nd_n.x1 + G
+
+    # driver: x1 (1.68/3.36), x4 (4 x 1.68 / 4 x 3.36), pin driver (4 x 2 / 4 x 4); gate heads on the left, so
+    # each stage's drains reach the next gate by one m1 bar across the channel
+    x += HEAD_OFF + LICON + POLY_LICON
+    d3_n, d3_p = n(x, 1.68, 0.15, head="left"), p(x, 3.36, 0.15, head="left")
+    vss(d3_n, 0), vdd(d3_p, 0), line(d3_n, d3_p, 1), gate(d3_n, d3_p, "left")
+    v1(d3_n.heads["left"][0], TESTB)
+    track(TESTB, [nd_p.sd[1], d3_n.heads["left"][0]])        # DN1, crossing only the DET_OUT line
+    x = d3_n.x1 + G + HEAD_OFF + LICON + POLY_LICON
+    d4_n, d4_p = n(x, 1.68, 0.15, 4, head="left"), p(x, 3.36, 0.15, 4, head="left")
+    for j in (0, 2, 4):
+        vss(d4_n, j), vdd(d4_p, j)
+    line(d4_n, d4_p, 1), line(d4_n, d4_p, 3), gate(d4_n, d4_p, "left")
+    mid = (NT + PB) // 2
+    wire(c, "m1", d3_n.sd[1] - WIRE // 2, mid, d4_n.heads["left"][0] + WIRE // 2, mid)       # DN2
+    x = d4_n.x1 + G + HEAD_OFF + LICON + POLY_LICON
+    d5_n, d5_p = n(x, 2.0, 0.15, 4, head="left"), p(x, 4.0, 0.15, 4, head="left")
+    for j in (0, 2, 4):
+        vss(d5_n, j), vdd(d5_p, j)
+    line(d5_n, d5_p, 1), line(d5_n, d5_p, 3), gate(d5_n, d5_p, "left")
+    wire(c, "m1", d4_n.sd[1] - WIRE // 2, mid, d5_n.heads["left"][0] + WIRE // 2, mid)       # DN3
+    wire(c, "m1", d5_n.sd[1] - WIRE // 2, mid, d5_n.sd[3] + WIRE // 2, mid)                  # DTEST
+    width = d5_n.x1 + 500
+
+    track(TESTI, testi_xs), track(TESTB, testb_xs)
+
+    # rails: ptap and VSS below, ntap and VDD above, each the cell's full width
+    tap(c, "p", 0, tap_y0, width, tap_y1)
+    tap(c, "n", 0, ntap_y0, width, ntap_y1)
+    box(c, "nwell", -NW_DIFF - 20, PB - 500, width + NW_DIFF + 20, ntap_y1 + NW_DIFF + 20)
+    box(c, "nsdm", 0, tap_y1 + IMP_ENC, width, NT + IMP_ENC)          # NMOS row implant, abutting the ptap's
+    box(c, "psdm", 0, PB - IMP_ENC, width, ntap_y0 - IMP_ENC)         # PMOS row implant, abutting the ntap's
+
+    # ports, each on its metal
+    label(c, "m1", "VSS", width // 2, (tap_y0 + tap_y1) // 2)
+    label(c, "m1", "VDD", width // 2, (ntap_y0 + ntap_y1) // 2)
+    label(c, "m1", "TEST", t1_n.heads["right"][0], (NT + PB) // 2)
+    label(c, "m2", "INT", (gi_n.sd[0] + gi_n.sd[2]) // 2, INT)
+    label(c, "m1", "DET_IN", gi_n.sd[1], (NT + PB) // 2)
+    label(c, "m1", "ATEST", ga_n.sd[0], (NT + PB) // 2)
+    label(c, "m1", "DET_OUT", nd_n.heads["right"][0], (NT + PB) // 2)
+    label(c, "m1", "DTEST", (d5_n.sd[1] + d5_n.sd[3]) // 2, (NT + PB) // 2)
+    label(c, "m1", "TESTB", t1_n.sd[1], (NT + PB) // 2)
+    finish(c)
+    return c
+
+
+LEAVES = {"gietally_testmux": draw_testmux}
+
+
+def main(names):
+    out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+    os.makedirs(out, exist_ok=True)
+    for name in names or LEAVES:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = LEAVES[name](layout)
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        layout.write(os.path.join(out, f"{name}.gds"), options)
+        bbox = cell.dbbox()
+        print(f"{name}: {bbox.width():.2f} x {bbox.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
