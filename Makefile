@@ -7,7 +7,7 @@ CORNER ?= tt
 # the Python that has the klayout module (set on this machine; python3 elsewhere)
 PYTHON_EXE ?= python3
 
-.PHONY: help sim demo test signoff tp overrange r6 crowbar delay table crossings yield gds clean
+.PHONY: help sim demo test signoff tp overrange r6 crowbar delay table crossings yield gds layout-png clean
 
 help:
 	@echo "make demo                         the converter at typical: f at 20 nA, 0.5 uA, 1.2 uA"
@@ -17,6 +17,7 @@ help:
 	@echo "make tp | overrange | r6 | crowbar | delay   the review runs (docs/review.md)"
 	@echo "make table                        README's results table from the last signoff run"
 	@echo "make gds                          the drawn leaves, build/gds/CELL.gds (layout/draw_core.py)"
+	@echo "make layout-png                   docs/layout.png, the drawn leaves side by side"
 	@echo "make crossings                    block benches and steps at the crossings (docs/corners.md)"
 	@echo "make yield                        100 fixed seeds at tt (docs/corners.md)"
 
@@ -85,6 +86,9 @@ table:
 # the analog leaves drawn by layout/draw_core.py (klayout.db); signoff/gietally_<leaf>.toml checks each
 gds:
 	$(PYTHON_EXE) layout/draw_core.py
+
+layout-png: gds
+	$(PYTHON_EXE) docs/make_layout_png.py build/gds docs/layout.png
 
 clean:
 	rm -rf build
