@@ -6,17 +6,19 @@
 * of supply (not met: 2.9 uA at tt, oneshot bench; see the design notes).
 .subckt gietally_oneshot VDD VSS TRIG VCM IOS ICMP PULSE_INT PULSE
 
-*** bias: the two pins, each a diode PMOS; long L for low lambda, wide for a low Vsg (pin headroom)
-* I_OS diode: 0.5 uA pulled out by the reference sink; its copy sets the ramp. 8/16 (128 um2):
-* sigma(V_T) about 0.5 mV, so the diode-to-ramp copy adds about 0.7% (1 sigma) to the packet
-XMOD IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+*** bias: the two pins, each a diode PMOS; long L for low lambda
+* I_OS diode: 0.5 uA pulled out by the reference sink; its copy sets the ramp. 40/8 (320 um2): W/L 5
+* for a low V_SG (1.10 V at slow, where 8/16 took 1.25 V), so that IOS sits high enough for the
+* sink's IOS cascode and mirror to keep 100 mV over V_DSAT; the area holds the diode-to-ramp copy
+* at 0.78% (1 sigma, 30 seeds at tt, as with 8/16)
+XMOD IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * I_CMP diode: 0.5 uA pulled out by the reference sink; biases the comparator
 XMCD ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 *** ramp: a current-starved inverter charges C_OS with a cascoded copy of I_OS
 * ramp source, same size as the diode: 1:1 copy of I_OS; its match to the diode sets the packet
-XMPR rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cascode, lvt with its gate on IOS: holds rs ~0.6 V below VDD so I_ramp does not follow VDD
+XMPR rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* cascode, lvt with its gate on IOS: holds rs ~0.46 V below VDD at slow so I_ramp does not follow VDD
 XMPC rc IOS rs VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * starving switch, minimum: small source node, little charge dumped on C_OS at the start
 XMPS ramp ctl rc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,9 +27,9 @@ XMPS ramp ctl rc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMND rc ctl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch, short and 1 um wide: C_OS to 0.1% in a few ns (spec 200 ns)
 XMNS ramp ctl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* C_OS: T_P = C_OS*VCM/I_OS plus the comparator and logic delay; 772 fF nominal sets T_P = 1.00 us
+* C_OS: T_P = C_OS*VCM/I_OS plus the comparator and logic delay; 19.46 x 19.46 sets T_P = 1.00 us
 * in the loop at typical (steps bench, tt, schematic: 249.9 kHz at 0.5 uA)
-XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=19.65 l=19.65
+XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=19.46 l=19.46
 * wire load estimate, removed once drawn
 CW_RAMP ramp VSS 3f
 

@@ -15,7 +15,7 @@ make_patch() {  # out, cell file, sed expression, header text
   rm -rf "$tmp"
 }
 make_patch tests/faults/f1_cos_quarter.patch cells/gietally_oneshot.spice \
-  's/^\(XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1\) w=19.65 l=19.65/\1 w=9.83 l=9.83/' \
+  's/^\(XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1\) w=19.46 l=19.46/\1 w=9.73 l=9.73/' \
   'Deliberate test bug (fault F1): C_OS drawn at a quarter of its area, a slip in w and l.
 The packet falls to about a quarter and the rate at 0.5 uA rises to about 1 MHz, so the
 function_typical row must fail. signoff applies it to a copy of the project.'
