@@ -1,7 +1,9 @@
 # gietally: design notes
 
 Each design failure met while building the circuit: what failed, its cause, its fix. Figures
-name their run (bench, corner, view). All views here are schematic: nothing is drawn yet.
+name their run (bench, corner, view). Views are schematic unless a note says extracted. The
+crossings named here are those of signoff/crossings/corners.toml (ff_lowv, ss_rclow,
+ff_rchigh, sf, fs).
 
 ## Whole circuit
 
@@ -81,6 +83,22 @@ name their run (bench, corner, view). All views here are schematic: nothing is d
 - A cross-coupled comparator was rejected: fast enough only with an offset sigma of 10-15 mV.
 - The first off-time was 304 ns (the long-L inverter trips near 0.75 V): C_OFF 169 fF gives
   363-433 ns.
+- **t_OFF left 300-450 ns at the crossings: 299.6 ns at ss_rclow, 480 ns at ff_rchigh**
+  (oneshot bench; 365-393 ns at the three corners). Cause: t_OFF = C_OFF V_trip / I, with V_trip
+  near VDD/2 and C_OFF a MIM, so t_OFF followed C_MIM x VDD (ratio 1.6 between the two ends),
+  against the 1.5 that 300-450 ns allows. Fix: the threshold inverter's pfet 0.42/1 became
+  0.42/14: weak, so the trip sits lower and follows VDD less, and its 50 fF of gate is a quarter
+  of C_OFF that does not follow the MIM's spread; C_OFF 9.2 to 8.6 um. Attempts on the way
+  (oneshot bench, eight corners): pfet 0.42/4, 293-438 ns; 0.42/8, 310-446 ns; 0.42/8 with C_OFF
+  9.05 um, 301-433 ns; 0.42/14 with C_OFF 8.6 um, 312-429 ns (kept).
+- **The I_OS diode left the sink's IOS cascode in triode at slow** (20 mV of V_DS at ss, 1.62 V,
+  0 C, once the refsink bench loaded IOS with a copy of this diode). Cause: the 8/16 diode took
+  V_SG = 1.25 V at slow, putting IOS at 0.37 V, where the cascode and its unit need about 0.51 V
+  for 100 mV over V_DSAT each. Fix: diode and ramp copy 40/8 (V_SG 1.10 V at slow); the copy's
+  mismatch stays 0.78% (1 sigma, 30 seeds at tt, a scratch deck of diode and copy), where 32/8
+  gave 0.87%, 16/8 1.14% and 32/4 1.32%. The shorter L lowered the ramp copy's current
+  (its V_SD is 0.46 V against the diode's 1.1 V): T_P rose 1.9% at tt, and C_OS was retrimmed
+  from 19.65 to 19.46 um (steps, tt: 245.3 kHz at 0.5 uA before, 249.9 after).
 
 - **Still open: the one-shot's supply is over its 2.5 uA budget** (2.87 / 2.73 / 3.69 uA at
   tt / slow / fast, oneshot bench at 500 kHz; printed by the budget_oneshot_supply row). Its
@@ -93,9 +111,54 @@ name their run (bench, corner, view). All views here are schematic: nothing is d
 
 - The output resistance was 0.75 GOhm (1 GOhm wanted) with L = 1 cascodes and 0.2 V across the
   low-voltage cascode resistor: the mirror's own r_o was low at 0.3 V of V_DS. Cascodes at
-  L = 4 and 150 kOhm (0.3 V) give 1.2-1.5 GOhm (refsink bench, all corners).
+  L = 4 and a 160 um res_high_po (0.32 V at tt) gave 1.2-1.5 GOhm at the three corners
+  (refsink bench), but 0.41 GOhm at the ff_rchigh crossing (next note).
+- **The bench could not see the bias headroom**: it held IOS, ICMP and IB with ideal sources at
+  VDD - 0.7 V. Fix: each pin sinks out of a copy of the diode that really sits on it (the
+  one-shot's I_OS and I_CMP diodes, the integrator's lvt 8/4), headroom is printed from node
+  voltages, and V_DSAT comes from a schematic-only bench (refsink_vdsat), since device probes void
+  a run on an extracted leaf. It then showed the IOS cascode with 20 mV of V_DS at slow (see the
+  one-shot's I_OS diode above) and the ICMP cascode at 0 mV over V_DSAT.
+- **Output resistance 0.41 GOhm at ff_rchigh.** Cause: X0 rested mostly on the resistor's drop,
+  which spreads about 20% with the res corner and temperature; X0 reached 458 mV and left the sink
+  cascode 47 mV over V_DSAT. Fix: cascodes of W/L 16 at L = 4 (V_GS 0.14-0.17 V below the
+  mirror's, V_DSAT 49-61 mV) and 100 kOhm: X0 0.31-0.40 V, 1.32-2.18 GOhm over corners and
+  crossings. Tried: 130 kOhm alone (107 mV, 1.13 GOhm); cascodes twice as wide with 110 kOhm
+  (120 mV, 1.24 GOhm); four times with 80 kOhm (1.04 GOhm at ff_lowv); six or eight times
+  (no better).
+- **ICMP's cascode had no room at slow** (ICMP at 0.48 V). Fix: the I_CMP unit drives its pin
+  directly (300 mV over V_DSAT at slow); I_CMP then follows V(ICMP) by about 0.3% per 100 mV
+  (+1.1% at tt), which only biases the comparator.
+- **Printed, not fixed: the I_SINK/I_OS ratio's mismatch is over its budget.** 10 seeds at tt give
+  sigma 0.79% (refsink bench), 3 sigma about 2.4% against 2%; the first cut's comment claimed
+  1.5%. The architecture fixes the unit at 2/20 in a common-centroid array of twelve; full scale
+  over seeds stays far inside its 25% row.
 
 ## Test mux
 
 - R_on was 31.7 kOhm at mid-rail at slow with regular devices: lvt devices in the integrator
   path give 3.5 kOhm (testmux bench, slow).
+- **The testmux bench's threshold window missed the detector's thresholds at the sf crossing**
+  (V_L 823 mV against a window from VDD/2 - 60 mV = 840 mV; every measure failed). Cause: the
+  P/N skew moves the Schmitt trigger's thresholds by up to 140 mV from VDD/2. Fix: every bench
+  that ramps through the thresholds (testmux, hysteresis, detector_delay) sweeps VDD/2 - 150 mV
+  to VDD/2 + 200 mV.
+
+## Layout (layout/draw_core.py)
+
+- **nwell.1 at the test mux's ends** (both decks). Cause: the ntap's own well stuck out 0.2 um past
+  the row's well, leaving slivers under 0.84 um. Fix: the row's well spans the tap's well.
+- **test_offset_mv rose from 0.05 / 0.34 / 0.07 mV (schematic) to 0.89 / 0.38 / 1.00 mV on the
+  first extracted test mux** (tt / slow / fast, testmux bench). Cause: DET_OUT's and DN1's wires
+  crossed or ran beside TESTB and TESTI (0.25 and 0.59 fF extracted); at DET_OUT's edge TESTB and
+  TESTI jumped by about 3 mV and the large ATEST gate passed a 1 mV kick onto DET_IN at the very
+  instant the bench reads it. Fix: the NAND is mirrored so its TESTI gate faces the inverters and
+  DN1 leaves to the right; the driver stages have their gate heads on the left and join by m1
+  bars, so no switching wire meets TESTB or TESTI: 0.20 / 0.10 / 0.24 mV after.
+- **rpm.1a**: a res_high_po of w = 0.35 under a 1.27 um RPM. Fix: poly_res grows RPM to 1.27 um.
+- **m1.6**: an unwired gate head's m1 pad (0.26 x 0.29 um) under 0.083 um2. Fix: 0.33 um tall.
+- **m4.3**: the MIM's m4 top plate 0.06 um around its outer via3 (0.065 needed). Fix: via3 0.2 um
+  inside capm, m4 0.1 um inside.
+- The kit's KLayout deck skips most front-end rules; Magic's full deck checks poly contact to
+  p-diffusion (0.235 um), lvt spacing to other transistors (0.36 / 0.415 um) and that every
+  n-well has a metal-connected tap, so the drawing functions hold those from the start.
