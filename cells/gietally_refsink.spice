@@ -84,8 +84,10 @@ XMCO IOS IREF XO VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 p
 * then follows V(ICMP) - X0 by about 0.3% per 100 mV (+1.1% at tt, +1.6% at fast): only a comparator bias
 XMK1 ICMP B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load estimates, removed once drawn
-CW_S S VSS 10f
-CW_P P VSS 2f
-CW_Q Q VSS 2f
+* ---- dummy units of the mirror array: gate, source and drain on VSS, so they carry no current (LVS drops them
+* as shorted dummies, here and in the layout); listed so that schematic and layout hold the same devices
+* dummy at the array's bottom end, beside XMK1: the end unit sees a neighbour at the array's pitch, as every unit does
+XMD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dummy at the array's top end, beside a reference unit, for the same reason
+XMD2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends gietally_refsink

@@ -467,7 +467,196 @@ def draw_testmux(layout):
     return c
 
 
-LEAVES = {"gietally_testmux": draw_testmux}
+# ---- gietally_refsink ---------------------------------------------------------------------------------------
+# The mirror array, bottom to top: one letter a 2/20 unit, named by its drain (A reference X0, S I_SINK XS,
+# B I_B XB, O I_OS XO, K I_CMP ICMP), D a dummy (gate, source, drain on VSS), - an empty place. Every group but
+# K has its centroid on O, and the I_SINK units are O's nearest neighbours; dropping a unit is a letter to '-'.
+REFSINK_ARRAY = "D K A B A S S O S S A B A D"
+REFSINK_DRAIN = {"A": "X0", "S": "XS", "B": "XB", "O": "XO", "K": "ICMP"}
+
+
+def draw_refsink(layout):
+    """The reference sink. Left to right: the bias resistor (four 25 um segments of res_high_po in a
+    serpentine, on its own beside the substrate tap), the mirror array (one column of identical 2/20 units,
+    one above the other, every unit the same way up and between two others at one pitch, so that an x gradient
+    is common to all and a y gradient cancels in each group's centroid), the gate line B through the units' gate
+    heads and one m1 track for each drain net, then the cascodes (XMC0 at the bottom, far from the logic; XMCB
+    and XMCO; XMCS at the top), and over XMCS the steering pair and its make-before-break logic, so that S is
+    XMCS's drain bar and one short m2 riser. A p-tap ring surrounds the cell, with tap columns either side of
+    the array and a tap row between the cascode rows (LU.2). Unit drains reach their tracks by m2 jogs; the
+    cascodes' sources and the two resistor ends reach theirs by m2 runs at heights clear of the jogs."""
+    c = layout.create_cell("gietally_refsink")
+    v1 = lambda x, y: via(c, x, y, "m1", "m2")
+    m1v = lambda x, y0, y1: wire(c, "m1", x, y0, x, y1)
+    m2h = lambda y, xs: wire(c, "m2", min(xs) - REACH, y, max(xs) + REACH, y)
+
+    def cross(y, x_from, x_to):            # an m2 run between two m1 points at one height, a via at each end
+        v1(x_from, y), v1(x_to, y), m2h(y, [x_from, x_to])
+
+    # ---- floorplan (nm) ----
+    WB, HB = 68310, 43400                  # the cell, p-tap ring included
+    RX, RY, RL = 1500, 3000, 25            # resistor: first segment's body corner; segment length (um)
+    PX = 6900                              # inner p-tap column between resistor and array
+    AX, AY, PITCH = 7700, 1000, 3000       # array: units' diffusion left edge, the lowest unit, the pitch
+    XC = AX + 24800                        # cascodes' diffusion left edge (their gate heads on the IREF line)
+    YC = (1500, 14500, 24500)              # cascode rows: XMC0; XMCB and XMCO; XMCS (8 um fingers)
+    XL = XC + 8000                         # the logic's left edge, over XMCS and well away from B and X0
+    BX = AX + 20580 + HEAD_OFF + LICON // 2       # units' gate heads: the B line
+    TX = {net: AX + 21900 + 500 * i for i, net in enumerate(("X0", "XS", "XB", "XO", "ICMP"))}
+    IX = XC - HEAD_OFF - LICON // 2               # the IREF line, through the cascodes' gate heads
+    track_ys = {net: [] for net in TX}
+    jogs, runs = [], []                    # heights of the units' drain jogs, and of other m2 runs over the tracks
+
+    # ---- p-tap ring (VSS), with taps kept 0.3 um apart at the corners and joined on m1 ----
+    tap(c, "p", 0, 0, WB, TAP), tap(c, "p", 0, HB - TAP, WB, HB)
+    for x in (0, WB - TAP):
+        tap(c, "p", x, TAP + 300, x + TAP, HB - TAP - 300)
+        box(c, "m1", x, 0, x + TAP, HB)
+    for x in (PX, AX + 21200):             # inner columns, either side of the array (LU.2: 15 um to a tap)
+        tap(c, "p", x, TAP + 300, x + TAP, HB - TAP - 300)
+        box(c, "m1", x, 0, x + TAP, HB)
+    tap(c, "p", XC + 200, YC[0] + 9800, WB - TAP - 300, YC[0] + 9800 + TAP)   # a row between the cascode rows
+    box(c, "m1", XC + 200, YC[0] + 9800, WB - TAP, YC[0] + 9800 + TAP)
+
+    # ---- mirror array: one column of units, drains on the right, gate heads right of them on the B line ----
+    units = REFSINK_ARRAY.split()
+    heads = []
+    for k, u in enumerate(units):
+        y = AY + k * PITCH
+        if u == "-":
+            continue
+        d = mos(c, "n", AX, y, 2, 20, 1, head="right", bar="top")
+        hx, hy = d.heads["right"]
+        if u == "D":                       # dummy: drain and gate head to the ring on m1
+            low = k < len(units) // 2
+            box(c, "m1", d.sd[1] - WIRE // 2, 0 if low else y, hx + WIRE // 2, hy + 165 if low else HB)
+            continue
+        heads.append(hy)
+        net = REFSINK_DRAIN[u]
+        cross(y + 1000, d.sd[1], TX[net])  # the drain's jog to its track
+        track_ys[net].append(y + 1000)
+        jogs.append(y + 1000)
+    box(c, "m1", PX, 0, AX + SD // 2 + WIRE // 2, HB)  # the sources' VSS bar over the inner tap column
+    m1v(BX, min(heads) - 165, max(heads) + 165)        # B: every unit's gate head on one line
+
+    # ---- cascodes: sources (even strips) down to a bar under the row, drains (odd) up over the gate bar ----
+    def cascode(x, y, nf):
+        d = mos(c, "n", x, y, 8, 4, nf, head="left", bar="top")
+        for j, sx in enumerate(d.sd):
+            m1v(sx, y - 600, y + 8000) if j % 2 == 0 else m1v(sx, y, y + 8960)
+        box(c, "m1", d.sd[0] - WIRE // 2, y - 600, d.sd[-1] + WIRE // 2, y - 340)
+        box(c, "m1", d.sd[1] - WIRE // 2, y + 8700, d.sd[-2] + WIRE // 2, y + 8960)
+        return d
+    mc0 = cascode(XC, YC[0], 8)                        # XMC0 64/4: B to X0
+    mcb = cascode(XC, YC[1], 4)                        # XMCB 32/4: IB to XB
+    mco = cascode(XC + 18500, YC[1], 2)                # XMCO 16/4: IOS to XO
+    mcs = cascode(XC, YC[2], 8)                        # XMCS 64/4: S to XS
+    for d, net, y in ((mc0, "X0", YC[0] + 5000), (mcb, "XB", YC[1] + 1000), (mco, "XO", YC[1] + 4000),
+                      (mcs, "XS", YC[2] + 3000)):      # each source to its track, between the jogs' heights
+        cross(y, d.sd[0], TX[net])
+        track_ys[net].append(y)
+        runs.append(y)
+    for net, ys in track_ys.items():
+        m1v(TX[net], min(ys) - 1000, max(ys) + 1000)
+    cross(YC[0] + 8830, BX, mc0.sd[1])                 # XMC0's drain bar to B
+    runs.append(YC[0] + 8830)
+    hx, hy = mco.heads["left"]
+    cross(hy, IX, hx)                                  # XMCO's gate to the IREF line
+    m1v(IX, mc0.heads["left"][1] - 165, mcs.heads["left"][1] + 165)
+
+    # ---- bias resistor: four segments joined on m1 (bottom 1-2, 3-4; top 2-3); IREF at 1's top, B at 4's ----
+    segs = [poly_res(c, RX + 1270 * i, RY, 0.35, RL) for i in range(4)]
+    for a, b, end in ((0, 1, 0), (2, 3, 0), (1, 2, 1)):
+        box(c, "m1", segs[a][end][0], segs[a][end][1], segs[b][end][2], segs[a][end][3])
+    rx = lambda i: (segs[i][1][0] + segs[i][1][2]) // 2
+    cross(RY + nm(RL) + 400, rx(3), BX)                # B, between two jogs' heights
+    cross(RY + nm(RL) + 1500, rx(0), IX)               # IREF, over the array to the cascode gates
+    runs += [RY + nm(RL) + 400, RY + nm(RL) + 1500]
+    gap = WIRE + 140                                   # m2.2 between two runs over the tracks
+    assert all(abs(r - j) >= gap for r in runs for j in jogs), "an m2 run meets a drain jog"
+    assert all(b - a >= gap for a, b in zip(sorted(runs), sorted(runs)[1:])), "two m2 runs meet"
+
+    # ---- steering pair and make-before-break logic: NMOS row over a VSS rail, PMOS row under a VDD rail ----
+    G = 350
+    rail_y0 = YC[2] + 8960 + 340                      # VSS rail, clear of XMCS's drain bar (S)
+    NT = rail_y0 + TAP + 300 + 1000                    # top of the NMOS diffusions (the switches, 1 um)
+    LV = [NT + 850 + 500 * k for k in range(4)]        # channel tracks (m2): ONB and Q; P; ON; QD
+    YZ = NT + 1600                                     # height of the NAND outputs' and the short links' m1
+    PB = NT + 3300                                     # bottom of the PMOS diffusions
+    ntap_y0 = PB + 420 + 300
+    x = XL
+
+    def column(w_n, l, nf, head, pmos=True):
+        nonlocal x
+        x += HEAD_OFF + LICON + POLY_LICON if head in ("left", "split") else 0
+        dn = mos(c, "n", x, NT - nm(w_n), w_n, l, nf, head=head, bar="top")
+        dp = mos(c, "p", x, PB, 0.42, l, nf, head=head, bar="bottom") if pmos else None
+        x = dn.x1 + G
+        return dn, dp
+
+    def nand(dn, dp):                      # NMOS VSS | mid | out; PMOS VDD | out | VDD; out joined at YZ
+        m1v(dn.sd[0], rail_y0, dn.y1)
+        for j in (0, 2):
+            m1v(dp.sd[j], dp.y0, ntap_y0 + TAP)
+        m1v(dn.sd[2], dn.y0, YZ + WIRE // 2), m1v(dp.sd[1], YZ - WIRE // 2, dp.y1)
+        wire(c, "m1", dp.sd[1] - WIRE // 2, YZ, dn.sd[2] + WIRE // 2, YZ)
+        for s in ("left", "right"):
+            m1v(dn.heads[s][0], dn.heads[s][1], dp.heads[s][1])
+        return dn
+
+    def inverter(dn, dp):
+        m1v(dn.sd[0], rail_y0, dn.y1), m1v(dp.sd[0], dp.y0, ntap_y0 + TAP)
+        m1v(dn.sd[1], dn.y0, dp.y1), m1v(dn.heads["left"][0], dn.heads["left"][1], dp.heads["left"][1])
+        return dn
+
+    na = nand(*column(0.42, 0.15, 2, "split"))         # ONB = NAND(PULSE_INT, TESTB): TESTB at VSS's side
+    i0 = inverter(*column(0.42, 0.15, 1, "left"))      # ON = not ONB
+    npn = nand(*column(0.42, 0.15, 2, "split"))        # P = NAND(ONB, QD): QD at VSS's side
+    sw = column(1.0, 0.5, 2, "split", pmos=False)[0]   # XMSWI (IIN, P, S) | XMSWD (S, Q, VCM)
+    pd1 = inverter(*column(0.42, 0.5, 1, "left"))      # PDB = not P
+    pd2 = inverter(*column(0.42, 0.5, 1, "left"))      # PD = not PDB
+    nq = nand(*column(0.42, 0.15, 2, "split"))         # Q = NAND(ON, PD): PD at VSS's side
+    qd1 = inverter(*column(0.42, 0.5, 1, "left"))      # QDB = not Q
+    qd2 = inverter(*column(0.42, 0.5, 1, "left"))      # QD = not QDB
+    for a, b in ((pd1, pd2), (pd2, nq), (qd1, qd2)):   # PDB, PD, QDB: out line to the next gate line on m1
+        wire(c, "m1", a.sd[1] - WIRE // 2, YZ, b.heads["left"][0] + WIRE // 2, YZ)
+    m1v(sw.heads["left"][0], sw.heads["left"][1], LV[1] + REACH)     # P and Q up from the switches' heads
+    m1v(sw.heads["right"][0], sw.heads["right"][1], LV[0] + REACH)
+    for y, xs in ((LV[0], [na.sd[2], i0.heads["left"][0], npn.heads["right"][0]]),         # ONB
+                  (LV[0], [sw.heads["right"][0], nq.sd[2], qd1.heads["left"][0]]),        # Q
+                  (LV[1], [npn.sd[2], sw.heads["left"][0], pd1.heads["left"][0]]),        # P
+                  (LV[2], [i0.sd[1], nq.heads["right"][0]]),                              # ON
+                  (LV[3], [npn.heads["left"][0], qd2.sd[1]])):                            # QD
+        m2h(y, xs)
+        for xv in xs:
+            v1(xv, y)
+    v1(sw.sd[1], YC[2] + 8830), v1(sw.sd[1], NT - 500)  # S: XMCS's drain bar up to the switches' common source
+    wire(c, "m2", sw.sd[1], YC[2] + 8830 - REACH, sw.sd[1], NT - 500 + REACH)
+    lx0, lx1 = XL - 600, x + 400
+    tap(c, "p", lx0, rail_y0, WB - TAP - 300, rail_y0 + TAP)
+    box(c, "m1", WB - TAP - 300, rail_y0, WB - TAP, rail_y0 + TAP)
+    tap(c, "n", lx0, ntap_y0, lx1, ntap_y0 + TAP)
+    box(c, "nwell", lx0 - NW_DIFF - 20, PB - 500, lx1 + NW_DIFF + 20, ntap_y0 + TAP + NW_DIFF + 20)
+
+    # ---- ports and the inner nets the bench reads, each on its metal ----
+    label(c, "m1", "VSS", WB // 2, TAP // 2)
+    label(c, "m1", "VDD", (lx0 + lx1) // 2, ntap_y0 + TAP // 2)
+    label(c, "m1", "IREF", IX, YC[1])
+    label(c, "m1", "IIN", sw.sd[0], NT - 500)
+    label(c, "m1", "VCM", sw.sd[2], NT - 500)
+    label(c, "m1", "PULSE_INT", na.heads["right"][0], YZ)
+    label(c, "m1", "TESTB", na.heads["left"][0], YZ)
+    label(c, "m1", "IOS", mco.sd[1], YC[1] + 8830)
+    label(c, "m1", "IB", mcb.sd[1], YC[1] + 8830)
+    label(c, "m1", "ICMP", TX["ICMP"], track_ys["ICMP"][0])
+    for net in ("X0", "XS", "XB", "XO"):
+        label(c, "m1", net, TX[net], track_ys[net][0])
+    label(c, "m1", "S", mcs.sd[1], YC[2] + 8830)
+    finish(c)
+    return c
+
+
+LEAVES = {"gietally_testmux": draw_testmux, "gietally_refsink": draw_refsink}
 
 
 def main(names):

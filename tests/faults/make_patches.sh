@@ -25,3 +25,9 @@ make_patch tests/faults/f2_cc_tenth.patch cells/gietally_integrator.spice \
 The loop'"'"'s unity-gain frequency rises about tenfold, past the OTA'"'"'s output pole, and the
 integrator loop loses its phase margin, so the ota_phase_margin row must fail. signoff
 applies it to a copy of the project.'
+make_patch tests/faults/f3_refsink_finger.patch layout/draw_core.py \
+  's/^REFSINK_ARRAY = "D K A B A S S O S S A B A D"/REFSINK_ARRAY = "D K A B A S S O S - A B A D"/' \
+  'Deliberate test bug (fault F3): one I_SINK unit of the reference sink'"'"'s mirror array (the outer one
+above I_OS) is not drawn; its place in the array is left empty. make gds still draws the leaf, but
+the I_SINK mirror then has three 2/20 units (w = 6 after merging) against the schematic'"'"'s four
+(w = 8), so LVS must fail. signoff applies it to a copy of the project.'
