@@ -56,7 +56,8 @@ XMN_Q1 Q ON NQ1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMN_Q2 NQ1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP_Q1 Q ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP_Q2 Q PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* overlap delays, two inverters each; L = 0.5 makes the overlap a few ns at fast
+* overlap delays, two inverters each, L = 0.5: P and Q overlap 0.6-1.1 ns at their VDD/2 crossings
+* (extracted, 1.62 V, fast and slow; a scratch transient of the leaf)
 XMN_PD1 PDB P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP_PD1 PDB P VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN_PD2 PD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
