@@ -12,11 +12,19 @@ VIIN IIN 0 0.6
 VVCM VCM 0 0.6
 VPI PULSE_INT 0 {vdd}
 VTB TESTB 0 {vdd}
-* I_OS load: the one-shot's XMOD, pfet_01v8 40/8 (its gate also drives the ramp copy: no DC)
-XLOS DOS DOS VLD VLD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* I_OS load: the one-shot's XMOD, eight pfet_01v8 5/8 fingers (its gate also drives the ramp copy: no DC)
+XLOS1 DOS DOS VLD VLD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLOS2 DOS DOS VLD VLD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLOS3 DOS DOS VLD VLD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLOS4 DOS DOS VLD VLD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLOS5 DOS DOS VLD VLD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLOS6 DOS DOS VLD VLD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLOS7 DOS DOS VLD VLD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLOS8 DOS DOS VLD VLD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 VIOS DOS IOS 0
-* I_CMP load: the one-shot's XMCD, pfet_01v8 8/4
-XLCMP DCMP DCMP VLD VLD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* I_CMP load: the one-shot's XMCD, two pfet_01v8 4/4 fingers
+XLCMP1 DCMP DCMP VLD VLD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLCMP2 DCMP DCMP VLD VLD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VICMP DCMP ICMP 0
 * I_B load: the integrator's XMPB, pfet_01v8_lvt 8/4
 XLB DB DB VLD VLD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

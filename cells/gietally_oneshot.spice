@@ -7,17 +7,35 @@
 .subckt gietally_oneshot VDD VSS TRIG VCM IOS ICMP PULSE_INT PULSE
 
 *** bias: the two pins, each a diode PMOS; long L for low lambda
-* I_OS diode: 0.5 uA pulled out by the reference sink; its copy sets the ramp. 40/8 (320 um2): W/L 5
-* for a low V_SG (1.10 V at slow, where 8/16 took 1.25 V), so that IOS sits high enough for the
-* sink's IOS cascode and mirror to keep 100 mV over V_DSAT; the area holds the diode-to-ramp copy
-* at 0.78% (1 sigma, 30 seeds at tt, as with 8/16)
-XMOD IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* I_CMP diode: 0.5 uA pulled out by the reference sink; biases the comparator
-XMCD ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* I_OS diode: 0.5 uA pulled out by the reference sink; its copy sets the ramp. 40/8 (320 um2) in all:
+* W/L 5 for a low V_SG (1.09 V at slow, where 8/16 took 1.25 V), so that IOS sits high enough for the
+* sink's IOS cascode and mirror to keep 100 mV over V_DSAT; the area holds the diode-to-ramp copy at
+* 0.78% (1 sigma, 30 seeds at tt, as with 8/16). Written as the eight 5/8 fingers that are drawn
+* (interleaved with the ramp copy's), so that each finger takes its own model bin and mismatch draw
+XMOD1 IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOD2 IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOD3 IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOD4 IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOD5 IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOD6 IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOD7 IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMOD8 IOS IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* I_CMP diode: 0.5 uA pulled out by the reference sink; biases the comparator. Two 4/4 fingers, as
+* drawn: the same model bin as the tail's and the off-timer's 4/4 fingers, so the copies keep their ratio
+XMCD1 ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCD2 ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *** ramp: a current-starved inverter charges C_OS with a cascoded copy of I_OS
-* ramp source, same size as the diode: 1:1 copy of I_OS; its match to the diode sets the packet
-XMPR rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* ramp source, same size as the diode: 1:1 copy of I_OS; its match to the diode sets the packet. Eight
+* 5/8 fingers, as drawn
+XMPR1 rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPR2 rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPR3 rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPR4 rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPR5 rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPR6 rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPR7 rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPR8 rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode, lvt with its gate on IOS: holds rs ~0.46 V below VDD at slow so I_ramp does not follow VDD
 XMPC rc IOS rs VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * starving switch, minimum: small source node, little charge dumped on C_OS at the start
@@ -34,9 +52,11 @@ XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=19.46 l=19.46
 CW_RAMP ramp VSS 3f
 
 *** comparator: lvt PMOS pair, ramp against VCM, mirror load, NMOS gain stage
-* tail, two copies of I_CMP (1 uA): gm of the pair sets the comparator's lag behind the ramp
-XMT1 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT2 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail, two copies of I_CMP (1 uA), four 4/4 fingers as drawn: gm of the pair sets the comparator's lag behind the ramp
+XMT1 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4 tail ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair, lvt, 8 um2 each for a ~2 mV offset sigma; weak inversion for the most gm per uA
 XM1 x1 ramp tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 x2 VCM tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -5,7 +5,7 @@
 * I_SINK/I_OS within 2% (3 sigma; about 2.4% from 10 seeds), output resistance >= 1 GOhm,
 * leakage into IIN <= 40 pA at 70 C; bias legs 3 uA of VDD. Headroom: the mirror drains (X0,
 * XS, XO, XB) sit at V_DSAT + 130-188 mV and the sink cascode at V_DSAT + 135-224 mV over all
-* corners and crossings, the IOS cascode at V_DSAT + 119 mV or more (refsink_vdsat bench).
+* corners and crossings, the IOS cascode at V_DSAT + 132 mV or more (refsink_vdsat bench).
 .subckt gietally_refsink VDD VSS IREF IIN VCM PULSE_INT TESTB IOS ICMP IB
 
 * ---- reference leg: IREF (cascode gates) through R to B (mirror gates)
@@ -76,9 +76,9 @@ XMCB IB IREF XB VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps
 * IOS, 1 unit = 0.5 uA to the one-shot's ramp: the packet's other mirror side
 XMO1 XO B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * IOS cascode, same density as XMC0 so XO = XS and the ratio holds. 100 mV over V_DSAT on it and on its
-* unit needs IOS at about 0.51 V at slow: the one-shot's 40/8 diode puts IOS there (an 8/16 diode held it
-* at 0.37 V, and this cascode in triode); 119 mV over V_DSAT at slow, 132 mV or more at the other corners
-* and crossings (refsink_vdsat bench)
+* unit needs IOS at about 0.51 V at slow: the one-shot's 40/8 diode (eight 5/8 fingers) puts IOS at
+* 0.54 V there (an 8/16 diode held it at 0.37 V, and this cascode in triode); 132 mV over V_DSAT at slow,
+* more at every other corner and crossing (refsink_vdsat bench)
 XMCO IOS IREF XO VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * ICMP, 1 unit = 0.5 uA to the one-shot's comparator, no cascode: its 8/4 diode puts ICMP at 0.48 V at slow,
 * where a cascode at the common X0 kept 73 mV over its V_DSAT; alone, the unit keeps 0.30 V over V_DSAT. I_CMP
