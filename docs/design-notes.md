@@ -159,6 +159,36 @@ ff_rchigh, sf, fs).
 - **m1.6**: an unwired gate head's m1 pad (0.26 x 0.29 um) under 0.083 um2. Fix: 0.33 um tall.
 - **m4.3**: the MIM's m4 top plate 0.06 um around its outer via3 (0.065 needed). Fix: via3 0.2 um
   inside capm, m4 0.1 um inside.
+- **LU.2 in Magic (n-diffusion over 15 um from a p-tap, 7 marks) in the reference sink.** Cause: the
+  right ends of the 20 um units were 21 um from the only tap column, and the middle cascode row
+  15.2 um from both the ring and the logic rail. Fix: a p-tap column between the B line and the
+  tracks, and a p-tap row between the cascode rows.
+- **LVS: IREF lacked its cascode gates and its resistor end.** Cause: the IREF label sat below the
+  end of its line, on no metal. Fix: the label on the line.
+- **The extracted bias resistor reads about 3 kOhm high** (IREF 5-6 mV up, X0 4 mV, refsink bench):
+  Magic extracts four res_high_po_0p35 segments of 25 um, each with its end resistance, where the
+  schematic has one generic 100 um res_high_po. The mirror drains gain 4 mV of headroom and the sink
+  cascode loses 4 mV; left as it is.
+- **capm.11 in Magic (12 marks) on the one-shot's MIMs.** Cause: a narrow m3 tab from each bottom
+  plate to its VSS via had edges of its own within 1.34 um of capm. Fix: the bottom plate runs at
+  its full width down onto the VSS rail.
+- **The one-shot's ramp node read 41 fF of wiring, 38 fF of it to VSS (about 5% of C_OS)**
+  (extracted). Cause: Magic keeps capm on a plane of its own and extracts all m4 over the bottom
+  plate as m4-m3 overlap (84 aF/um2 and 70 aF/um of edge) on top of the MIM device, though in
+  silicon the capm electrode, at the top plate's potential, shields it. Fix: mim_cap_strap contacts
+  the top plate by one m4 strap of four via3 on the side facing its wiring: ramp 5.0 fF, coff
+  5.7 fF (was 15.4).
+- **t_OFF moved from 385 to 479 ns at tt when the I_CMP diode was drawn as two 4/4 fingers**
+  (oneshot bench, extracted against schematic). Cause: the kit's models are binned by W: the
+  schematic's 8/4 diode and the off-timer's 4/4 copy sat in different bins and the copy carried
+  0.312 uA, where two 4/4 fingers give the true 0.25 uA. Fix: the schematic lists the diode, the
+  tail and the I_OS pair as the fingers that are drawn, so that schematic and layout simulate the
+  same bins; C_OFF was retrimmed on the extracted leaf.
+- **The comparator's lag grew from 10.9 to 16.8 mV on the first extracted one-shot** (ramp_end_mv,
+  oneshot bench, tt). Cause: wiring on d2 (1.33 fF against the 0.5 fF estimate), co, x2 and ctl,
+  found by removing each net's wiring in turn. Fix: a spare track between ctl and VCM and a lowered
+  n-well step for the cascodes, so d1, d2 and co cross half the channel: 16.2 mV. Still over the
+  2% budget (12 mV); T_P is trimmed by C_OS in the loop, so the lag moves only its spread.
 - The kit's KLayout deck skips most front-end rules; Magic's full deck checks poly contact to
   p-diffusion (0.235 um), lvt spacing to other transistors (0.36 / 0.415 um) and that every
   n-well has a metal-connected tap, so the drawing functions hold those from the start.
