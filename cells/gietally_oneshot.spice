@@ -36,6 +36,12 @@ XMPR5 rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps
 XMPR6 rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPR7 rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPR8 rs IOS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* dummies, gate, drain and source on VDD: one at each end of both mirror rows (drawn as a cross-coupled
+* quad of 5/8 fingers), so that every XMOD and XMPR finger sees the same diffusion and poly on both sides
+XMDU1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDU2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDU3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMDU4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascode, lvt with its gate on IOS: holds rs ~0.46 V below VDD at slow so I_ramp does not follow VDD
 XMPC rc IOS rs VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * starving switch, minimum: small source node, little charge dumped on C_OS at the start
@@ -48,8 +54,6 @@ XMNS ramp ctl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * C_OS: T_P = C_OS*VCM/I_OS plus the comparator and logic delay; 19.46 x 19.46 sets T_P = 1.00 us
 * in the loop at typical (steps bench, tt, schematic: 249.9 kHz at 0.5 uA)
 XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=19.46 l=19.46
-* wire load estimate, removed once drawn
-CW_RAMP ramp VSS 3f
 
 *** comparator: lvt PMOS pair, ramp against VCM, mirror load, NMOS gain stage
 * tail, two copies of I_CMP (1 uA), four 4/4 fingers as drawn: gm of the pair sets the comparator's lag behind the ramp
@@ -71,8 +75,6 @@ XMN2 d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=2 ad=0.261 as=0.261 pd=2.38 p
 XMCS co d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * its load, an eighth of I_CMP: flows only after the trip, until C_OS is reset
 XMCL co ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire load estimate, removed once drawn
-CW_D2 d2 VSS 0.5f
 
 *** logic: TRIG low and ready sets the latch, the comparator resets it
 * TRIG buffer: tn high asks for a pulse

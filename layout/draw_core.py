@@ -3,13 +3,14 @@
 
     $PYTHON_EXE layout/draw_core.py [CELL ...]      writes build/gds/CELL.gds, every leaf by default
 
-One function per leaf (draw_testmux, ...) places devices and wires them by coordinates. The drawing
+One function per leaf (draw_testmux, draw_oneshot, ...) places devices and wires them by coordinates. The drawing
 functions below are shared by the leaves:
     mos         a transistor row: fingers on shared diffusion, S/D contacts, a gate contact head
     via         a contact/via stack between two of li, m1, m2, m3, m4
     tap         a substrate (ptap) or well (ntap) tap, contacted up to m1
     guard_ring  four taps around a box
     mim_cap     cap_mim_m3_1: capm on a met3 bottom plate, via3 to a met4 top plate
+    mim_cap_strap  the same, its top plate contacted by one m4 strap (what Magic extracts is then the device)
     poly_res    res_high_po: p+ poly in RPM, slotted end contacts up to m1
     finish      bridges sub-minimum gaps in the implant, threshold and NPC layers
 All coordinates are integers in nm (the database unit), on the kit's 5 nm grid. Device sizes are
@@ -279,6 +280,35 @@ def mim_cap(cell, x, y, w, l):
     top = (x + CAPM_M4, y + CAPM_M4, x + W - CAPM_M4, y + L - CAPM_M4)
     box(cell, "m4", *top)
     return top, bottom
+
+
+def mim_cap_strap(cell, x, y, w, l, side="right", at=None, cuts=0):
+    """cap_mim_m3_1 as mim_cap draws it, but its top plate contacted along one side only: a column ('left' or
+    'right') or a row ('bottom' or 'top') of via3 under one m4 strap, the rest of the capm electrode bare. Magic
+    keeps capm on a plane of its own and extracts all m4 over the bottom plate as m4-m3 overlap (84 aF/um2 and
+    70 aF/um of edge) on top of the MIM device, which in silicon the capm electrode, at the top plate's potential,
+    shields: a full plate on a 19.65 um cap reads 37 fF more than its device, a strap the side's length about
+    3 fF, a strap of four cuts 0.3 fF. With cuts, the line holds that many cuts centred at 'at' (nm along the
+    side); without, it runs the side's length. The electrode spreads the current. Returns (strap m4 box, bottom
+    m3 box)."""
+    W, L = nm(w), nm(l)
+    assert min(W, L) >= CAPM_MIN, "capm.1"
+    box(cell, "capm", x, y, x + W, y + L)
+    bottom = (x - CAPM_M3, y - CAPM_M3, x + W + CAPM_M3, y + L + CAPM_M3)
+    box(cell, "m3", *bottom)
+    e = 2 * CAPM_VIA3 + VIA3                                 # one line of cuts, capm.4 inside the capm's edge
+    lo, hi = (y, y + L) if side in ("left", "right") else (x, x + W)
+    if cuts:
+        half = (cuts * VIA3 + (cuts - 1) * VIA3_SP) // 2 + CAPM_VIA3
+        assert lo <= at - half and at + half <= hi, "the strap lies on the capm"
+        lo, hi = at - half, at + half
+    col = {"left": (x, lo, x + e, hi), "right": (x + W - e, lo, x + W, hi),
+           "bottom": (lo, y, hi, y + e), "top": (lo, y + L - e, hi, y + L)}[side]
+    cut_array(cell, "via3", *col, VIA3, VIA3_SP, CAPM_VIA3)
+    d = CAPM_VIA3 - M4_VIA3                                  # the strap: m4.3 around the cuts
+    inner = (col[0] + d, col[1] + d, col[2] - d, col[3] - d)
+    box(cell, "m4", *inner)
+    return inner, bottom
 
 
 def poly_res(cell, x, y, w, l):
@@ -656,7 +686,342 @@ def draw_refsink(layout):
     return c
 
 
-LEAVES = {"gietally_testmux": draw_testmux, "gietally_refsink": draw_refsink}
+# ---- gietally_oneshot ---------------------------------------------------------------------------------------
+def draw_oneshot(layout):
+    """The one-shot. C_OS on the left, full height, its top plate's tab landing on the ramp node. Right of it, in
+    one n-well under two VDD rails, a band of bias rows: the I_CMP block (diode and tail, L = 4) and the I_OS
+    mirror (diode XMOD and ramp copy XMPR, L = 16) as a cross-coupled quad, each row dummy | A | head | B | dummy,
+    the second row B | A. Under the band a strip like the test mux's: NMOS row over the VSS rail, a channel of
+    m2 tracks, PMOS row under the middle VDD rail. Left to right: the ramp switches beside C_OS, the lvt input
+    pair (B A | A B on one axis, the ramp's head shared in the middle), cascodes and mirror load, the gain stage,
+    then the logic (comparator buffer, latch, ramp control, off-timer with C_OFF over it, set gate, TRIG buffer,
+    PULSE_INT chain) and the PULSE driver at the far end. Bias lanes: I_OS and the ramp copy's drain (rs) in m2
+    above the top rail, I_CMP in m3 in the band's middle; no wire but a device's own crosses a mirror gate."""
+    c = layout.create_cell("gietally_oneshot")
+    # C_OS, the packet's capacitor: one pair of numbers (um), as XCOS in the schematic. T_P = C_OS * VCM / I_OS
+    # plus the comparator and logic delay; 19.65 x 19.65 (772 fF) sets T_P = 1.00 us at tt. Its right and lower
+    # edges stay in place, so a smaller C_OS shrinks towards the ramp's tab.
+    COS_W = COS_L = 19.65
+    COFF_W = COFF_L = 8.6     # C_OFF, the off-timer's, as XCOFF in the schematic (about 150 fF)
+    G = 350                   # between device footprints (poly.2, m1.2, difftap.3 with margin)
+
+    # ---- heights (nm) ----
+    tap_y0, tap_y1 = 0, TAP                     # ptap and VSS rail
+    NT = tap_y1 + 300 + 1680                    # top of the NMOS diffusions (widest finger 1.68)
+    T = [NT + 850 + 500 * k for k in range(6)]  # channel tracks, m2
+    CTL, COFFT, VCMT, RAMPT = T[:4]             # the comparator's inputs a track away from ctl
+    QT, QBT, SBT = T[3:]                        # the latch's, right of the comparator
+    PB = NT + 4200                              # bottom of the PMOS diffusions
+    PT = PB + 4000                              # widest PMOS finger 4.0
+    mr_y0, mr_y1 = PT + 300, PT + 300 + TAP     # middle VDD rail (ntap)
+    U2 = mr_y1 + 300                            # band, lower row (W = 4, gate bar on top)
+    U1 = U2 + 4000 + 1400                       # band, upper row (gate bar below): the heads face each other
+    tr_y0, tr_y1 = U1 + 4000 + 300, U1 + 4000 + 300 + TAP   # top VDD rail
+    MB = (U2 + 4000 + U1) // 2                  # middle of the band: the I_CMP lane (m3), the rs crossing (m2)
+    LANE_IOS, LANE_RS = (tr_y0 + tr_y1) // 2, tr_y1 + 295    # m2 lanes over and above the top rail
+    Y_MID = NT + 2100                           # m1 links between neighbouring columns
+    Y_JOG = NT + 800                            # m1 jogs of outputs whose N and P strips differ in x
+    TAILY = PT - 300                            # m3 join of the pair's tail strips
+
+    def n(x, w, l, nf=1, **k):                  # NMOS row, top-aligned at NT
+        return mos(c, "n", x, NT - nm(w), w, l, nf, **k)
+
+    def p(x, w, l, nf=1, **k):                  # PMOS row, bottom-aligned at PB, gate bar below
+        return mos(c, "p", x, PB, w, l, nf, bar="bottom", **k)
+
+    def vl(layer, x, y0, y1, w=WIRE):           # vertical wire, ends exactly at y0 and y1
+        box(c, layer, x - w // 2, min(y0, y1), x + w // 2, max(y0, y1))
+
+    def hl(layer, y, x0, x1, w=WIRE):           # horizontal wire, ends covering verticals of width w
+        box(c, layer, min(x0, x1) - w // 2, y - w // 2, max(x0, x1) + w // 2, y + w // 2)
+
+    def v1(x, y):
+        via(c, x, y, "m1", "m2")
+
+    def vss(d, j):
+        vl("m1", d.sd[j], tap_y0, d.y1)
+
+    def vdd(d, j):                              # strip row's PMOS up to the middle rail
+        vl("m1", d.sd[j], d.y0, mr_y1)
+
+    def gate(dn, dp, side):                     # N head to P head, one x
+        assert dn.heads[side][0] == dp.heads[side][0]
+        vl("m1", dn.heads[side][0], dn.heads[side][1], dp.heads[side][1])
+
+    def out(dn, dp, jn, jp):                    # N strip to P strip, straight or by a jog at Y_JOG
+        if dn.sd[jn] == dp.sd[jp]:
+            vl("m1", dn.sd[jn], dn.y0, dp.y1)
+        else:
+            vl("m1", dn.sd[jn], dn.y0, Y_JOG + WIRE // 2)
+            hl("m1", Y_JOG, dn.sd[jn], dp.sd[jp])
+            vl("m1", dp.sd[jp], Y_JOG - WIRE // 2, dp.y1)
+        return dp.sd[jp]
+
+    def link(x0, x1):                           # output line to the next column's gate line
+        hl("m1", Y_MID, x0, x1)
+
+    def inv(x, wn, wp, ln=0.15, lp=0.15, nf=1, head="left"):
+        dn, dp = n(x, wn, ln, nf, head=head), p(x, wp, lp, nf, head=head)
+        for j in range(0, nf + 1, 2):
+            vss(dn, j), vdd(dp, j)
+        outs = [out(dn, dp, j, j) for j in range(1, nf + 1, 2)]
+        if nf > 1:
+            link(outs[0], outs[-1])
+        gate(dn, dp, head)
+        return dn, dp, outs[0]
+
+    def plate_to_vss(bot):                     # a MIM's bottom plate, its full width, down onto the VSS rail: no m3
+        box(c, "m3", bot[0], tap_y0, bot[2], bot[1])   # edge of its own within capm.11's 1.34 um of the capm
+        for k in range((bot[2] - bot[0] - 1000) // 1500 + 1):
+            via(c, bot[0] + 500 + k * 1500, (tap_y0 + tap_y1) // 2, "m1", "m3")
+
+    def after(*devs, head=True):                # x of the next column
+        return max(d.x1 for d in devs) + G + (HEAD_OFF + LICON + POLY_LICON if head else 0)
+
+    # ---- C_OS: right edge XC1, bottom edge YC0 ----
+    XC1, YC0 = 20150, 1125
+    cos_top, cos_bot = mim_cap_strap(c, XC1 - nm(COS_W), YC0, COS_W, COS_L, "right", RAMPT, 4)  # strap at the tab
+    plate_to_vss(cos_bot)
+
+    # ---- ramp switches: XMPS over XMNS (ramp strips in line), XMND sharing XMNS's head, XMPC (lvt) over XMND ----
+    xr = 21800                     # the ramp strip's m3 island keeps capm.11's 1.34 um from C_OS
+    mns = n(xr, 1.0, 0.15, head="right")                       # XMNS reset switch: ramp | VSS
+    mnd = n(xr + 730 + 570, 0.42, 0.15, head="left")           # XMND idle dump: VSS | rc
+    mps = p(xr, 0.42, 0.15, head="right")                      # XMPS starving switch: ramp | rc
+    mpc = p(mnd.sd[1] - SD // 2, 1.0, 0.5, vt="lvt", head="right")   # XMPC cascode: rc | rs, gate IOS
+    assert mns.heads["right"] == mnd.heads["left"] and mps.heads["right"][0] == mns.heads["right"][0]
+    vl("m1", mns.sd[0], mns.y0, mps.y1)                        # ramp
+    vss(mns, 1), vss(mnd, 0)
+    gate(mns, mps, "right")                                     # ctl
+    vl("m1", mnd.sd[1], mnd.y0, mpc.y1)                        # rc, XMND to XMPC
+    vl("m1", mps.sd[1], mps.y0, PB + 850)                      # rc, XMPS over its own diffusion to XMPC
+    hl("m1", PB + 720, mps.sd[1], mpc.sd[0])
+    ramp_x = mns.sd[0]
+    stack = via(c, ramp_x, RAMPT, "m1", "m4")                  # C_OS's top plate lands on the ramp strip
+    hl("m4", RAMPT, cos_top[0], stack[2], 300)
+    v1(mns.heads["right"][0], CTL)
+
+    # ---- input pair, lvt: B A | A B, the ramp's head shared in the middle, VCM's at the ends ----
+    xa = xr + 4000
+    pa = p(xa, 2.0, 2.0, 2, vt="lvt", head="split")            # x2 | B | tail | A | x1
+    pb = p(pa.sd[-1] + SD // 2 + 2 * HEAD_OFF + LICON, 2.0, 2.0, 2, vt="lvt", head="split")  # x1 | A | tail | B | x2
+    assert pa.heads["right"] == pb.heads["left"]
+    rx = pa.heads["right"][0]
+    vl("m1", rx, RAMPT, pa.heads["right"][1]), v1(rx, RAMPT)
+    hl("m2", RAMPT, ramp_x, rx)                                 # ramp: switches to the pair
+    for hx, hy in (pa.heads["left"], pb.heads["right"]):        # VCM
+        vl("m1", hx, VCMT, hy), v1(hx, VCMT)
+    hl("m2", VCMT, pa.heads["left"][0], pb.heads["right"][0])
+    y_x1, y_x2 = PB + 2400, PB + 3400
+    vl("m1", pa.sd[2], pa.y1, y_x1 + WIRE // 2), vl("m1", pb.sd[0], pb.y1, y_x1 + WIRE // 2)
+    hl("m1", y_x1, pa.sd[2], pb.sd[0])                          # x1 bridge over the ramp's head
+    for x in (pa.sd[0], pb.sd[2]):                              # x2
+        vl("m1", x, pa.y1, y_x2), v1(x, y_x2)
+    for x in (pa.sd[1], pb.sd[1]):                              # tail, up in m3
+        via(c, x, PB + 1000, "m1", "m3")
+        vl("m3", x, PB + 1000, TAILY + 150, 300)
+
+    # ---- cascodes (gates on VSS), mirror load (gate bar below, head shared), gain stage, its load ----
+    xn1 = xa + 10000
+    mn1 = mos(c, "n", xn1, NT - 1000, 1.0, 2.0, 1, head="right", bar="bottom")      # XMN1: VSS | d1
+    mn2 = mos(c, "n", xn1 + 2580 + 570, NT - 1000, 0.9, 2.0, 1, head="left", bar="bottom")  # XMN2: VSS | d2
+    assert mn1.heads["right"] == mn2.heads["left"]
+    mcs = n(mn2.x1 + 2 * HEAD_OFF + LICON, 1.0, 0.5, vt="lvt", head="left")    # XMCS: VSS | co, gate d2
+    # the cascodes and the gain stage's load sit low, just above ctl's track (the only one under them), in a step
+    # of the n-well: d1, d2 and co cross half the channel
+    PBC = NT + 1400
+    pc = lambda x, w, l, **k: mos(c, "p", x, PBC, w, l, 1, bar="bottom", **k)
+    mc1 = pc(mn1.sd[1] - 785, 0.42, 0.35, vt="lvt", head="left")   # XMC1: x1 | d1, its d1 over XMN1's
+    mc2 = pc(mn2.sd[1] - 785, 0.42, 0.35, vt="lvt", head="left")   # XMC2: x2 | d2, its d2 over XMN2's
+    mcl = pc(mcs.sd[1] - SD // 2, 1.0, 4.0, head="left")            # XMCL: co | VDD, gate ICMP
+    box(c, "nwell", mc1.x0 - 400, PBC - 600, mcl.x1 + NW_DIFF + 20, PB)
+    assert mc1.sd[1] == mn1.sd[1] and mc2.sd[1] == mn2.sd[1] and mcl.sd[0] == mcs.sd[1]
+    vl("m1", mn1.sd[1], mn1.heads["right"][1] - WIRE // 2, mc1.y1)   # d1
+    hl("m1", mn1.heads["right"][1], mn1.sd[1], mn1.heads["right"][0])  # XMN1's drain to the shared gate head
+    vl("m1", mn2.sd[1], mn2.y0, mc2.y1)                             # d2
+    hl("m1", mcs.heads["left"][1], mn2.sd[1], mcs.heads["left"][0])   # d2 to the gain stage's gate
+    vss(mn1, 0), vss(mn2, 0), vss(mcs, 0)
+    for d in (mc1, mc2):                                             # cascode gates straight down to VSS
+        vl("m1", d.heads["left"][0], tap_y0, d.heads["left"][1])
+    vl("m1", mcs.sd[1], mcs.y0, mcl.y1)                              # co
+    vdd(mcl, 1)
+    v1(mc1.sd[0], PBC + 210), vl("m2", mc1.sd[0], PBC + 210, y_x1), hl("m2", y_x1, rx, mc1.sd[0])    # x1
+    v1(rx, y_x1)
+    v1(mc2.sd[0], PBC + 210), vl("m2", mc2.sd[0], PBC + 210, y_x2), hl("m2", y_x2, pa.sd[0], mc2.sd[0])  # x2
+
+    # ---- logic ----
+    x = after(mcl, mcs)
+    cb1n, cb1p = n(x, 0.42, 0.5, head="left"), p(x, 0.84, 0.15, head="left")   # co -> cmp
+    vss(cb1n, 0), vdd(cb1p, 0), gate(cb1n, cb1p, "left")
+    cmp_x = out(cb1n, cb1p, 1, 1)
+    hl("m1", NT + 560, mcl.sd[0], cb1n.heads["left"][0])                    # co, below ctl's track
+    cb2n, cb2p, rb_x = inv(after(cb1n, cb1p), 0.42, 0.84)                     # cmp -> rb
+    link(cmp_x, cb2n.heads["left"][0])
+    x = after(cb2n, cb2p)                                                  # latch, qb side: qb | rb | nLB | q | VSS
+    lbn, lbp = n(x, 0.84, 0.15, 2, head="split"), p(x, 0.84, 0.15, 2, head="split")
+    vss(lbn, 2), vdd(lbp, 0), vdd(lbp, 2), gate(lbn, lbp, "left"), gate(lbn, lbp, "right")
+    qb_x = out(lbn, lbp, 0, 1)
+    link(rb_x, lbn.heads["left"][0])
+    x = after(lbn, lbp)                                                         # latch, q side: VSS | qb | nLQ | sb | q
+    lqn, lqp = n(x, 0.84, 0.15, 2, head="split"), p(x, 0.84, 0.15, 2, head="split")
+    vss(lqn, 0), vdd(lqp, 0), vdd(lqp, 2), gate(lqn, lqp, "left"), gate(lqn, lqp, "right")
+    q_x = out(lqn, lqp, 2, 1)
+    ctn, ctp, ctl_x = inv(after(lqn, lqp), 0.84, 1.68)                         # q -> ctl
+    qdn, qdp, qd_x = inv(after(ctn, ctp), 0.42, 0.84)                          # ctl -> qd
+    link(ctl_x, qdn.heads["left"][0])
+    v1(ctl_x, CTL), hl("m2", CTL, mns.heads["right"][0], ctl_x)                # ctl back to the ramp switches
+
+    # off-timer: XMPF (4/4, I_CMP / 2), then XMPFS over XMNFS (coff strips in line) on XMPF's rf strip, then the
+    # trip inverter: coff is the output line of one column and the gate line of the next, C_OFF's tab lands on it
+    xpf = after(qdn, qdp)
+    mpf = p(xpf, 4.0, 4.0, head="left")                                        # VDD | rf, gate ICMP
+    x = mpf.sd[1] + SD // 2 + 700                                              # XMPFS's head 0.33 from XMPF
+    fsn, fsp = n(x, 0.42, 0.15, head="left"), p(x, 0.42, 0.15, head="left")   # VSS | coff, rf | coff
+    vss(fsn, 0), vdd(mpf, 0), gate(fsn, fsp, "left")
+    coff_x = out(fsn, fsp, 1, 1)
+    link(qd_x, fsn.heads["left"][0])
+    hl("m1", PB + 210, mpf.sd[1], fsp.sd[0])                                   # rf, a short strap
+    coff_stack = via(c, coff_x, COFFT, "m1", "m4")
+    rd1n, rd1p = n(after(fsn, fsp), 0.42, 1.0, head="left"), p(after(fsn, fsp), 0.42, 14.0, head="left")  # coff -> rdyb
+    vss(rd1n, 0), vdd(rd1p, 0), gate(rd1n, rd1p, "left")
+    rdyb_x = out(rd1n, rd1p, 1, 1)
+    link(coff_x, rd1n.heads["left"][0])
+    # C_OFF over the trip inverter's long pfet: bottom plate to VSS, its strap at coff's tab
+    coff_x0 = coff_stack[2] + 1340 + 400
+    coff_top, coff_bot = mim_cap_strap(c, coff_x0, 1700, COFF_W, COFF_L, "left", COFFT, 4)
+    plate_to_vss(coff_bot)
+    hl("m4", COFFT, coff_stack[0], coff_top[2], 300)
+    rd2n, rd2p, rdy_x = inv(after(rd1n, rd1p), 0.42, 0.84)                    # rdyb -> rdy
+    link(rdyb_x, rd2n.heads["left"][0])
+    x = after(rd2n, rd2p)                                                      # set: VSS | rdy | nSN | tn | sb
+    snn, snp = n(x, 0.84, 0.15, 2, head="split"), p(x, 0.84, 0.15, 2, head="split")
+    vss(snn, 0), vdd(snp, 0), vdd(snp, 2), gate(snn, snp, "left"), gate(snn, snp, "right")
+    sb_x = out(snn, snp, 2, 1)
+    link(rdy_x, snn.heads["left"][0])
+    tin, tip, tn_x = inv(after(snn, snp, head=False), 0.42, 0.84, head="right")   # TRIG -> tn, head to the right
+    link(tn_x, snn.heads["right"][0])
+    pi1n, pi1p, pib_x = inv(after(tin, tip), 0.42, 0.84)                       # q -> pib
+    pi2n, pi2p, pint_x = inv(after(pi1n, pi1p), 0.84, 1.68)                    # pib -> PULSE_INT
+    link(pib_x, pi2n.heads["left"][0])
+    po1n, po1p, po1_x = inv(after(pi2n, pi2p) + 1000, 0.42, 0.84)              # qb -> po1
+    po2n, po2p, po2_x = inv(after(po1n, po1p), 1.68, 3.36)                     # po1 -> po2
+    link(po1_x, po2n.heads["left"][0])
+    po3n, po3p, pulse_x = inv(after(po2n, po2p), 1.68, 3.36, nf=4)             # po2 -> PULSE, 4 fingers
+    link(po2_x, po3n.heads["left"][0])
+
+    # tracks: q, qb, sb
+    for hx in (lbn.heads["right"][0], ctn.heads["left"][0], pi1n.heads["left"][0]):
+        v1(hx, QT)
+    v1(q_x, QT)
+    hl("m2", QT, lbn.heads["right"][0], pi1n.heads["left"][0])
+    for hx in (qb_x, lqn.heads["left"][0], po1n.heads["left"][0]):
+        v1(hx, QBT)
+    hl("m2", QBT, qb_x, po1n.heads["left"][0])
+    v1(lqn.heads["right"][0], SBT), v1(sb_x, SBT)
+    hl("m2", SBT, lqn.heads["right"][0], sb_x)
+    strip_x1 = max(po3n.x1, po3p.x1)
+
+    # ---- band: the I_CMP block, 3 fingers of 4/4 a row; T T C over C T T (diode XMCD C, tail XMT1/2 T) ----
+    xi = xr + 3800
+    it = mos(c, "p", xi, U1, 4.0, 4.0, 3, head="left", bar="bottom")    # VDD | T | tail | T | VDD | C | icmp
+    ib = mos(c, "p", xi, U2, 4.0, 4.0, 3, head="left", bar="top")       # icmp | C | VDD | T | tail | T | VDD
+    vl("m1", it.heads["left"][0], ib.heads["left"][1], it.heads["left"][1])     # ICMP gates
+    vl("m1", ib.sd[0], ib.y1, ib.heads["left"][1] + WIRE // 2)
+    hl("m1", ib.heads["left"][1], ib.heads["left"][0], ib.sd[0])              # diode: drain to gate
+    for j in (0, 2):
+        vl("m1", it.sd[j], it.y0, tr_y1)
+    for j in (1, 3):
+        vl("m1", ib.sd[j], mr_y0, ib.y1)
+    vl("m1", it.sd[1], MB - WIRE // 2, it.y0), vl("m1", ib.sd[2], ib.y1, MB + WIRE // 2)
+    hl("m1", MB, it.sd[1], ib.sd[2])                                          # tail, the two rows
+    via(c, ib.sd[2], U2 + 1000, "m1", "m3")                                    # tail, down to the pair in m3
+    vl("m3", ib.sd[2], TAILY - 150, U2 + 1000, 300)
+    hl("m3", TAILY, pa.sd[1], ib.sd[2], 300)
+
+    # ---- band: the I_OS mirror, XMOD (A) and XMPR (B), 2 fingers of 4/16 each and a 4/16 dummy at each end ----
+    ML = nm(16.0)
+    def mrow(x, y, bar):
+        d0 = mos(c, "p", x, y, 4.0, 16.0, 1, head="left", bar=bar)                     # dummy, its right strip shared
+        h1 = mos(c, "p", x + ML + SD, y, 4.0, 16.0, 1, head="right", bar=bar)          # VDD | first | drain
+        x2 = h1.sd[1] + SD // 2 + 2 * HEAD_OFF + LICON                                 # the head shared
+        h2 = mos(c, "p", x2, y, 4.0, 16.0, 1, head="left", bar=bar)                     # drain | second | VDD
+        d1 = mos(c, "p", h2.sd[0] - SD // 2 + ML + SD, y, 4.0, 16.0, 1, head="right", bar=bar)  # dummy
+        assert d0.sd[1] == h1.sd[0] and h2.sd[1] == d1.sd[0] and h1.heads["right"] == h2.heads["left"]
+        return d0, h1, h2, d1
+    xm = it.x1 + 1000 + HEAD_OFF + LICON + POLY_LICON
+    u1 = mrow(xm, U1, "bottom")      # dummy | XMOD | head | XMPR | dummy
+    u2 = mrow(xm, U2, "top")         # dummy | XMPR | head | XMOD | dummy
+    for d0, h1, h2, d1 in (u1,):
+        for x in (d0.sd[0], d0.sd[1], h2.sd[1], d1.sd[1]):
+            vl("m1", x, d0.y0, tr_y1)
+    for d0, h1, h2, d1 in (u2,):
+        for x in (d0.sd[0], d0.sd[1], h2.sd[1], d1.sd[1]):
+            vl("m1", x, mr_y0, d0.y1)
+    for side, a, b, sa, sb in (("left", u1[0], u2[0], 0, 0), ("right", u1[3], u2[3], 1, 1)):   # dummies to VDD
+        vl("m1", a.heads[side][0], b.heads[side][1], a.heads[side][1])
+        vl("m1", a.sd[sa], a.heads[side][1] - WIRE // 2, a.y0), hl("m1", a.heads[side][1], a.heads[side][0], a.sd[sa])
+        vl("m1", b.sd[sb], b.y1, b.heads[side][1] + WIRE // 2), hl("m1", b.heads[side][1], b.heads[side][0], b.sd[sb])
+    xg, u1_hy = u1[1].heads["right"]
+    u2_hy = u2[1].heads["right"][1]
+    # I_OS: both heads, XMOD's drains by short jumpers (upper row left of the head, lower row right of it)
+    vl("m1", xg, u2_hy, U1 + 3800 + 160)
+    vl("m1", u1[1].sd[1], u1_hy - WIRE // 2, U1), hl("m1", u1_hy, u1[1].sd[1], xg)
+    vl("m1", u2[2].sd[0], U2 + 4000, u2_hy + WIRE // 2), hl("m1", u2_hy, xg, u2[2].sd[0])
+    v1(xg, U1 + 3800), vl("m2", xg, U1 + 3800, LANE_IOS)
+    # rs: the lower row's XMPR drain crosses under I_OS in m2 to the upper row's
+    v1(u2[1].sd[1], U2 + 3700), vl("m2", u2[1].sd[1], U2 + 3700, MB)
+    hl("m2", MB, u2[1].sd[1], u1[2].sd[0])
+    v1(u1[2].sd[0], U1 + 300), vl("m2", u1[2].sd[0], MB, LANE_RS)
+    # lanes to the ramp's cascode: I_OS to its gate, rs to its source
+    hl("m2", LANE_IOS, mpc.heads["right"][0], xg)
+    vl("m2", mpc.heads["right"][0], mpc.heads["right"][1], LANE_IOS), v1(*mpc.heads["right"])
+    hl("m2", LANE_RS, mpc.sd[1], u1[2].sd[0])
+    vl("m2", mpc.sd[1], PB + 500, LANE_RS), v1(mpc.sd[1], PB + 500)
+    band_x1 = max(u1[3].x1, u2[3].x1)
+    # I_CMP lane, m3 in the band's middle: both diode strips, down to XMCL's gate and to XMPF's (that one over
+    # the mirror's lower dummy, then above the strip's PMOS row); no lane wire crosses a matched gate
+    via(c, ib.sd[0], U2 + 2000, "m1", "m3"), vl("m3", ib.sd[0], U2 + 2000, MB, 300)
+    via(c, it.sd[3], U1 + 2000, "m1", "m3"), vl("m3", it.sd[3], MB, U1 + 2000, 300)
+    x_drop = u2[0].sd[1] - 800
+    hl("m3", MB, ib.sd[0], x_drop, 300)
+    assert u2[0].x0 < mcl.heads["left"][0] < x_drop
+    hx, hy = mcl.heads["left"]                                  # XMCL's head sits on ctl's track: lift the stack
+    vl("m1", hx, hy, PBC + 660), vl("m3", hx, PBC + 500, MB, 300)
+    via(c, hx, PBC + 500, "m1", "m3")
+    yf = PB + 3600
+    vl("m3", x_drop, yf, MB, 300), hl("m3", yf, x_drop, mpf.heads["left"][0], 300)
+    vl("m3", mpf.heads["left"][0], mpf.heads["left"][1], yf, 300)
+    via(c, mpf.heads["left"][0], mpf.heads["left"][1], "m1", "m3")
+
+    # ---- rails, wells ----
+    x1 = max(band_x1, strip_x1) + 500
+    tap(c, "p", 0, tap_y0, x1, tap_y1)
+    nw0 = xr - 400
+    tap(c, "n", nw0, mr_y0, x1, mr_y1)
+    tap(c, "n", nw0, tr_y0, x1, tr_y1)
+    box(c, "nwell", nw0 - NW_DIFF - 20, PB - 600, x1 + NW_DIFF + 20, tr_y1 + NW_DIFF + 20)
+
+    # ---- ports, each on its metal ----
+    label(c, "m1", "VSS", x1 // 2, (tap_y0 + tap_y1) // 2)
+    label(c, "m1", "VDD", x1 // 2, (tr_y0 + tr_y1) // 2)
+    label(c, "m1", "TRIG", tin.heads["right"][0], Y_MID)
+    label(c, "m2", "VCM", (pa.heads["left"][0] + pb.heads["right"][0]) // 2, VCMT)
+    label(c, "m2", "IOS", (mpc.heads["right"][0] + xg) // 2, LANE_IOS)
+    label(c, "m1", "ICMP", it.heads["left"][0], MB)
+    label(c, "m1", "PULSE_INT", pint_x, Y_MID)
+    label(c, "m1", "PULSE", (po3n.sd[1] + po3n.sd[3]) // 2, Y_MID)
+
+    # cuts drawn twice where two rows share a strip or a head: one square each
+    for name in ("licon", "mcon", "via1", "via2", "via3"):
+        shapes = c.shapes(layout.layer(*LAYER[name]))
+        merged = db.Region(shapes).merged()
+        shapes.clear()
+        shapes.insert(merged)
+    finish(c)
+    return c
+
+
+LEAVES = {"gietally_testmux": draw_testmux, "gietally_refsink": draw_refsink, "gietally_oneshot": draw_oneshot}
 
 
 def main(names):
