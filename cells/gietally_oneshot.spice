@@ -51,9 +51,10 @@ XMPS ramp ctl rc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMND rc ctl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch, short and 1 um wide: C_OS to 0.1% in a few ns (spec 200 ns)
 XMNS ramp ctl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* C_OS: T_P = C_OS*VCM/I_OS plus the comparator and logic delay; 19.46 x 19.46 sets T_P = 1.00 us
-* in the loop at typical (steps bench, tt, schematic: 249.9 kHz at 0.5 uA)
-XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=19.46 l=19.46
+* C_OS: T_P = C_OS*VCM/I_OS plus the comparator and logic delay; 19.63 x 19.63 (about 770 fF) sets
+* T_P = 1.00 us in the loop at typical with this leaf extracted (steps, tt: 250.07 kHz at 0.5 uA);
+* the schematic alone runs 1.9% short of the drawn leaf (ramp wiring, comparator lag): 254.8 kHz
+XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
 
 *** comparator: lvt PMOS pair, ramp against VCM, mirror load, NMOS gain stage
 * tail, two copies of I_CMP (1 uA), four 4/4 fingers as drawn: gm of the pair sets the comparator's lag behind the ramp
@@ -113,9 +114,10 @@ XMPF rf ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 * starving switch and reset: C_OFF is held at 0 V for the whole pulse
 XMPFS coff qd rf VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNFS coff qd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* C_OFF: t_OFF ~ (C_OFF + XMPRD1's gate) * V_trip / 0.25 uA; 8.6 x 8.6 (about 150 fF) centres t_OFF
-* in 300-450 ns: 312-429 ns over the three corners and five crossings (oneshot bench)
-XCOFF coff VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+* C_OFF: t_OFF ~ (C_OFF + XMPRD1's gate + wiring) * V_trip / 0.25 uA; 7.165 x 7.165 (about 105 fF)
+* centres t_OFF in 300-450 ns on the drawn leaf: 311-439 ns over the three corners and five
+* crossings, 11 ns from either end (oneshot bench, extracted; the schematic alone reads 5% shorter)
+XCOFF coff VSS sky130_fd_pr__cap_mim_m3_1 w=7.165 l=7.165
 * threshold inverter nfet, long: little crowbar current while C_OFF ramps through it
 XMNRD1 rdyb coff VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * threshold inverter pfet, 0.42/14: weak, so the trip sits below VDD/2 and follows VDD less; its

@@ -185,7 +185,9 @@ def mos(cell, kind, x, y, w, l, nf=1, vt="", head="right", bar="top"):
     or 'hvt' (hvtp marker, pfet). Every S/D region gets licons, an li strip, mcons and an m1 strip (WIRE wide)
     over the diffusion; the caller extends the strips to their nets. The fingers join in a poly bar on the
     'bar' side ('top' or 'bottom'), which runs out to a contact head beyond the diffusion: 'right', 'left',
-    or 'split' (the left half of the fingers to a left head, the right half to a right head: two gate nets).
+    or 'split' (the left half of the fingers to a left head, the right half to a right head: two gate nets),
+    or 'middle' (no head beyond the diffusion: one contact in the bar at the middle S/D strip's x, nf even,
+    kept 0.24 from the diffusion by the bar's gap, so that the row can share its end strips with others).
     Each head is contacted up to an m1 pad. Returns a Device."""
     W, L = nm(w), nm(l)
     D = nf * L + (nf + 1) * SD
@@ -204,10 +206,14 @@ def mos(cell, kind, x, y, w, l, nf=1, vt="", head="right", bar="top"):
         far = y - ENDCAP if bar == "top" else y + W + ENDCAP
         box(cell, "poly", g, far, g + L, bar_y1 if bar == "top" else bar_y0)
     heads = {}
-    groups = {"right": [("right", gates)], "left": [("left", gates)],
+    groups = {"right": [("right", gates)], "left": [("left", gates)], "middle": [("middle", gates)],
               "split": [("left", gates[:nf // 2]), ("right", gates[nf // 2:])]}[head]
     for side, fingers in groups:
-        if side == "right":
+        if side == "middle":
+            assert nf % 2 == 0, "a middle head sits under an S/D strip"
+            lx0 = x + (nf // 2) * (L + SD) + SD // 2 - LICON // 2
+            box(cell, "poly", fingers[0], bar_y0, fingers[-1] + L, bar_y1)
+        elif side == "right":
             lx0 = x + D + HEAD_OFF
             box(cell, "poly", fingers[0], bar_y0, lx0 + LICON + POLY_LICON, bar_y1)
         else:
@@ -689,9 +695,10 @@ def draw_refsink(layout):
 # ---- gietally_oneshot ---------------------------------------------------------------------------------------
 def draw_oneshot(layout):
     """The one-shot. C_OS on the left, full height, its top plate's tab landing on the ramp node. Right of it, in
-    one n-well under two VDD rails, a band of bias rows: the I_CMP block (diode and tail, L = 4) and the I_OS
-    mirror (diode XMOD and ramp copy XMPR, L = 16) as a cross-coupled quad, each row dummy | A | head | B | dummy,
-    the second row B | A. Under the band a strip like the test mux's: NMOS row over the VSS rail, a channel of
+    one n-well under two VDD rails, a band of bias rows: the I_CMP block (diode XMCD1-2 and tail XMT1-4, 4/4
+    fingers, T T C over C T T) and the I_OS mirror (diode XMOD1-8 and ramp copy XMPR1-8, 5/8 fingers) as a
+    cross-coupled quad, each row one diffusion dummy | four A | head | four B | dummy, the second row B | A, the
+    head under the shared middle strip. Under the band a strip like the test mux's: NMOS row over the VSS rail, a channel of
     m2 tracks, PMOS row under the middle VDD rail. Left to right: the ramp switches beside C_OS, the lvt input
     pair (B A | A B on one axis, the ramp's head shared in the middle), cascodes and mirror load, the gain stage,
     then the logic (comparator buffer, latch, ramp control, off-timer with C_OFF over it, set gate, TRIG buffer,
@@ -699,10 +706,10 @@ def draw_oneshot(layout):
     above the top rail, I_CMP in m3 in the band's middle; no wire but a device's own crosses a mirror gate."""
     c = layout.create_cell("gietally_oneshot")
     # C_OS, the packet's capacitor: one pair of numbers (um), as XCOS in the schematic. T_P = C_OS * VCM / I_OS
-    # plus the comparator and logic delay; 19.65 x 19.65 (772 fF) sets T_P = 1.00 us at tt. Its right and lower
-    # edges stay in place, so a smaller C_OS shrinks towards the ramp's tab.
-    COS_W = COS_L = 19.65
-    COFF_W = COFF_L = 8.6     # C_OFF, the off-timer's, as XCOFF in the schematic (about 150 fF)
+    # plus the comparator and logic delay; 19.63 x 19.63 (about 770 fF) sets T_P = 1.00 us in the loop at tt with
+    # this leaf extracted. Its right and lower edges stay in place, so a smaller C_OS shrinks towards the ramp's tab.
+    COS_W = COS_L = 19.63
+    COFF_W = COFF_L = 7.165   # C_OFF, the off-timer's, as XCOFF in the schematic (about 105 fF)
     G = 350                   # between device footprints (poly.2, m1.2, difftap.3 with margin)
 
     # ---- heights (nm) ----
@@ -714,10 +721,11 @@ def draw_oneshot(layout):
     PB = NT + 4200                              # bottom of the PMOS diffusions
     PT = PB + 4000                              # widest PMOS finger 4.0
     mr_y0, mr_y1 = PT + 300, PT + 300 + TAP     # middle VDD rail (ntap)
-    U2 = mr_y1 + 300                            # band, lower row (W = 4, gate bar on top)
-    U1 = U2 + 4000 + 1400                       # band, upper row (gate bar below): the heads face each other
-    tr_y0, tr_y1 = U1 + 4000 + 300, U1 + 4000 + 300 + TAP   # top VDD rail
-    MB = (U2 + 4000 + U1) // 2                  # middle of the band: the I_CMP lane (m3), the rs crossing (m2)
+    U2 = mr_y1 + 300                            # band, lower row (mirror W = 5, gate bar on top)
+    U1 = U2 + 5000 + 1600                       # band, upper row (gate bar below): the heads face each other; the
+                                                # gap keeps rs's m2 at MB 0.18 from I_OS's via at the upper head
+    tr_y0, tr_y1 = U1 + 5000 + 300, U1 + 5000 + 300 + TAP   # top VDD rail
+    MB = (U2 + 5000 + U1) // 2                  # middle of the band: the I_CMP lane (m3), the rs crossing (m2)
     LANE_IOS, LANE_RS = (tr_y0 + tr_y1) // 2, tr_y1 + 295    # m2 lanes over and above the top rail
     Y_MID = NT + 2100                           # m1 links between neighbouring columns
     Y_JOG = NT + 800                            # m1 jogs of outputs whose N and P strips differ in x
@@ -921,7 +929,7 @@ def draw_oneshot(layout):
     hl("m2", SBT, lqn.heads["right"][0], sb_x)
     strip_x1 = max(po3n.x1, po3p.x1)
 
-    # ---- band: the I_CMP block, 3 fingers of 4/4 a row; T T C over C T T (diode XMCD C, tail XMT1/2 T) ----
+    # ---- band: the I_CMP block, 3 fingers of 4/4 a row; T T C over C T T (diode XMCD1-2 C, tail XMT1-4 T) ----
     xi = xr + 3800
     it = mos(c, "p", xi, U1, 4.0, 4.0, 3, head="left", bar="bottom")    # VDD | T | tail | T | VDD | C | icmp
     ib = mos(c, "p", xi, U2, 4.0, 4.0, 3, head="left", bar="top")       # icmp | C | VDD | T | tail | T | VDD
@@ -938,46 +946,58 @@ def draw_oneshot(layout):
     vl("m3", ib.sd[2], TAILY - 150, U2 + 1000, 300)
     hl("m3", TAILY, pa.sd[1], ib.sd[2], 300)
 
-    # ---- band: the I_OS mirror, XMOD (A) and XMPR (B), 2 fingers of 4/16 each and a 4/16 dummy at each end ----
-    ML = nm(16.0)
+    # ---- band: the I_OS mirror, XMOD (A) and XMPR (B), eight 5/8 fingers each, a 5/8 dummy at each row's end ----
+    # One diffusion a row, dummy | four A | four B | dummy, the second row B | A: every finger has a gate on both
+    # sides, source and drain alternate (VDD | drain | VDD ...), and the A-B boundary is a shared VDD strip, under
+    # which the row's one I_OS head sits in the bar (A and B share their gate); the rows are mirror images about
+    # the head, so A and B see the same four positions and share one centroid.
+    MP = nm(8.0) + SD                                               # finger pitch
     def mrow(x, y, bar):
-        d0 = mos(c, "p", x, y, 4.0, 16.0, 1, head="left", bar=bar)                     # dummy, its right strip shared
-        h1 = mos(c, "p", x + ML + SD, y, 4.0, 16.0, 1, head="right", bar=bar)          # VDD | first | drain
-        x2 = h1.sd[1] + SD // 2 + 2 * HEAD_OFF + LICON                                 # the head shared
-        h2 = mos(c, "p", x2, y, 4.0, 16.0, 1, head="left", bar=bar)                     # drain | second | VDD
-        d1 = mos(c, "p", h2.sd[0] - SD // 2 + ML + SD, y, 4.0, 16.0, 1, head="right", bar=bar)  # dummy
-        assert d0.sd[1] == h1.sd[0] and h2.sd[1] == d1.sd[0] and h1.heads["right"] == h2.heads["left"]
-        return d0, h1, h2, d1
+        d0 = mos(c, "p", x, y, 5.0, 8.0, 1, head="left", bar=bar)              # dummy: VDD | VDD, gate VDD
+        m = mos(c, "p", x + MP, y, 5.0, 8.0, 8, head="middle", bar=bar)        # VDD | first | d | first | VDD ...
+        d1 = mos(c, "p", x + 9 * MP, y, 5.0, 8.0, 1, head="right", bar=bar)   # dummy
+        assert d0.sd[1] == m.sd[0] and m.sd[8] == d1.sd[0]
+        return d0, m, d1
     xm = it.x1 + 1000 + HEAD_OFF + LICON + POLY_LICON
-    u1 = mrow(xm, U1, "bottom")      # dummy | XMOD | head | XMPR | dummy
-    u2 = mrow(xm, U2, "top")         # dummy | XMPR | head | XMOD | dummy
-    for d0, h1, h2, d1 in (u1,):
-        for x in (d0.sd[0], d0.sd[1], h2.sd[1], d1.sd[1]):
-            vl("m1", x, d0.y0, tr_y1)
-    for d0, h1, h2, d1 in (u2,):
-        for x in (d0.sd[0], d0.sd[1], h2.sd[1], d1.sd[1]):
-            vl("m1", x, mr_y0, d0.y1)
-    for side, a, b, sa, sb in (("left", u1[0], u2[0], 0, 0), ("right", u1[3], u2[3], 1, 1)):   # dummies to VDD
+    u1 = mrow(xm, U1, "bottom")      # dummy | XMOD x4 | head | XMPR x4 | dummy
+    u2 = mrow(xm, U2, "top")         # dummy | XMPR x4 | head | XMOD x4 | dummy
+    vdd_strips = lambda r: [r[0].sd[0]] + r[1].sd[0::2] + [r[2].sd[1]]
+    for x in vdd_strips(u1):
+        vl("m1", x, U1, tr_y1)
+    for x in vdd_strips(u2):
+        vl("m1", x, mr_y0, U2 + 5000)
+    for side, a, b, sa, sb in (("left", u1[0], u2[0], 0, 0), ("right", u1[2], u2[2], 1, 1)):   # dummies to VDD
         vl("m1", a.heads[side][0], b.heads[side][1], a.heads[side][1])
         vl("m1", a.sd[sa], a.heads[side][1] - WIRE // 2, a.y0), hl("m1", a.heads[side][1], a.heads[side][0], a.sd[sa])
         vl("m1", b.sd[sb], b.y1, b.heads[side][1] + WIRE // 2), hl("m1", b.heads[side][1], b.heads[side][0], b.sd[sb])
-    xg, u1_hy = u1[1].heads["right"]
-    u2_hy = u2[1].heads["right"][1]
-    # I_OS: both heads, XMOD's drains by short jumpers (upper row left of the head, lower row right of it)
-    vl("m1", xg, u2_hy, U1 + 3800 + 160)
-    vl("m1", u1[1].sd[1], u1_hy - WIRE // 2, U1), hl("m1", u1_hy, u1[1].sd[1], xg)
-    vl("m1", u2[2].sd[0], U2 + 4000, u2_hy + WIRE // 2), hl("m1", u2_hy, xg, u2[2].sd[0])
-    v1(xg, U1 + 3800), vl("m2", xg, U1 + 3800, LANE_IOS)
-    # rs: the lower row's XMPR drain crosses under I_OS in m2 to the upper row's
-    v1(u2[1].sd[1], U2 + 3700), vl("m2", u2[1].sd[1], U2 + 3700, MB)
-    hl("m2", MB, u2[1].sd[1], u1[2].sd[0])
-    v1(u1[2].sd[0], U1 + 300), vl("m2", u1[2].sd[0], MB, LANE_RS)
+    xg, u1_hy = u1[1].heads["middle"]
+    u2_hy = u2[1].heads["middle"][1]
+    # I_OS: the two heads joined in m1 between the rows; XMOD's drains by short m1 jumpers along the bar (upper row
+    # left of the head, lower row right of it), under the VDD strips' ends; out in m2 up the middle VDD strip
+    vl("m1", xg, u2_hy, u1_hy)
+    xa_u, xa_l = u1[1].sd[1:4:2], u2[1].sd[5:8:2]                   # XMOD drains, upper and lower row
+    for x in xa_u:
+        vl("m1", x, u1_hy - WIRE // 2, U1)
+    hl("m1", u1_hy, xa_u[0], xg)
+    for x in xa_l:
+        vl("m1", x, U2 + 5000, u2_hy + WIRE // 2)
+    hl("m1", u2_hy, xg, xa_l[-1])
+    v1(xg, u1_hy), vl("m2", xg, u1_hy, LANE_IOS)
+    # rs: XMPR's drains, the lower row's up and the upper row's down in m2 to one m2 run between the rows (it
+    # crosses I_OS's m1 link and nothing else), then up the upper row's first XMPR drain to its lane
+    xb_u, xb_l = u1[1].sd[5:8:2], u2[1].sd[1:4:2]
+    for x in xb_l:
+        v1(x, U2 + 4700), vl("m2", x, U2 + 4700, MB)
+    for x in xb_u:
+        v1(x, U1 + 300), vl("m2", x, MB, U1 + 300)
+    hl("m2", MB, xb_l[0], xb_u[-1])
+    vl("m2", xb_u[0], MB, LANE_RS)
     # lanes to the ramp's cascode: I_OS to its gate, rs to its source
     hl("m2", LANE_IOS, mpc.heads["right"][0], xg)
     vl("m2", mpc.heads["right"][0], mpc.heads["right"][1], LANE_IOS), v1(*mpc.heads["right"])
-    hl("m2", LANE_RS, mpc.sd[1], u1[2].sd[0])
+    hl("m2", LANE_RS, mpc.sd[1], xb_u[0])
     vl("m2", mpc.sd[1], PB + 500, LANE_RS), v1(mpc.sd[1], PB + 500)
-    band_x1 = max(u1[3].x1, u2[3].x1)
+    band_x1 = max(u1[2].x1, u2[2].x1)
     # I_CMP lane, m3 in the band's middle: both diode strips, down to XMCL's gate and to XMPF's (that one over
     # the mirror's lower dummy, then above the strip's PMOS row); no lane wire crosses a matched gate
     via(c, ib.sd[0], U2 + 2000, "m1", "m3"), vl("m3", ib.sd[0], U2 + 2000, MB, 300)

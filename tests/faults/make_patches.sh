@@ -4,21 +4,33 @@
 # Rerun after editing a faulted cell, so that each patch applies to the cell as it stands.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
-make_patch() {  # out, cell file, sed expression, header text
-  local out=$1 file=$2 expr=$3 header=$4 tmp
+make_patch() {  # out, cell file, sed expression, header text [, further file and expression pairs]
+  local out=$1 header=$4 tmp file expr
   tmp=$(mktemp -d)
-  mkdir -p "$tmp/a/$(dirname "$file")" "$tmp/b/$(dirname "$file")"
-  cp "$file" "$tmp/a/$file"
-  sed "$expr" "$file" > "$tmp/b/$file"
-  if cmp -s "$tmp/a/$file" "$tmp/b/$file"; then echo "make_patches: $expr changes nothing in $file" >&2; exit 1; fi
-  { printf '%s\n\n' "$header"; (cd "$tmp" && diff -u --label "a/$file" --label "b/$file" "a/$file" "b/$file" || true); } > "$out"
+  set -- "$2" "$3" "${@:5}"
+  printf '%s\n\n' "$header" > "$tmp/patch"
+  while (($#)); do
+    file=$1 expr=$2
+    shift 2
+    mkdir -p "$tmp/a/$(dirname "$file")" "$tmp/b/$(dirname "$file")"
+    cp "$file" "$tmp/a/$file"
+    sed "$expr" "$file" > "$tmp/b/$file"
+    if cmp -s "$tmp/a/$file" "$tmp/b/$file"; then echo "make_patches: $expr changes nothing in $file" >&2; exit 1; fi
+    (cd "$tmp" && diff -u --label "a/$file" --label "b/$file" "a/$file" "b/$file" || true) >> "$tmp/patch"
+  done
+  mv "$tmp/patch" "$out"
   rm -rf "$tmp"
 }
 make_patch tests/faults/f1_cos_quarter.patch cells/gietally_oneshot.spice \
-  's/^\(XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1\) w=19.46 l=19.46/\1 w=9.73 l=9.73/' \
-  'Deliberate test bug (fault F1): C_OS drawn at a quarter of its area, a slip in w and l.
-The packet falls to about a quarter and the rate at 0.5 uA rises to about 1 MHz, so the
-function_typical row must fail. signoff applies it to a copy of the project.'
+  's/^\(XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1\) w=19.63 l=19.63/\1 w=9.815 l=9.815/' \
+  'Deliberate test bug (fault F1): C_OS at a quarter of its area (its side halved), a slip in w and l
+made alike in the schematic'"'"'s XCOS and in the layout script'"'"'s COS_W/COS_L, so that the drawn
+and extracted one-shot carries it too. The packet falls to under a third (the comparator'"'"'s and
+logic'"'"'s delay stay) and the rate at 0.5 uA rises from 250 to about 850 kHz, so the
+function_typical row must fail. signoff applies it to a copy of the project and redraws the
+leaves (make gds).' \
+  layout/draw_core.py \
+  's/^\(    COS_W = COS_L = \)19.63$/\19.815/'
 make_patch tests/faults/f2_cc_tenth.patch cells/gietally_integrator.spice \
   's/^\(XCC nz INT sky130_fd_pr__cap_mim_m3_1\) w=19.85 l=19.85/\1 w=6.28 l=6.28/' \
   'Deliberate test bug (fault F2): the Miller capacitor C_C drawn at a tenth of its area.
