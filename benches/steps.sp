@@ -14,8 +14,11 @@ save v(pulse) v(x1.int) v(x1.pulse_int) v(vdd)
 tran 10n 480u 0 20n
 * T_P, PULSE_INT's width at 0.5 uA, explains the gain: f = I_IN / (I_SINK T_P)
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran tp_s trig v(x1.pulse_int) val=$&half td=420u rise=1 targ v(x1.pulse_int) val=$&half td=420u fall=1
-let t_p_ns = tp_s * 1e9
+meas tran tpr_s when v(x1.pulse_int)=$&half rise=1 td=420u
+let t = tpr_s
+set tr = $&t
+meas tran tpf_s when v(x1.pulse_int)=$&half fall=1 td=$tr
+let t_p_ns = (tpf_s - tpr_s) * 1e9
 echo "t_p_ns = $&t_p_ns"
 set wr_singlescale
 set wr_vecnames

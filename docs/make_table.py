@@ -1,22 +1,30 @@
 #!/usr/bin/env python3
-"""Writes README's results table from signoff's spec/values.csv (generator of that table).
+"""Writes README's results tables from signoff's output (generator of those tables).
 
 Usage: python3 docs/make_table.py build/signoff/gietally/spec/values.csv README.md
+
+The results table comes from the whole circuit's spec/values.csv; the drawn leaves' table from
+build/signoff/gietally_<leaf>/report.json of each leaf's configuration (its verdict, its DRC and
+LVS checks, its area and wiring capacitance), next to the values.csv given.
 
 One line for each row of the specification (the locked limits), in their order, then one for
 each printed (stretch) row of the project's configuration, the blocks' budgets. The corner
 columns gather every value of that figure at that corner, from the row itself and from the
 project's rows that hold the same figure at more corners, at the row's own corners only; the mismatch column gathers the
-fixed-seed samples. A cell with several values shows their range. The table is written
-between the README's results markers; nothing else in the README changes.
+fixed-seed samples at every corner. A cell with several values shows their range. The view is
+"extracted" where signoff simulated drawn leaves ("layout" in values.csv). Each table is written
+between its markers in the README; nothing else in the README changes.
 """
 
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
 
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+LEAVES = ["gietally_detector", "gietally_oneshot", "gietally_refsink", "gietally_testmux"]
+VIEW = {"layout": "extracted"}
 
 
 def limit_text(row):
@@ -65,7 +73,7 @@ def main(values_csv, readme):
         same_figure.setdefault(r["figure"], []).append(r["name"])
 
     lines = [
-        "| row | limit | unit | tt | slow | fast | mismatch, 10 seeds at tt | view | run | status |",
+        "| row | limit | unit | tt | slow | fast | mismatch, 10 seeds at each corner | view | run | status |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
@@ -80,7 +88,7 @@ def main(values_csv, readme):
             if where[0] not in allowed:
                 continue
             value = float(x["value"])
-            views.add(x["netlist"])
+            views.add(VIEW.get(x["netlist"], x["netlist"]))
             if "sample" in where:
                 samples.append(value)
             else:
@@ -102,13 +110,42 @@ def main(values_csv, readme):
             f"{', '.join(sorted(views))} | {'signoff run, bench ' + bench if every else ''} | {status} |"
         )
 
-    text = Path(readme).read_text()
-    if BEGIN not in text or END not in text:
-        raise SystemExit(f"make_table: {readme} has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    note = "<!-- written by docs/make_table.py from signoff's spec/values.csv; do not edit by hand -->"
-    Path(readme).write_text(head + BEGIN + "\n" + note + "\n" + "\n".join(lines) + "\n" + END + tail)
+    text = write_between(Path(readme).read_text(), BEGIN, END, lines, "spec/values.csv")
+    build = Path(values_csv).resolve().parent.parent.parent
+    text = write_between(text, "<!-- leaves:begin -->", "<!-- leaves:end -->", leaf_lines(build),
+                         "the leaves' report.json")
+    Path(readme).write_text(text)
+
+
+def leaf_lines(build):
+    """One line a drawn leaf: verdict, DRC, LVS, area and wiring capacitance, and the sum of areas."""
+    lines = ["| leaf | verdict | drc | lvs | area, um2 | wiring, fF |", "|---|---|---|---|---|---|"]
+    total = 0.0
+    for leaf in LEAVES:
+        path = build / leaf / "report.json"
+        if not path.is_file():
+            raise SystemExit(f"make_table: no {path} (run signoff run signoff/{leaf}.toml)")
+        report = json.loads(path.read_text())
+        figures = report.get("figures", {})
+        area = figures.get(f"{leaf}.area_um2")
+        if area is None:
+            raise SystemExit(f"make_table: {path} has no {leaf}.area_um2 (not drawn?)")
+        checks = {name: c.get("status", "") for name, c in report.get("checks", {}).items()}
+        wiring = figures.get(f"{leaf}.wiring_fF")
+        total += area
+        lines.append(f"| {leaf} | {report.get('verdict', '')} | {checks.get('drc', 'not run')} | "
+                     f"{checks.get('lvs', 'not run')} | {area:.1f} | {'' if wiring is None else f'{wiring:.1f}'} |")
+    lines.append(f"| the four leaves | | | | {total:.1f} | |")
+    return lines
+
+
+def write_between(text, begin, end, lines, source):
+    if begin not in text or end not in text:
+        raise SystemExit(f"make_table: the README has no {begin} {end} markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    note = f"<!-- written by docs/make_table.py from signoff's {source}; do not edit by hand -->"
+    return head + begin + "\n" + note + "\n" + "\n".join(lines) + "\n" + end + tail
 
 
 if __name__ == "__main__":

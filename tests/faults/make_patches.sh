@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# Generator of the fault patches in this folder: each is a one-line slip in a cell, written as
-# a unified diff (patch -p1) headed by the lines that say it is a deliberate test bug.
-# Rerun after editing a faulted cell, so that each patch applies to the cell as it stands.
+# Generator of the fault patches in this folder: each is a slip of one line in a cell or in the
+# layout script (F1 makes the same slip in the one-shot's cell and in its drawing), written as a
+# unified diff (patch -p1) headed by the lines that say it is a deliberate test bug.
+# Rerun after editing a faulted file, so that each patch applies to the file as it stands.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 make_patch() {  # out, cell file, sed expression, header text [, further file and expression pairs]

@@ -97,8 +97,16 @@ ff_rchigh, sf, fs).
   for 100 mV over V_DSAT each. Fix: diode and ramp copy 40/8 (V_SG 1.10 V at slow); the copy's
   mismatch stays 0.78% (1 sigma, 30 seeds at tt, a scratch deck of diode and copy), where 32/8
   gave 0.87%, 16/8 1.14% and 32/4 1.32%. The shorter L lowered the ramp copy's current
-  (its V_SD is 0.46 V against the diode's 1.1 V): T_P rose 1.9% at tt, and C_OS was retrimmed
-  from 19.65 to 19.46 um (steps, tt: 245.3 kHz at 0.5 uA before, 249.9 after).
+  (its V_SD is 0.46 V against the diode's 1.1 V): T_P rose 1.9% at tt (steps, tt: 245.3 kHz at
+  0.5 uA with the diode written as one 40/8 device). Written as the eight 5/8 fingers that are
+  drawn (another model bin) and with the one-shot extracted, the loop ran 1.7% fast at C_OS
+  19.46 um (254.2 kHz): the extracted leaf's T_P is 1.9% longer than the schematic's at equal
+  C_OS (the comparator's larger lag, 5 fF on the ramp). C_OS is 19.63 um, trimmed in the loop with
+  the one-shot extracted (steps, tt: 250.07 kHz at 0.5 uA).
+- **t_OFF was 480-570 ns on the first extracted one-shot with C_OFF at 8.6 um** (oneshot bench, the
+  eight corners). Cause: the 312-429 ns trim was made on the schematic before its I_CMP copy took
+  the drawn fingers' model bin (0.25 uA instead of 0.31 uA), and coff carries 5.7 fF of wire.
+  Fix: C_OFF 7.165 um, trimmed on the extracted leaf: 311-439 ns over corners and crossings.
 
 - **Still open: the one-shot's supply is over its 2.5 uA budget** (2.87 / 2.73 / 3.69 uA at
   tt / slow / fast, oneshot bench at 500 kHz; printed by the budget_oneshot_supply row). Its
