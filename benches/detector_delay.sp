@@ -20,7 +20,8 @@ save v(x1.det_in) v(x1.det_out) v(pulse) v(vdd) v(atest)
 tran 10n 40u 0 20n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran vl_first_v find v(x1.det_in) when v(x1.det_out)=$&half fall=1 from=5u to=40u
-let x = v(atest)[0]
+* the window's top from the settled supply (at t = 0 the supply is still off and ATEST clamped)
+let x = v(vdd)[length(v(vdd)) - 1] / 2 + 0.2
 set whi = $&x
 let x = vl_first_v + 0.015
 set a1 = $&x

@@ -33,7 +33,8 @@ let x = vh_test_v
 set vht = $&x
 let x = vl_test_v
 set vlt = $&x
-let x = v(atest)[0]
+* the window's foot from the settled supply (at t = 0 the supply is still off and ATEST clamped)
+let x = v(vdd)[length(v(vdd)) - 1] / 2 - 0.15
 set wlo = $&x
 let x = vh_first_v - 0.015
 set a1 = $&x
