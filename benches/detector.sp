@@ -20,6 +20,12 @@ XLP2 l2 out vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * wire from the detector to the one-shot and the test mux
 CWOUT out 0 5f
 
+* OUT must switch once per threshold crossing: each transient counts OUT's crossings of VDD/2
+* (one each in the three timed ramps, two in the threshold check), and extra_edges is the number
+* beyond those five. Charge that the feedback device's channel gives or takes from node A when
+* B moves can make OUT chatter near a threshold at a slow ramp; the first crossing, which the
+* delays read, does not show it.
+
 * branch of the bistable region: the sign-off ngspice runs in HSPICE compatibility, where each DC
 * point is solved afresh and forgets the last; a nodeset on the feedback node B picks the branch.
 * B low (MP3 on) is IN coming from below; B at VDD is IN coming from above.
@@ -103,6 +109,10 @@ meas tran tin_s find time when v(in)=$vl fall=1
 meas tran tout_s find time when v(out)=$vhalf fall=1
 let x = 1e9*(tout_s - tin_s)
 set t_ns = $&x
+let ov = v(out) gt $vhalf
+let nn = length(ov)
+let x = mean(abs(ov[1,nn-1] - ov[0,nn-2]))*(nn-1)
+set e1 = $&x
 
 * ---- IN falling at the 20 nA slope, 4 mV/us: fast to V_L + 20 mV, then 40 mV in 10 us ----
 alter @vtr[pwl] = [ 0 $b0 0.3e-6 $b0 0.8e-6 $b1 10.8e-6 $b2 12e-6 $b2 ]
@@ -111,6 +121,10 @@ meas tran tin20_s find time when v(in)=$vl fall=1
 meas tran tout20_s find time when v(out)=$vhalf fall=1
 let x = 1e9*(tout20_s - tin20_s)
 set t_20n_ns = $&x
+let ov = v(out) gt $vhalf
+let nn = length(ov)
+let x = mean(abs(ov[1,nn-1] - ov[0,nn-2]))*(nn-1)
+set e2 = $&x
 
 * ---- IN rising at 0.4 V/us, from 0.1 V below V_L to 0.15 V above V_H ----
 let x = 0.3e-6 + ($c1 - $c0)/0.4e6
@@ -121,6 +135,10 @@ meas tran tinr_s find time when v(in)=$vh rise=1
 meas tran toutr_s find time when v(out)=$vhalf rise=1
 let x = 1e9*(toutr_s - tinr_s)
 set t_rise_ns = $&x
+let ov = v(out) gt $vhalf
+let nn = length(ov)
+let x = mean(abs(ov[1,nn-1] - ov[0,nn-2]))*(nn-1)
+set e3 = $&x
 
 * ---- check of the DC thresholds: IN brought fast to 10 mV short of each threshold, then
 * 20 mV at 1 mV/us through it (up through V_H, then down through V_L) ----
@@ -128,6 +146,12 @@ alter @vtr[pwl] = [ 0 $c0 0.3e-6 $c0 1e-6 $d1 21e-6 $d2 22e-6 $d3 42e-6 $d4 43e-
 tran 5n 43e-6 0 20n
 meas tran vh_tr_v find v(in) when v(out)=$vhalf rise=1
 meas tran vl_tr_v find v(in) when v(out)=$vhalf fall=1
+let ov = v(out) gt $vhalf
+let nn = length(ov)
+let x = mean(abs(ov[1,nn-1] - ov[0,nn-2]))*(nn-1)
+set e4 = $&x
+let x = $e1 + $e2 + $e3 + $e4 - 5
+set extra_edges = $&x
 let x = 1000*vh_tr_v
 set vh_tran_mv = $&x
 let x = 1000*vl_tr_v
@@ -150,5 +174,6 @@ echo "vh_tran_mv = $vh_tran_mv"
 echo "vl_tran_mv = $vl_tran_mv"
 echo "dvh_tran_mv = $dvh_tran_mv"
 echo "dvl_tran_mv = $dvl_tran_mv"
+echo "extra_edges = $extra_edges"
 .endc
 .end
