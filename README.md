@@ -8,8 +8,11 @@ is f = I_IN / Q: 1 uA full scale gives 500 kHz, with 0.5% of full scale INL, fro
 ratio, a MIM capacitor and the common-mode voltage, with no term from VDD or I_REF.
 
 The analog core is hand-written ngspice SPICE in five blocks on the kit's transistors,
-capacitors and resistors; the counter, the real-number model, the OpenROAD flow and the drawn
-core are not built yet (signoff/pending lists them).
+capacitors and resistors. Four of them, the detector, one-shot, reference sink and test mux, are
+drawn by one klayout.db script (layout/draw_core.py), checked by DRC and LVS, and simulated
+extracted in every whole-circuit row; the integrator stays schematic. The counter, the
+real-number model, the OpenROAD flow and the datasheet are not built yet (signoff/pending lists
+them).
 
 ```
  IIN o--+---------- C_F 5 pF ----------+                 IREF o (2 uA)
@@ -35,11 +38,14 @@ core are not built yet (signoff/pending lists them).
 
 ## Results
 
-Made from the last `signoff run signoff/gietally.toml` (its `spec/values.csv`) by
-`make table`; every figure is from the transistor-level schematic (view "schematic"), since no
-block is drawn yet. The rows named budget_* are the blocks' budgets from their own benches:
-they are printed at every corner and gate nothing. Corners: tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, res/cap high), fast
-(ff, 1.98 V, 70 C, res/cap low); mismatch is 10 fixed seeds at tt.
+Made from the last `signoff run` of each configuration by `make table`: the rows from
+signoff/gietally.toml's `spec/values.csv`, the drawn leaves from each leaf's `report.json`. The
+view says "extracted" where the drawn leaves were simulated from their extracted netlists (the
+integrator and the top's estimated wires between blocks stay schematic). The rows named budget_*
+are the blocks' budgets from their own benches: they are printed at every corner and gate
+nothing. Corners: tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, res/cap high), fast (ff, 1.98 V,
+70 C, res/cap low); mismatch is 10 fixed seeds at each of tt, slow and fast. The crossings and
+the 100-seed yield are in docs/corners.md.
 
 <!-- results:begin -->
 <!-- written by docs/make_table.py from signoff's spec/values.csv; do not edit by hand -->
@@ -87,33 +93,53 @@ they are printed at every corner and gate nothing. Corners: tt (1.80 V, 27 C), s
 | detector_delay_every_corner | <= 100 | ns | 27.7 | 43.8 | 21.2 |  | schematic | signoff run, bench detector_delay | met (stretch) |
 <!-- results:end -->
 
+The drawn leaves, each signed off alone by its configuration (signoff/gietally_<leaf>.toml: DRC
+in the kit's KLayout deck and in Magic's full rules, LVS by netgen, its row on the extracted
+leaf at the three corners and five crossings); docs/layout.png shows them side by side.
+
+<!-- leaves:begin -->
+<!-- leaves:end -->
+
 ## Set-up
 
-The project needs the sign-off tool `signoff` (installed on the machine, with ngspice and the
-sky130A kit under `$PDK_ROOT`). Only a run whose last line is SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs the sign-off tool `signoff` (installed on the machine, with ngspice, Magic,
+netgen, KLayout and the sky130A kit under `$PDK_ROOT`) and a Python with the klayout module
+(`$PYTHON_EXE` here; `.ci/run` installs it from PyPI where it is missing). Only a run whose last
+line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
+signoff/pending.
 
-Run the converter at typical and print its frequency at 20 nA, 0.5 uA and 1.2 uA:
+Draw the four leaves (build/gds/CELL.gds), then run the converter at typical and print its
+frequency at 20 nA, 0.5 uA and 1.2 uA:
 
+    make gds
     make demo
 
-Run the project's own tests (the measurement code of the benches):
+Run the project's own tests (the measurement code of the benches and of docs/corners.md):
 
     make test
 
 `make sim BENCH=linearity CORNER=slow` runs one bench at one corner; `make signoff` runs the
-whole sign-off; `.ci/run` is what CI runs on a clean clone. Its last run, on a clean clone with
-an empty HOME on this 8-core machine, took 449 s (7.5 minutes) from the tests to the end of
-`signoff run`, against an aim of 30 minutes; it ended SIGNOFF OPEN, with everything that
-failed on the pending list.
+whole-circuit sign-off; `.ci/run` is what CI runs on a clean clone: `make gds`, `make test`, then
+`signoff run` on every configuration in signoff/ (the whole circuit and the four drawn leaves).
+Longer sweeps are make targets whose results are recorded: `make crossings` and `make yield`
+(docs/corners.md), `make layout-png` (docs/layout.png), and the review runs of docs/review.md.
+
+<!-- ci-time: begin -->
+<!-- ci-time: end -->
 
 ## Layout of the project
 
 - `cells/`: one block a file (`gietally_integrator`, `_detector`, `_oneshot`, `_refsink`,
   `_testmux`) and `gietally_top`, which only wires them.
+- `layout/draw_core.py`: the klayout.db script that draws the detector, one-shot, reference sink
+  and test mux by written coordinates, with its few drawing functions.
 - `benches/`: plain ngspice decks, one a row group, the shared source harness
   (`harness.sp`), and `measure.py`, the measurement code that turns their waveforms into
   figures.
-- `signoff/`: the configuration, the locked limits and the pending list.
-- `tests/`: tests of the measurement code, its cases, and the planted fault patches.
-- `docs/`: the review table (`review.md`) and the design notes (`design-notes.md`).
+- `signoff/`: the whole circuit's configuration (kind models), one configuration of kind analog
+  for each drawn leaf, the locked limits, the pending list, and `crossings/` (the crossing
+  corners, and the configuration that `make crossings` runs; CI does not run that folder).
+- `tests/`: tests of the measurement code, its cases, and the planted fault patches with their
+  generator.
+- `docs/`: the review table (`review.md`), the design notes (`design-notes.md`), the crossings
+  and yield (`corners.md`), the layout picture, and the generators of the tables and picture.
