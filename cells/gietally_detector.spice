@@ -58,12 +58,4 @@ XMP5 OUT C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 * output nfet: the falling OUT edge (the request) is the timed one
 XMN5 OUT C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire load estimate, removed once drawn
-CW_A A VSS 1f
-* wire load estimate, removed once drawn
-CW_B B VSS 1f
-* wire load estimate, removed once drawn
-CW_C C VSS 1f
-* wire load estimate, removed once drawn
-CW_OUT OUT VSS 1f
 .ends gietally_detector

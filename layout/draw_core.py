@@ -178,7 +178,7 @@ class Device:
         self.__dict__.update(values)
 
 
-def mos(cell, kind, x, y, w, l, nf=1, vt="", head="right", bar="top"):
+def mos(cell, kind, x, y, w, l, nf=1, vt="", head="right", bar="top", li_only=(), head_li=False):
     """A transistor row: nf gate fingers of w x l um on one diffusion, lower left corner at (x, y) nm.
 
     kind 'n' (nfet_01v8) or 'p' (pfet_01v8, with its own n-well); vt '' , 'lvt' (lvtn marker, both kinds)
@@ -188,7 +188,8 @@ def mos(cell, kind, x, y, w, l, nf=1, vt="", head="right", bar="top"):
     or 'split' (the left half of the fingers to a left head, the right half to a right head: two gate nets),
     or 'middle' (no head beyond the diffusion: one contact in the bar at the middle S/D strip's x, nf even,
     kept 0.24 from the diffusion by the bar's gap, so that the row can share its end strips with others).
-    Each head is contacted up to an m1 pad. Returns a Device."""
+    Each head is contacted up to an m1 pad. A light node can stay in li: the S/D strips listed in li_only
+    (indices) get no mcons or m1, and with head_li the heads stop at their li pad. Returns a Device."""
     W, L = nm(w), nm(l)
     D = nf * L + (nf + 1) * SD
     sign = 1 if bar == "top" else -1
@@ -222,9 +223,10 @@ def mos(cell, kind, x, y, w, l, nf=1, vt="", head="right", bar="top"):
         box(cell, "licon", lx0, hy0, lx0 + LICON, hy1)
         box(cell, "npc", lx0 - NPC_ENC, hy0 - NPC_ENC, lx0 + LICON + NPC_ENC, hy1 + NPC_ENC)
         box(cell, "li", lx0 - LI_LICON, hy0 - 20, lx0 + LICON + LI_LICON, hy1 + 20)
-        box(cell, "mcon", lx0, hy0, lx0 + LICON, hy1)
         cx = lx0 + LICON // 2
-        box(cell, "m1", cx - WIRE // 2, hy0 - HEAD_M1, cx + WIRE // 2, hy1 + HEAD_M1)
+        if not head_li:
+            box(cell, "mcon", lx0, hy0, lx0 + LICON, hy1)
+            box(cell, "m1", cx - WIRE // 2, hy0 - HEAD_M1, cx + WIRE // 2, hy1 + HEAD_M1)
         heads[side] = (cx, (hy0 + hy1) // 2)
     sd = []
     for j in range(nf + 1):
@@ -235,13 +237,15 @@ def mos(cell, kind, x, y, w, l, nf=1, vt="", head="right", bar="top"):
         for k in range(n):
             box(cell, "licon", cx - LICON // 2, y0 + k * (LICON + LICON_SP), cx + LICON // 2, y0 + k * (LICON + LICON_SP) + LICON)
         box(cell, "li", cx - LICON // 2, y - 20, cx + LICON // 2, y + W + 20)
+        sd.append(cx)
+        if j in li_only:
+            continue
         n = (W - 2 * DIFF_LICON - MCON) // (MCON + MCON_SP) + 1
         span = n * MCON + (n - 1) * MCON_SP
         y0 = y + snap((W - span) // 2)
         for k in range(n):
             box(cell, "mcon", cx - MCON // 2, y0 + k * (MCON + MCON_SP), cx + MCON // 2, y0 + k * (MCON + MCON_SP) + MCON)
         box(cell, "m1", cx - WIRE // 2, y, cx + WIRE // 2, y + W)
-        sd.append(cx)
     left = x - (HEAD_OFF + LICON + POLY_LICON if "left" in heads else 0)
     right = x + D + (HEAD_OFF + LICON + POLY_LICON if "right" in heads else 0)
     return Device(sd=sd, y0=y, y1=y + W, heads=heads, x0=left, x1=right, gates=gates, L=L)
@@ -1041,7 +1045,126 @@ def draw_oneshot(layout):
     return c
 
 
-LEAVES = {"gietally_testmux": draw_testmux, "gietally_refsink": draw_refsink, "gietally_oneshot": draw_oneshot}
+# ---- gietally_detector --------------------------------------------------------------------------------------
+def draw_detector(layout):
+    """The detector. Node A, where every fF costs about 12 ns at slow, is one straight li line at XA (no mcon, no
+    m1) through the three drains that make it: MN1 (NMOS row, over the VSS rail), MP1 (first PMOS row) and MP3A
+    (hvt, second PMOS row), each row's long device reaching left from A, and MN2/MP2's shared gate head, li only,
+    beside it. The NMOS row and the first PMOS row share one gate-bar line, so that IN (MN1 and MP1 side by side)
+    and each gate pair of a column is one poly bar. Above, the long feedback pair MP3B and MP3C side by side over
+    MN1, the stack's P3A and P3B joined by short m1 risers at the rows' ends; MP3A's gate bar is MP3B's. Right of
+    A, in columns: MN2/MP2 (A to B), MN4/MP4 (B to C), MN5/MP5 (C to OUT). B rises from MN2/MP2's drains, with
+    MP2's VDD line between it and A, to a poly contact on the feedback bar, which passes over A's end in poly.
+    The VDD rail (ntap) runs on top, the VSS rail (ptap) at the bottom."""
+    c = layout.create_cell("gietally_detector")
+
+    def vl(layer, x, y0, y1, w=WIRE):           # vertical wire, ends exactly at y0 and y1
+        box(c, layer, x - w // 2, min(y0, y1), x + w // 2, max(y0, y1))
+
+    def hl(layer, y, x0, x1, w=WIRE):           # horizontal wire, ends covering verticals of width w
+        box(c, layer, min(x0, x1) - w // 2, y - w // 2, max(x0, x1) + w // 2, y + w // 2)
+
+    PAD = LICON + 2 * HEAD_M1                   # a head's m1 pad height (0.33)
+
+    # ---- heights (nm) ----
+    tap_y0, tap_y1 = 0, TAP                     # ptap and VSS rail
+    NY = tap_y1 + 300                           # NMOS row (all 0.42 wide), gate bars on top
+    NT = NY + 420
+    PB = NT + 650                               # first PMOS row, gate bars below: NT + 0.19..0.46 is also
+    YB = NT + BAR_GAP + BAR // 2                # PB - 0.46..0.19, one bar line for both rows
+    R3 = PB + 420 + 750                         # MP3A: its hvt gate 0.74 from MP1's lvt gate (Magic's lvtn.9)
+    R4 = R3 + 420 + 650                         # MP3B, gate bar below: the same bar line as MP3A's (on top)
+    BAR34 = R3 + 420 + BAR_GAP + BAR // 2
+    R5 = R4 + 420 + 800                         # MP3C, gate bar below, 0.21 from MP3B's end caps (poly.2)
+    BAR45 = R5 - BAR_GAP - BAR // 2
+    ntap_y0 = R5 + 420 + 400
+    ntap_y1 = ntap_y0 + TAP
+
+    # ---- node A: the three drains on one x; every long device reaches left from it ----
+    XA = 13700
+    s = lambda l: XA - SD // 2 - nm(l) - SD      # a one-finger row whose right strip lies on XA
+    mn1 = mos(c, "n", s(10.5), NY, 0.42, 10.5, vt="lvt", head="left", bar="top", li_only=(1,))     # XMN1: VSS | A
+    mp1 = mos(c, "p", s(2.95), PB, 0.42, 2.95, vt="lvt", head="left", bar="bottom", li_only=(1,))  # XMP1: VDD | A
+    mp3a = mos(c, "p", s(1.2), R3, 0.42, 1.2, vt="hvt", head="left", bar="top", li_only=(1,))      # XMP3A: P3A | A
+    assert mn1.sd[1] == mp1.sd[1] == mp3a.sd[1] == XA
+    x3 = mp3a.sd[0] - SD // 2 - nm(11.3) - SD
+    mp3b = mos(c, "p", x3, R4, 0.42, 11.3, head="right", bar="bottom")    # XMP3B: P3B | P3A, over MP3A's P3A
+    mp3c = mos(c, "p", x3, R5, 0.42, 11.3, head="right", bar="bottom")    # XMP3C: P3B | VDD
+    assert mp3b.sd[1] == mp3a.sd[0]
+    vl("li", XA, NY - 20, R3 + 440, LICON)      # A in li: 0.67 fF extracted, against 0.91 fF as an m1 line
+
+    # ---- columns right of A: MN2/MP2 (lvt n), MN4/MP4 (lvt p), MN5/MP5; heads left, one bar line ----
+    x2 = XA + 520                   # MN2/MP2's head: 0.215 of poly.2 from the IN bar's end, 0.24 from MP1's diffusion
+    mn2 = mos(c, "n", x2, NY, 0.42, 0.15, vt="lvt", head="left", bar="top", head_li=True)    # XMN2: VSS | B
+    mp2 = mos(c, "p", x2, PB, 0.42, 0.15, head="left", bar="bottom", head_li=True)           # XMP2: VDD | B
+    # MN4/MP4's head: 0.45 of poly.2 from MN2's gate, so that MN2's lvtn (below the bar line) and MP4's (above it)
+    # keep lvtn.2's 0.38 corner to corner
+    x4 = mn2.gates[0] + mn2.L + 450 + POLY_LICON + LICON + HEAD_OFF
+    mn4 = mos(c, "n", x4, NY, 0.42, 2.0, head="left", bar="top")                      # XMN4: VSS | C
+    mp4 = mos(c, "p", x4, PB, 0.84, 0.5, vt="lvt", head="left", bar="bottom")         # XMP4: VDD | C
+    x5 = mn4.gates[0] + mn4.L + 210 + POLY_LICON + LICON + HEAD_OFF                   # poly.2 from MN4's gate
+    mn5 = mos(c, "n", x5, NY, 0.42, 0.15, head="left", bar="top")                     # XMN5: VSS | OUT
+    mp5 = mos(c, "p", x5, PB, 0.84, 0.15, head="left", bar="bottom")                  # XMP5: VDD | OUT
+    for dn, dp in ((mn2, mp2), (mn4, mp4), (mn5, mp5)):
+        assert dn.heads["left"] == dp.heads["left"]
+    box(c, "li", XA, YB - LICON // 2 - 20, mn2.heads["left"][0], YB + LICON // 2 + 20)  # A's line to the head's li
+    assert mn1.heads["left"][1] == mp1.heads["left"][1] == YB
+
+    # ---- B: MN2/MP2's drains, up to a poly contact on the feedback bar (poly under MP2's VDD line, over A's end,
+    # no metal near A); MN4/MP4's head; MP3C's head ----
+    xb = mn2.sd[1]
+    vl("m1", xb, NY, BAR34)
+    hl("m1", YB, xb, mn4.heads["left"][0], PAD)
+    hb0, hb1 = BAR34 - LICON // 2, BAR34 + LICON // 2
+    box(c, "poly", XA - SD // 2, BAR34 - BAR // 2, xb + LICON // 2 + POLY_LICON, BAR34 + BAR // 2)
+    box(c, "licon", xb - LICON // 2, hb0, xb + LICON // 2, hb1)
+    box(c, "npc", xb - LICON // 2 - NPC_ENC, hb0 - NPC_ENC, xb + LICON // 2 + NPC_ENC, hb1 + NPC_ENC)
+    box(c, "li", xb - LICON // 2 - LI_LICON, hb0 - 20, xb + LICON // 2 + LI_LICON, hb1 + 20)
+    box(c, "mcon", xb - LICON // 2, hb0, xb + LICON // 2, hb1)
+    box(c, "m1", xb - WIRE // 2, hb0 - HEAD_M1, xb + WIRE // 2, hb1 + HEAD_M1)
+    hx = mp3b.heads["right"][0]
+    assert hx == mp3c.heads["right"][0]
+    vl("m1", hx, BAR34, BAR45)                                  # the shared bar (MP3A, MP3B) to MP3C's bar
+
+    # ---- the stack's inner nodes, C, OUT ----
+    vl("m1", mp3a.sd[0], R3, R4 + 420)                          # P3A
+    vl("m1", mp3b.sd[0], R4, R5 + 420)                          # P3B
+    vl("m1", mp4.sd[1], YB, PB), vl("m1", mn4.sd[1], NT, YB)  # C
+    hl("m1", YB, mp4.sd[1], mn5.heads["left"][0], PAD)
+    vl("m1", mn5.sd[1], NY, PB + 840)                           # OUT
+
+    # ---- rails, well ----
+    x0, x1 = x3 - 400, mp5.x1 + 400
+    for d in (mn1, mn2, mn4, mn5):
+        vl("m1", d.sd[0], tap_y0, NY)
+    for x, y in ((mp1.sd[0], PB + 420), (mp2.sd[0], PB + 420), (mp4.sd[0], PB + 840), (mp5.sd[0], PB + 840),
+                 (mp3c.sd[1], R5 + 420)):
+        vl("m1", x, y, ntap_y1)
+    tap(c, "p", x0, tap_y0, x1, tap_y1)
+    tap(c, "n", x0, ntap_y0, x1, ntap_y1)
+    box(c, "nwell", x0 - NW_DIFF - 20, PB - NW_DIFF - 20, x1 + NW_DIFF + 20, ntap_y1 + NW_DIFF + 20)
+
+    # ---- ports and the inner nodes the benches probe, on their metal (A on li, its only layer) ----
+    label(c, "m1", "VSS", (x0 + x1) // 2, (tap_y0 + tap_y1) // 2)
+    label(c, "m1", "VDD", (x0 + x1) // 2, (ntap_y0 + ntap_y1) // 2)
+    label(c, "m1", "IN", *mn1.heads["left"])
+    label(c, "m1", "OUT", mn5.sd[1], YB)
+    label(c, "li", "A", XA, (NT + PB) // 2)
+    label(c, "m1", "B", xb, (PB + 420 + R3) // 2)
+    label(c, "m1", "C", mn4.sd[1], (NY + NT) // 2)
+
+    # cuts drawn twice where two rows share a head: one square each
+    for name in ("licon", "mcon"):
+        shapes = c.shapes(layout.layer(*LAYER[name]))
+        merged = db.Region(shapes).merged()
+        shapes.clear()
+        shapes.insert(merged)
+    finish(c)
+    return c
+
+
+LEAVES = {"gietally_testmux": draw_testmux, "gietally_refsink": draw_refsink, "gietally_oneshot": draw_oneshot,
+          "gietally_detector": draw_detector}
 
 
 def main(names):
