@@ -2,16 +2,18 @@
 * Ports: VDD VSS IN OUT. OUT low = IN below the lower threshold V_L (the one-shot's request).
 * Budget: hysteresis 55 +- 15 mV near VDD/2 (30-80 mV over corners and mismatch), crowbar ~1 uA
 * at tt and <= 1.5 uA at every corner and crossing with IN between the thresholds, IN-to-OUT
-* delay <= 60 ns at slow for IN falling at 0.2 V/us, node A <= 10 fF. Met: crowbar 1.46 uA at
-* fast; node A 3.4 fF near V_L (13 fF at rest, MN1 in triode). Missed: 60.7 ns at slow, since
-* the crowbar at fast bounds the current at slow (see design-notes, Detector).
+* delay <= 60 ns at slow for IN falling at 0.2 V/us, node A <= 10 fF. Met on the extracted
+* leaf: crowbar 1.46 uA at fast, 58.8 ns at slow (the schematic with 1 fF estimates on each inner
+* node gave 60.7 ns); node A 3.4 fF of gates near V_L (13 fF at rest, MN1 in triode) and 0.67 fF
+* of wire. The crowbar at fast bounds the current at slow (see the design notes, Detector).
 * Crowbar: with IN between the thresholds and coming from above (B high, MP3 off) the supply
 * current is MP1's saturation current, plus leakage at fast. Its spread is that of a CMOS
 * inverter's crossing current, I ~ (VDD - Vtn - |Vtp|)^2: +-10 % of VDD alone gives x1.45 / x0.65,
 * the process alone x1.39 / x0.67, the temperature alone x1.08 / x0.96. Both lvt devices give the
 * largest overdrive and put MN1 near its zero-temperature-coefficient point; fast / tt is still
 * 2.1, so the crowbar is set to 0.70 uA at tt to stay under 1.5 uA at fast (1.46 uA; 0.25 uA at
-* slow). All figures in this file are from the detector bench (schematic, CW_* included).
+* slow). Figures in this file are from the detector bench: schematic with 1 fF wire estimates on
+* A, B, C and OUT, unless they say extracted.
 .subckt gietally_detector VDD VSS IN OUT
 
 * ---- Schmitt core: MP1/MN1 inverter (IN to A), MP2/MN2 inverter (A to B), MP3 feedback ----

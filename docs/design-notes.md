@@ -67,13 +67,40 @@ ff_rchigh, sf, fs).
   spread it to 39-52 mV and was dropped.
 - The delay was 68-80 ns at slow: MN1's drain-gate charge loaded node A and OUT waited for B's
   slow fall; shorter MN1 and MP1, an lvt MN2 and a high-trip first buffer give 43 ns.
-- Node A is sensitive: 3 fF more on A gives 61 ns at slow. The drawn detector must keep A's
-  wire under about 2.5 fF.
-- Printed, not fixed: the crowbar is 2.67 uA at fast (1.16 uA at tt, 0.36 uA at slow; detector
-  bench, budget_detector_crowbar row), over the 1.5 uA that the supply budget gives the
-  detector; the supply row is at typical and met. Node B carries about 24 fF, more than the
-  10 fF asked of inner nodes, because MP3's long gate sits on it; the high-trip first buffer
-  switches OUT as B starts to fall, so B's load costs little delay.
+- **The crowbar was 2.67 uA at fast** (1.16 / 0.36 / 2.67 uA at tt / slow / fast, detector bench),
+  against at most 1.5 uA at every corner and crossing. Cause: the crossing current of a CMOS
+  inverter follows (VDD - Vtn - |Vtp|)^2: the supply alone moves it x1.45 / x0.65 between the
+  corners, the process x1.39 / x0.67, the temperature x1.08 / x0.96, so fast / tt is about 2.1 and
+  slow / fast no more than about 0.17 without loading node A. The crowbar at fast therefore
+  bounds the current at slow, and with it the delay there. Attempts (detector bench, schematic;
+  crowbar at tt / slow / fast / ff_lowv / sf / fs, then t_ns at slow):
+  1. the first cut with the buffer's leak cured (below): 1.16 / 0.36 / 2.44 / 1.22 / 0.93 / 1.40 uA,
+     46.9 ns;
+  2. a wide, long lvt pair (MP1 lvt 1/5, MN1 lvt three 1/8): 0.77 / 0.30 / 1.46 / 0.78 / 0.61 /
+     0.96 uA, but 101.9 ns and hysteresis 75-106 mV (MN1's gate loads A while it sits in triode);
+  3. a narrow lvt pair with the feedback device split in two: 0.69 / 0.24 / 1.44 / 0.74 / 0.54 /
+     0.85 uA, 60.5 ns, but OUT chattered (next note);
+  4. kept: attempt 3 with an hvt device at the feedback stack's drain: 0.70 / 0.25 / 1.46 / 0.75 /
+     0.56 / 0.86 uA, 60.7 ns with 1 fF estimates on the inner nodes, 58.8 ns extracted (the
+     drawn A carries 0.67 fF). The detector's 60 ns budget is met extracted, with no margin; the
+     whole path is 61.2 ns at slow (detector_delay, extracted), inside the 100 ns row and the
+     85 ns budget. Over 10 seeds at fast the crowbar reaches 1.58 uA extracted (1.43-1.58): the
+     row is judged at corners, and the mismatch spread is about one sigma of margin.
+  Outside the specification's five-transistor topology, a long always-on lvt nfet under MN1 gave
+  0.80 / 0.35 / 1.40 uA and 50.1 ns, with hysteresis spread to 43-74 mV; not taken.
+- **The buffer's pfet leaked 0.27 uA into the crowbar at fast** (lvt 0.84/0.35, off, 70 C). Fix:
+  l = 0.5, 0.035 uA, for 0.8 ns.
+- **OUT chattered once the feedback device was split into a stack** (5 to 18 extra OUT edges per
+  ramp; the delay figures read only the first edge, so the bench now counts extra_edges). Cause:
+  the node between two equal stacked devices passes their channel charge through A whenever B
+  moves. A single 0.42 device cannot be longer than 20.2 um (no model bin), and the length
+  wanted is 22.6 um. Fix: a short hvt device next to A, which turns on after the regular pair
+  and off before it: no extra edge at the eight corners and over 10 seeds at tt, slow and fast,
+  extracted. The schematic without wire estimates still shows 2 extra edges at fast.
+- **Node A's wire cost about 12 ns per fF at slow**, not the 5 ns first estimated: A's coupling to
+  B counts twice (Miller). Drawn in m1, A read 0.91 fF and 61.7 ns; drawn as one li line through
+  the three drains with MN2/MP2's gate head in li, 0.67 fF and 58.8 ns (detector bench,
+  extracted, slow).
 
 ## One-shot (first cut by a helper; figures from the oneshot bench)
 
@@ -167,6 +194,9 @@ ff_rchigh, sf, fs).
 - **m1.6**: an unwired gate head's m1 pad (0.26 x 0.29 um) under 0.083 um2. Fix: 0.33 um tall.
 - **m4.3**: the MIM's m4 top plate 0.06 um around its outer via3 (0.065 needed). Fix: via3 0.2 um
   inside capm, m4 0.1 um inside.
+- **KLayout lvtn.2 in the detector**: two lvtn markers 0.30 um apart corner to corner; finish()
+  closes gaps only along an axis. Fix: the buffer's column moved 0.19 um. **Magic lvtn.9**: an
+  lvt gate 0.74 um from an hvt gate, which set the distance from MP1 to the feedback stack.
 - **LU.2 in Magic (n-diffusion over 15 um from a p-tap, 7 marks) in the reference sink.** Cause: the
   right ends of the 20 um units were 21 um from the only tap column, and the middle cascode row
   15.2 um from both the ring and the logic rail. Fix: a p-tap column between the B line and the
