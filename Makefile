@@ -54,6 +54,9 @@ delay:
 # Crossings of process, passives, supply and temperature (signoff/crossings/corners.toml): each
 # leaf's block bench and the steps bench once at each, and the slow corner, crossing (a).
 # Benches run side by side, the corners of one bench one after another (they share a run folder).
+# signoff sim exits non-zero where a row misses (function_typical, a tt row, misses at the slow
+# corner), so its status is not the test: docs/make_corners.py fails on any log that holds no
+# figures (a crashed or void run), and marks each value that misses a limit.
 XCONFIG  := signoff/crossings/gietally_crossings.toml
 XCORNERS := slow ff_lowv ss_rclow ff_rchigh sf fs
 XBENCHES := detector oneshot refsink refsink_vdsat testmux steps
@@ -62,9 +65,9 @@ crossings:
 	for b in $(XBENCHES); do \
 	  ( for c in $(XCORNERS); do \
 	      flag=; [ $$b = refsink_vdsat ] && flag=--schematic; \
-	      signoff sim $(XCONFIG) $$b --corner $$c --samples 0 $$flag > build/crossings/$$b.$$c.log 2>&1 || exit 1; \
+	      signoff sim $(XCONFIG) $$b --corner $$c --samples 0 $$flag > build/crossings/$$b.$$c.log 2>&1; \
 	    done ) & \
-	done; fail=0; for b in $(XBENCHES); do wait -n || fail=1; done; exit $$fail
+	done; wait
 	python3 docs/make_corners.py crossings build/crossings docs/corners.md
 
 # 100 fixed seeds at tt: full_scale (both supply ends), zero_input at 70 C, hysteresis and

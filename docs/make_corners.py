@@ -28,14 +28,16 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # the figures that each crossing table shows, in order (the bench prints more)
 FIGURES = {
-    "detector": ["crowbar_ua", "hyst_mv", "t_ns", "t_20n_ns"],
+    "detector": ["crowbar_ua", "hyst_mv", "t_ns", "t_20n_ns", "extra_edges"],
     "oneshot": ["t_p_ns", "t_off_ns", "t_trig_ns", "idd_ua"],
-    "refsink": ["i_sink_ua", "ratio_err_pct", "rout_gohm", "leak_iin_pa", "min_headroom_mv"],
-    "refsink_vdsat": ["min_margin_mv"],
+    "refsink": ["i_sink_ua", "ratio_err_pct", "rout_gohm", "leak_iin_pa", "vds_cas_sink_mv", "vds_cas_os_mv"],
+    "refsink_vdsat": ["margin_cas_sink_mv", "margin_cas_os_mv", "min_margin_mv"],
     "testmux": ["r_on_kohm", "leak_det_in_pa", "t_dtest_ns", "test_offset_mv"],
     "steps": ["f_20n_khz", "f_500n_khz", "f_1200n_khz", "ratio_err_pct", "t_p_ns"],
 }
 YIELD_ROWS = ["full_scale", "zero_input", "hysteresis", "test_thresholds"]
+# the corners in the order of the specification's crossings; any other corner follows, by name
+CORNER_ORDER = ["tt", "slow", "fast", "ff_lowv", "ss_rclow", "ff_rchigh", "sf", "fs"]
 
 
 class CornersError(Exception):
@@ -119,7 +121,8 @@ def crossings_table(logdir):
         out.append(f"**{bench}** (`signoff sim signoff/crossings/gietally_crossings.toml {bench} --corner C`)\n")
         out.append("| corner | " + " | ".join(names) + " |")
         out.append("|---" * (len(names) + 1) + "|")
-        for corner in found[bench]:
+        order = sorted(found[bench], key=lambda c: (CORNER_ORDER.index(c) if c in CORNER_ORDER else len(CORNER_ORDER), c))
+        for corner in order:
             figs = parse_log(logdir / f"{bench}.{corner}.log", bench, corner)
             cells = []
             for n in names:

@@ -12,7 +12,82 @@ signoff/crossings/corners.toml: ff_lowv (ff, 1.62 V, 70 C, res and cap low), ss_
 A value that misses a limit of the project's configurations is marked "missed".
 
 <!-- crossings:begin -->
-not run yet
+<!-- written by docs/make_corners.py from the logs of make crossings; do not edit by hand -->
+**detector** (`signoff sim signoff/crossings/gietally_crossings.toml detector --corner C`)
+
+| corner | crowbar_ua | hyst_mv | t_ns | t_20n_ns | extra_edges |
+|---|---|---|---|---|---|
+| slow | 0.2454 | 54.25 | 58.83 | 145.8 | 0 |
+| ff_lowv | 0.7526 | 46 | 35.82 | 91.84 | 0 |
+| ss_rclow | 0.2454 | 54.25 | 58.83 | 145.8 | 0 |
+| ff_rchigh | 1.457 | 64.76 | 26.67 | 92.42 | 0 |
+| sf | 0.5546 | 57.5 | 38.47 | 100.6 | 0 |
+| fs | 0.8573 | 61.24 | 35.75 | 75.22 | 0 |
+
+Limits applied: detector.crowbar_ua: budget_detector_crowbar <= 1.5; detector.hyst_mv: hysteresis >= 30 and <= 80; detector.t_ns: budget_detector_delay <= 60.
+
+**oneshot** (`signoff sim signoff/crossings/gietally_crossings.toml oneshot --corner C`)
+
+| corner | t_p_ns | t_off_ns | t_trig_ns | idd_ua |
+|---|---|---|---|---|
+| slow | 1123 | 438.6 | 1.491 | **2.779 (missed)** |
+| ff_lowv | 894.9 | 311.4 | 0.6921 | **3.206 (missed)** |
+| ss_rclow | 892.4 | 362.8 | 1.492 | **2.77 (missed)** |
+| ff_rchigh | 1120 | 418.8 | 0.5849 | **3.986 (missed)** |
+| sf | 1002 | 359.8 | 1.086 | **2.956 (missed)** |
+| fs | 1012 | 418.6 | 0.5418 | **3 (missed)** |
+
+Limits applied: oneshot.t_p_ns: pulse_width >= 750 and <= 1250; oneshot.t_off_ns: budget_oneshot_off_time >= 300 and <= 450, off_time >= 300 and <= 450; oneshot.t_trig_ns: budget_oneshot_trigger <= 20; oneshot.idd_ua: budget_oneshot_supply <= 2.5.
+
+**refsink** (`signoff sim signoff/crossings/gietally_crossings.toml refsink --corner C`)
+
+| corner | i_sink_ua | ratio_err_pct | rout_gohm | leak_iin_pa | vds_cas_sink_mv | vds_cas_os_mv |
+|---|---|---|---|---|---|---|
+| slow | 2 | 0.00138 | 2.168 | 0.61 | 223.6 | 177 |
+| ff_lowv | 2 | -0.002909 | 1.497 | 0.7428 | 234.7 | 325.4 |
+| ss_rclow | 2 | 0.001708 | 1.631 | 0.61 | 269.7 | 223.1 |
+| ff_rchigh | 2 | -0.007766 | 1.548 | 0.7428 | 191.5 | 633 |
+| sf | 2 | -0.003265 | 1.709 | 0.6112 | 241.1 | 383.4 |
+| fs | 2 | -0.004753 | 1.855 | 0.6112 | 235.4 | 454.9 |
+
+Limits applied: refsink.i_sink_ua: sink_current >= 1.5 and <= 2.5; refsink.rout_gohm: budget_refsink_rout >= 1; refsink.leak_iin_pa: budget_refsink_leak <= 40.
+
+**refsink_vdsat** (`signoff sim signoff/crossings/gietally_crossings.toml refsink_vdsat --corner C`)
+
+| corner | margin_cas_sink_mv | margin_cas_os_mv | min_margin_mv |
+|---|---|---|---|
+| slow | 178.3 | 132.2 | 132.2 |
+| ff_lowv | 177.5 | 268.4 | 134.3 |
+| ss_rclow | 223.5 | 177.4 | 132.9 |
+| ff_rchigh | 135.4 | 577.4 | 135.4 |
+| sf | 192 | 334.5 | 156.1 |
+| fs | 185 | 405.3 | 160.7 |
+
+**testmux** (`signoff sim signoff/crossings/gietally_crossings.toml testmux --corner C`)
+
+| corner | r_on_kohm | leak_det_in_pa | t_dtest_ns | test_offset_mv |
+|---|---|---|---|---|
+| slow | 4.034 | 0.02081 | 7.984 | 0.4612 |
+| ff_lowv | 1.128 | 7.041 | 5.413 | 0.7045 |
+| ss_rclow | 4.034 | 0.02081 | 7.984 | 0.4612 |
+| ff_rchigh | 0.7489 | 7.245 | 4.209 | 0.363 |
+| sf | 1.028 | 0.7596 | 6.007 | 0.3961 |
+| fs | 1.292 | 0.1246 | 4.979 | 1.165 |
+
+Limits applied: testmux.r_on_kohm: budget_testmux_ron <= 20; testmux.leak_det_in_pa: budget_testmux_leak <= 10; testmux.t_dtest_ns: budget_testmux_dtest <= 100; testmux.test_offset_mv: test_thresholds <= 5.
+
+**steps** (`signoff sim signoff/crossings/gietally_crossings.toml steps --corner C`)
+
+| corner | f_20n_khz | f_500n_khz | f_1200n_khz | ratio_err_pct | t_p_ns |
+|---|---|---|---|---|---|
+| slow | 8.916 | 223 | 535.5 | 0.07766 | 1122 |
+| ff_lowv | 11.2 | 279.9 | 672.3 | 0.06949 | 893.7 |
+| ss_rclow | 11.22 | 280.6 | 673.9 | 0.08003 | 891.3 |
+| ff_rchigh | 8.954 | 223.8 | 537.5 | 0.05118 | 1118 |
+| sf | 9.995 | 249.9 | 600.3 | 0.07008 | 1001 |
+| fs | 9.899 | 247.4 | 594.3 | 0.06837 | 1011 |
+
+Limits applied: steps.ratio_err_pct: function_corners <= 1.
 <!-- crossings:end -->
 
 ## Yield over 100 fixed seeds at tt
