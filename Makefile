@@ -71,16 +71,16 @@ crossings:
 	python3 docs/make_corners.py crossings build/crossings docs/corners.md
 
 # 100 fixed seeds at tt: full_scale (both supply ends), zero_input at 70 C, hysteresis and
-# test_thresholds; signoff sim runs the seeds side by side
+# test_thresholds; signoff sim runs the seeds side by side. A seed that misses its row makes
+# signoff sim exit non-zero; it is counted, not a stop: docs/make_corners.py fails where a row has
+# no seeds at all, and counts those that pass.
 YIELD_SEEDS ?= 100
 yield:
 	rm -rf build/yield && mkdir -p build/yield
-	signoff sim $(CONFIG) full_scale --corner tt --samples $(YIELD_SEEDS) > build/yield/full_scale.log 2>&1
-	cp build/signoff/gietally.sim.full_scale/spec/values.csv build/yield/full_scale.csv
-	signoff sim $(CONFIG) zero_input --corner tt --samples $(YIELD_SEEDS) > build/yield/zero_input.log 2>&1
-	cp build/signoff/gietally.sim.zero_input/spec/values.csv build/yield/zero_input.csv
-	signoff sim $(CONFIG) hysteresis --corner tt --samples $(YIELD_SEEDS) > build/yield/hysteresis.log 2>&1
-	cp build/signoff/gietally.sim.hysteresis/spec/values.csv build/yield/hysteresis.csv
+	for b in full_scale zero_input hysteresis; do \
+	  signoff sim $(CONFIG) $$b --corner tt --samples $(YIELD_SEEDS) > build/yield/$$b.log 2>&1; \
+	  cp build/signoff/gietally.sim.$$b/spec/values.csv build/yield/$$b.csv || exit 1; \
+	done
 	python3 docs/make_corners.py yield build/yield/full_scale.csv build/yield/zero_input.csv build/yield/hysteresis.csv docs/corners.md
 
 table:

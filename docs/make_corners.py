@@ -183,8 +183,9 @@ def yield_table(paths):
                     raise CornersError(f"{p}: cannot read {rec}") from None
                 cond = " ".join(where[:i] + where[i + 2:])
                 groups.setdefault((rec["row"], cond), []).append((seed, value))
-    if not groups:
-        raise CornersError("no mismatch samples of " + ", ".join(YIELD_ROWS))
+    missing = [r for r in YIELD_ROWS if not any(name == r for name, _ in groups)]
+    if missing:
+        raise CornersError("no mismatch samples of " + ", ".join(missing))
     out = ["| row | where | limit | seeds | pass | worst seed | its figure | mean | sigma |",
            "|---|---|---|---|---|---|---|---|---|"]
     for row in YIELD_ROWS:

@@ -86,8 +86,14 @@ class Yield(unittest.TestCase):
         self.check("yield_values_reversed.csv", 1, 2)
 
     def test_nominal_values_are_not_seeds(self):
+        # the nominal full_scale line is no seed: full_scale's seeds are those at vdd=1.62 only
         res, page = run(["yield", os.path.join(CASES, "yield_values.csv")])
-        self.assertNotIn("| full_scale |", page)
+        self.assertEqual(table_line(page, "full_scale")[1:5], ["tt vdd=1.62", ">= 375 and <= 625 kHz", "2", "2"])
+
+    def test_row_without_seeds_fails(self):
+        res, _ = run(["yield", os.path.join(CASES, "yield_values_no_full_scale.csv")])
+        self.assertNotEqual(res.returncode, 0)
+        self.assertIn("full_scale", res.stderr)
 
     def test_garbled_value_fails(self):
         res, _ = run(["yield", os.path.join(CASES, "yield_garbled.csv")])
