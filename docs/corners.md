@@ -9,7 +9,10 @@ docs/make_corners.py from what the runs printed (never typed in by hand).
 (crossing (a): ss, 1.62 V, 0 C, res and cap high) and at the crossings of
 signoff/crossings/corners.toml: ff_lowv (ff, 1.62 V, 70 C, res and cap low), ss_rclow (ss, 1.62 V,
 0 C, res and cap low), ff_rchigh (ff, 1.98 V, 70 C, res and cap high), sf and fs (1.80 V, 27 C).
-A value that misses a limit of the project's configurations is marked "missed".
+A value that misses a limit of the project's configurations is marked "missed". View: the
+configuration includes signoff/gietally.toml, so the four drawn leaves are simulated extracted
+(the integrator schematic); refsink_vdsat reads device parameters and runs on the schematic
+(`--schematic`). Block benches bring only their own leaf; steps is the whole circuit.
 
 <!-- crossings:begin -->
 <!-- written by docs/make_corners.py from the logs of make crossings; do not edit by hand -->
@@ -94,8 +97,17 @@ Limits applied: steps.ratio_err_pct: function_corners <= 1.
 
 `make yield` runs full_scale (1.62 and 1.98 V), zero_input (70 C), hysteresis and
 test_thresholds at tt over seeds 1 to 100 (`signoff sim signoff/gietally.toml BENCH --corner tt
---samples 100`).
+--samples 100`), the whole circuit with the four drawn leaves extracted. The worst seed is the
+one nearest to, or furthest past, a limit. The last run took 36 minutes on 8 cores (276
+CPU-minutes).
 
 <!-- yield:begin -->
-not run yet
+<!-- written by docs/make_corners.py from the values.csv of make yield; do not edit by hand -->
+| row | where | limit | seeds | pass | worst seed | its figure | mean | sigma |
+|---|---|---|---|---|---|---|---|---|
+| full_scale | tt vdd=1.62 | >= 375 and <= 625 kHz | 100 | 100 | 68 | 477.8 | 499.5 | 8.24 |
+| full_scale | tt vdd=1.98 | >= 375 and <= 625 kHz | 100 | 100 | 68 | 479.7 | 501.2 | 8.19 |
+| zero_input | tt temp=70 | <= 1000 pA | 100 | 100 | 72 | 32.42 | 11.69 | 7.63 |
+| hysteresis | tt | >= 30 and <= 80 mV | 100 | 100 | 13 | 61.14 | 59.82 | 0.599 |
+| test_thresholds | tt | <= 5 mV | 100 | 100 | 15 | 0.984 | 0.9174 | 0.0288 |
 <!-- yield:end -->
