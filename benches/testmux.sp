@@ -5,8 +5,9 @@ gietally testmux bench: gate resistance, leakage into DET_IN, DTEST edge, thresh
 * 3. DTEST edges into 15 pF: TEST=1, DET_OUT driven with 1 ns edges by a source.
 * 4. test_offset_mv, as a tester reads it: TEST=1, ATEST from a tester source through 1 kOhm
 *    ramping 10 mV/us up then down over the thresholds' window (VDD/2 - 150 mV to VDD/2 + 200 mV),
-*    on a second instance with its own supply; DET_IN loaded by the detector (the schematic gietally_detector), DET_OUT loaded as in the core
-*    by the one-shot's TRIG input, DTEST by 15 pF. Each threshold is ATEST at DTEST's 50% edge
+*    on a second instance with its own supply; DET_IN loaded by the detector (gietally_detector,
+*    the drawn one where the configuration lists it), DET_OUT loaded as in the core by the
+*    one-shot's TRIG input, DTEST by 15 pF. Each threshold is ATEST at DTEST's 50% edge
 *    against DET_IN at DET_OUT's 50% edge; the larger of rising and falling is the figure.
 VDD VDD 0 {vdd}
 VTEST TEST 0 0

@@ -96,7 +96,10 @@ ff_rchigh, sf, fs).
   moves. A single 0.42 device cannot be longer than 20.2 um (no model bin), and the length
   wanted is 22.6 um. Fix: a short hvt device next to A, which turns on after the regular pair
   and off before it: no extra edge at the eight corners and over 10 seeds at tt, slow and fast,
-  extracted. The schematic without wire estimates still shows 2 extra edges at fast.
+  extracted. The schematic without wire estimates still shows 2 extra edges at fast, and so the
+  test mux's own configuration, whose bench took the detector's schematic, read 67 mV of test
+  offset at fast in the first clean-clone CI run: that configuration now lists the detector too,
+  so its bench simulates the drawn detector (0.36-1.17 mV over the eight corners).
 - **Node A's wire cost about 12 ns per fF at slow**, not the 5 ns first estimated: A's coupling to
   B counts twice (Miller). Drawn in m1, A read 0.91 fF and 61.7 ns; drawn as one li line through
   the three drains with MN2/MP2's gate head in li, 0.67 fF and 58.8 ns (detector bench,
