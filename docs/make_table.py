@@ -24,7 +24,11 @@ from pathlib import Path
 
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 LEAVES = ["gietally_detector", "gietally_oneshot", "gietally_refsink", "gietally_testmux"]
-VIEW = {"layout": "extracted"}
+# signoff's netlist column: "layout" or "configured" where every cell of the run is as configured
+# (the drawn leaves extracted); "schematic" where one cell is a schematic, which in a whole-circuit
+# run, or one whose deck holds a drawn leaf, is the integrator beside the extracted leaves
+VIEW = {"layout": "extracted", "configured": "extracted"}
+WHOLE = "extracted leaves, integrator schematic"
 
 
 def limit_text(row):
@@ -51,6 +55,7 @@ def main(values_csv, readme):
     root = Path(__file__).resolve().parent.parent
     limits = tomllib.loads((root / "signoff/gietally.limits.toml").read_text())
     config = tomllib.loads((root / "signoff/gietally.toml").read_text())
+    drawn = [c["name"] for c in config.get("cell", []) if c.get("layout")]
     pending = {}
     for line in (root / "signoff/pending").read_text().splitlines():
         if line.strip() and not line.lstrip().startswith("#"):
@@ -88,7 +93,10 @@ def main(values_csv, readme):
             if where[0] not in allowed:
                 continue
             value = float(x["value"])
-            views.add(VIEW.get(x["netlist"], x["netlist"]))
+            if x["netlist"] == "schematic" and holds_drawn(root, config, row["figure"], drawn):
+                views.add(WHOLE)
+            else:
+                views.add(VIEW.get(x["netlist"], x["netlist"]))
             if "sample" in where:
                 samples.append(value)
             else:
@@ -110,11 +118,22 @@ def main(values_csv, readme):
             f"{', '.join(sorted(views))} | {'signoff run, bench ' + bench if every else ''} | {status} |"
         )
 
-    text = write_between(Path(readme).read_text(), BEGIN, END, lines, "spec/values.csv")
+    text = write_between(Path(readme).read_text(), BEGIN, END, lines, "signoff's spec/values.csv")
     build = Path(values_csv).resolve().parent.parent.parent
     text = write_between(text, "<!-- leaves:begin -->", "<!-- leaves:end -->", leaf_lines(build),
                          "the leaves' report.json")
     Path(readme).write_text(text)
+
+
+def holds_drawn(root, config, figure, drawn):
+    """True where the figure's bench deck holds a drawn leaf: the whole core through the shared
+    harness, or a drawn leaf by name beside the schematic integrator."""
+    bench = figure.split(".")[0]
+    for b in config.get("bench", []):
+        if b["name"] == bench and "deck" in b:
+            deck = (root / b["deck"]).read_text()
+            return bool(drawn) and ("harness.sp" in deck or any(name in deck for name in drawn))
+    return False
 
 
 def leaf_lines(build):
@@ -144,7 +163,7 @@ def write_between(text, begin, end, lines, source):
         raise SystemExit(f"make_table: the README has no {begin} {end} markers")
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
-    note = f"<!-- written by docs/make_table.py from signoff's {source}; do not edit by hand -->"
+    note = f"<!-- written by docs/make_table.py from {source}; do not edit by hand -->"
     return head + begin + "\n" + note + "\n" + "\n".join(lines) + "\n" + end + tail
 
 
