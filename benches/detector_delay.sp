@@ -4,7 +4,7 @@ gietally detector_delay: threshold crossing at the detector input to PULSE, at f
 *    VDD/2 + 200 mV to VDD/2 - 150 mV; V_L is near DET_IN where DET_OUT falls through VDD/2.
 * 2. The static V_L of this very instance: TEST = 1, ATEST brought fast to 15 mV above the first
 *    reading, then down at 1 mV/us for 30 mV through it (the whole circuit has no DC solution
-*    while the one-shot re-fires; the detector bench shows a 1 mV/us ramp within 0.3 mV of a DC
+*    while the one-shot re-fires; the detector bench shows a 1 mV/us ramp within 0.6 mV of a DC
 *    sweep). Then TEST = 0 from 38 us and 1 uA in from 40 us: INT, and DET_IN behind the test
 *    mux, fall at 0.2 V/us; the delay runs from DET_IN crossing V_L to PULSE rising through
 *    VDD/2, taken at the sixth packet after the input starts.

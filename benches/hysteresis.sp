@@ -7,7 +7,7 @@ gietally hysteresis: detector thresholds on the internal node, and as a tester r
 * 2. Static thresholds on the internal node: ATEST is brought fast to 15 mV short of each first
 *    reading, then ramps at 1 mV/us for 30 mV through it (up through V_H, then down through
 *    V_L). The whole circuit has no DC solution while the one-shot re-fires, so this slow ramp
-*    stands for the DC sweep: the detector bench shows a 1 mV/us ramp within 0.3 mV of a DC
+*    stands for the DC sweep: the detector bench shows a 1 mV/us ramp within 0.6 mV of a DC
 *    sweep of the detector alone, and the 10 mV/us readings lie within a few mV of the static
 *    ones, well inside the 15 mV.
 * test_offset_mv is the larger of the rising and falling differences between the tester's

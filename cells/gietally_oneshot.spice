@@ -3,7 +3,7 @@
 * while TRIG stays low. Ports: VDD VSS TRIG (low = fire) VCM (0.60 V) IOS ICMP (bias pins, 0.5 uA
 * pulled out of each) PULSE_INT (sink steering, ~5 fF) PULSE (pin driver, up to 15 pF).
 * Budget: T_P 1.00 us +-2% at tt, flat in VDD; comparator error <= 2%; t_OFF 300-450 ns; 2.5 uA
-* of supply (not met: 2.9 uA at tt, oneshot bench; see the design notes).
+* of supply (not met: 2.97 uA at tt, oneshot bench, extracted; see the design notes).
 .subckt gietally_oneshot VDD VSS TRIG VCM IOS ICMP PULSE_INT PULSE
 
 *** bias: the two pins, each a diode PMOS; long L for low lambda

@@ -34,7 +34,8 @@ ff_rchigh, sf, fs).
   point (over 10 minutes for one sweep): with DET_OUT asking, the one-shot re-fires, so the
   circuit has no stable DC state. Fix: the static thresholds come from a 1 mV/us ramp on ATEST
   (hysteresis and detector_delay benches); the detector bench shows such a ramp within 0.3 mV
-  of a DC sweep of the detector alone.
+  of a DC sweep of the detector alone (first cut; 0.6 mV with the repaired detector's seeds at
+  fast).
 - **A DC sweep read zero hysteresis.** Cause: signoff's ngspice runs in HSPICE compatibility,
   where each DC point is solved afresh. Fix: a `.nodeset` on the Schmitt trigger's feedback
   node B picks the branch (detector bench).
@@ -138,12 +139,14 @@ ff_rchigh, sf, fs).
   the drawn fingers' model bin (0.25 uA instead of 0.31 uA), and coff carries 5.7 fF of wire.
   Fix: C_OFF 7.165 um, trimmed on the extracted leaf: 311-439 ns over corners and crossings.
 
-- **Still open: the one-shot's supply is over its 2.5 uA budget** (2.87 / 2.73 / 3.69 uA at
-  tt / slow / fast, oneshot bench at 500 kHz; printed by the budget_oneshot_supply row). Its
-  comparator's tail takes 1 uA for speed, on top of the 0.5 uA I_OS and I_CMP diode legs, the
-  0.5 uA ramp copy and the 0.25 uA off-timer. The whole core is within its row (14.5 uA against
-  24 uA at tt, I_REF included); halving the tail would raise the comparator's lag, which is
-  already at its 2% budget (11.8 mV of 600 mV at tt).
+- **Still open: the one-shot's supply is over its 2.5 uA budget** (2.97 / 2.78 / 3.99 uA at
+  tt / slow / fast, oneshot bench at 500 kHz, extracted; 2.87 / 2.73 / 3.69 uA on the first
+  cut's schematic; printed by the budget_oneshot_supply row, and missed at every crossing too).
+  Its comparator's tail takes 1 uA for speed, on top of the 0.5 uA I_OS and I_CMP diode legs,
+  the 0.5 uA ramp copy and the 0.25 uA off-timer. The whole core is within its row (14.0 uA
+  against 24 uA at tt, I_REF included, signoff run); halving the tail would raise the
+  comparator's lag, which is already over its 2% budget on the extracted leaf (16.2 mV of
+  600 mV at tt).
 
 ## Reference sink
 
