@@ -351,7 +351,7 @@ def poly_res(cell, x, y, w, l):
 
 # ---- finishing -----------------------------------------------------------------------------------------------
 def finish(cell):
-    """Merge every layer, and close gaps under the minimum spacing in the implant, threshold-marker and NPC
+    """Merge every layer (cuts drawn twice become one), and close gaps under the minimum spacing in the implant, threshold-marker and NPC
     layers (nsdm/psdm.1, lvtn.2, hvtp.2, npc.2) as a mask shop would; nsdm gives way to drawn psdm and the
     other way round, so that no closed gap puts both implants on one diffusion."""
     ly = cell.layout()
@@ -361,9 +361,9 @@ def finish(cell):
     closed["nsdm"] -= region["psdm"]
     closed["psdm"] -= region["nsdm"]
     for name in LAYER:
+        # cuts too: one drawn twice, where two rows share a strip or a head, becomes one square;
+        # distinct cuts never touch (their spacing rules), so each stays as drawn
         merged = closed.get(name, region[name]).merged()
-        if name in ("licon", "mcon", "via1", "via2", "via3"):
-            continue                                         # cuts stay single squares
         shapes = cell.shapes(ly.layer(*LAYER[name]))
         shapes.clear()
         shapes.insert(merged)
@@ -1035,12 +1035,6 @@ def draw_oneshot(layout):
     label(c, "m1", "PULSE_INT", pint_x, Y_MID)
     label(c, "m1", "PULSE", (po3n.sd[1] + po3n.sd[3]) // 2, Y_MID)
 
-    # cuts drawn twice where two rows share a strip or a head: one square each
-    for name in ("licon", "mcon", "via1", "via2", "via3"):
-        shapes = c.shapes(layout.layer(*LAYER[name]))
-        merged = db.Region(shapes).merged()
-        shapes.clear()
-        shapes.insert(merged)
     finish(c)
     return c
 
@@ -1153,12 +1147,6 @@ def draw_detector(layout):
     label(c, "m1", "B", xb, (PB + 420 + R3) // 2)
     label(c, "m1", "C", mn4.sd[1], (NY + NT) // 2)
 
-    # cuts drawn twice where two rows share a head: one square each
-    for name in ("licon", "mcon"):
-        shapes = c.shapes(layout.layer(*LAYER[name]))
-        merged = db.Region(shapes).merged()
-        shapes.clear()
-        shapes.insert(merged)
     finish(c)
     return c
 
