@@ -49,21 +49,21 @@ the 100-seed yield are in docs/corners.md.
 
 <!-- results:begin -->
 <!-- written by docs/make_table.py from signoff's spec/values.csv; do not edit by hand -->
-| row | limit | unit | tt | slow | fast | mismatch, 10 seeds at tt | view | run | status |
+| row | limit | unit | tt | slow | fast | mismatch, 10 seeds at each corner | view | run | status |
 |---|---|---|---|---|---|---|---|---|---|
-| linearity | <= 0.5 | % of f(1 uA) | 0.04351 | 0.04512 | 0.0399 |  | schematic | signoff run, bench linearity | met |
-| full_scale | >= 375 and <= 625 | kHz | 499 to 500.8 | 442.1 to 444.1 | 564.7 to 567.3 | 488.5 to 506.6 | schematic | signoff run, bench full_scale | met |
-| zero_input | <= 1000 | pA | 4.681 | 3.835 | 7.519 | 1.285 to 19.29 | schematic | signoff run, bench zero_input | met |
-| detector_delay | <= 100 | ns |  | 43.8 |  |  | schematic | signoff run, bench detector_delay | met |
-| hysteresis | >= 30 and <= 80 | mV | 57.91 | 57.24 | 61.49 | 57.32 to 59.36 | schematic | signoff run, bench hysteresis | met |
-| test_thresholds | <= 5 | mV | 1.235 | 1.691 | 1.097 | 1.181 to 1.268 | schematic | signoff run, bench hysteresis | met |
-| ota_phase_margin | >= 55 | deg | 67.68 | 69.34 | 65.74 |  | schematic | signoff run, bench ota_loop | met |
-| supply_current | <= 24 | uA | 14.47 |  |  |  | schematic | signoff run, bench supply | met |
-| inl_stretch | <= 0.1 | % of f(1 uA) | 0.04351 |  |  |  | schematic | signoff run, bench linearity | met (stretch) |
-| zero_input_stretch | <= 200 | pA | 4.681 | 3.835 | 7.519 | 1.285 to 19.29 | schematic | signoff run, bench zero_input | met (stretch) |
-| function_typical | >= 237.5 and <= 262.5 | kHz | 249.9 |  |  |  | schematic | signoff run, bench steps | met |
-| function_corners | <= 1 | % | 0.09017 | 0.07957 | 0.082 |  | schematic | signoff run, bench steps | met |
-| startup | <= 50 | us | 19.54 | 23.94 | 20.07 |  | schematic | signoff run, bench startup | met |
+| linearity | <= 0.5 | % of f(1 uA) | 0.03125 | 0.0381 | 0.01692 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
+| full_scale | >= 375 and <= 625 | kHz | 499.4 to 501.1 | 446.2 to 469 | 560.4 to 563.4 | 439.3 to 576.2 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| zero_input | <= 1000 | pA | 4.636 | 3.713 | 7.544 | 0.3291 to 22.25 | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
+| detector_delay | <= 100 | ns |  | 61.21 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
+| hysteresis | >= 30 and <= 80 | mV | 59.86 | 55.23 | 65.69 | 54.78 to 66.31 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| test_thresholds | <= 5 | mV | 0.931 | 1.145 | 1.4 | 0.8859 to 1.458 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| ota_phase_margin | >= 55 | deg | 67.64 | 69.02 | 65.71 |  | extracted leaves, integrator schematic | signoff run, bench ota_loop | met |
+| supply_current | <= 24 | uA | 13.97 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
+| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03125 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
+| zero_input_stretch | <= 200 | pA | 4.636 | 3.713 | 7.544 | 0.3291 to 22.25 | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
+| function_typical | >= 237.5 and <= 262.5 | kHz | 250.1 |  |  |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
+| function_corners | <= 1 | % | 0.06522 | 0.07766 | 0.03487 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
+| startup | <= 50 | us | 19.12 | 22.34 | 19.73 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
 | model_agreement | <= 1 | % |  |  |  |  |  |  | pending: not built yet: the real-number model (model/gietally_afe.sv) and its command bench do not exist |
 | logic_bench | <= 0 |  |  |  |  |  |  |  | pending: not built yet: rtl/gietally_counter.sv and its self-checking bench do not exist |
 | logic_reset | <= 0 |  |  |  |  |  |  |  | pending: not built yet: no counter RTL, so no Icarus reset test |
@@ -77,20 +77,20 @@ the 100-seed yield are in docs/corners.md.
 | budget_integrator_gain | >= 70 | dB | 84.69 | 84.69 | 82.87 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_slew | >= 1 | V/us | 1.221 | 1.117 | 1.338 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_clamp | <= 30 | pA | 1.261 | 1.222 | 3.69 |  | schematic | signoff run, bench integrator | met (stretch) |
-| budget_detector_crowbar | <= 1.5 | uA | 1.164 | 0.3612 | 2.673 |  | schematic | signoff run, bench detector | missed (stretch) |
-| budget_detector_delay | <= 60 | ns | 28.2 | 43.26 | 22.2 |  | schematic | signoff run, bench detector | met (stretch) |
-| budget_oneshot_width | >= 980 and <= 1020 | ns | 1001 |  |  |  | schematic | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_off_time | >= 300 and <= 660 | ns | 377 | 392.8 | 364.7 |  | schematic | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_trigger | <= 20 | ns | 0.4728 | 0.9252 | 0.3525 |  | schematic | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_supply | <= 2.5 | uA | 2.866 | 2.735 | 3.69 |  | schematic | signoff run, bench oneshot | missed (stretch) |
-| budget_refsink_rout | >= 1 | GOhm | 1.491 | 1.48 | 1.221 |  | schematic | signoff run, bench refsink | met (stretch) |
-| budget_refsink_leak | <= 40 | pA | 0.6112 | 0.61 | 0.7428 |  | schematic | signoff run, bench refsink | met (stretch) |
-| budget_testmux_ron | <= 20 | kOhm | 1.027 | 3.514 | 0.7123 |  | schematic | signoff run, bench testmux | met (stretch) |
-| budget_testmux_leak | <= 10 | pA | 0.293 | 0.02051 | 6.713 |  | schematic | signoff run, bench testmux | met (stretch) |
-| budget_testmux_dtest | <= 100 | ns | 5.288 | 7.733 | 4.246 |  | schematic | signoff run, bench testmux | met (stretch) |
-| overrange_never_falls | <= 1 | % | 0.0001061 | 0.02355 | 0.03516 |  | schematic | signoff run, bench overrange | met (stretch) |
-| supply_every_corner | <= 24 | uA | 14.47 | 13.13 | 18.58 |  | schematic | signoff run, bench supply | met (stretch) |
-| detector_delay_every_corner | <= 100 | ns | 27.7 | 43.8 | 21.2 |  | schematic | signoff run, bench detector_delay | met (stretch) |
+| budget_detector_crowbar | <= 1.5 | uA | 0.6987 | 0.2454 | 1.457 |  | extracted | signoff run, bench detector | met (stretch) |
+| budget_detector_delay | <= 60 | ns | 37.57 | 58.83 | 26.67 |  | extracted | signoff run, bench detector | met (stretch) |
+| budget_oneshot_width | >= 980 and <= 1020 | ns | 1001 |  |  |  | extracted | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_off_time | >= 300 and <= 450 | ns | 388.6 | 438.6 | 347.4 |  | extracted | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_trigger | <= 20 | ns | 0.8062 | 1.491 | 0.5849 |  | extracted | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_supply | <= 2.5 | uA | 2.971 | 2.779 | 3.993 |  | extracted | signoff run, bench oneshot | missed (stretch) |
+| budget_refsink_rout | >= 1 | GOhm | 1.787 | 2.168 | 1.366 |  | extracted | signoff run, bench refsink | met (stretch) |
+| budget_refsink_leak | <= 40 | pA | 0.6112 | 0.61 | 0.7428 |  | extracted | signoff run, bench refsink | met (stretch) |
+| budget_testmux_ron | <= 20 | kOhm | 1.13 | 4.034 | 0.7489 |  | extracted | signoff run, bench testmux | met (stretch) |
+| budget_testmux_leak | <= 10 | pA | 0.3064 | 0.02081 | 7.245 |  | extracted | signoff run, bench testmux | met (stretch) |
+| budget_testmux_dtest | <= 100 | ns | 5.423 | 7.984 | 4.209 |  | extracted | signoff run, bench testmux | met (stretch) |
+| overrange_never_falls | <= 1 | % | 0.08631 | 0.0364 | 0.121 |  | extracted leaves, integrator schematic | signoff run, bench overrange | met (stretch) |
+| supply_every_corner | <= 24 | uA | 13.97 | 13.08 | 17.29 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
+| detector_delay_every_corner | <= 100 | ns | 37.57 | 61.21 | 25.77 |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met (stretch) |
 <!-- results:end -->
 
 The drawn leaves, each signed off alone by its configuration (signoff/gietally_<leaf>.toml: DRC
@@ -98,6 +98,14 @@ in the kit's KLayout deck and in Magic's full rules, LVS by netgen, its row on t
 leaf at the three corners and five crossings); docs/layout.png shows them side by side.
 
 <!-- leaves:begin -->
+<!-- written by docs/make_table.py from the leaves' report.json; do not edit by hand -->
+| leaf | verdict | drc | lvs | area, um2 | wiring, fF |
+|---|---|---|---|---|---|
+| gietally_detector | PASS | pass | pass | 135.7 | 25.7 |
+| gietally_oneshot | PASS | pass | pass | 3049.6 | 388.4 |
+| gietally_refsink | PASS | pass | pass | 2992.6 | 172.6 |
+| gietally_testmux | PASS | pass | pass | 210.4 | 46.0 |
+| the four leaves | | | | 6388.3 | |
 <!-- leaves:end -->
 
 ## Set-up
@@ -124,8 +132,11 @@ whole-circuit sign-off; `.ci/run` is what CI runs on a clean clone: `make gds`, 
 Longer sweeps are make targets whose results are recorded: `make crossings` and `make yield`
 (docs/corners.md), `make layout-png` (docs/layout.png), and the review runs of docs/review.md.
 
-<!-- ci-time: begin -->
-<!-- ci-time: end -->
+The last `.ci/run`, on a clean clone with an empty HOME on this idle 8-core machine, took
+16 minutes 40 s of wall time and 115 CPU-minutes (user 114 min 16 s, sys 44 s), against an aim of
+30 minutes; on 2 cores it would take about an hour. It was green: SIGNOFF PASS for each of the
+four drawn leaves, SIGNOFF OPEN for the whole circuit, with everything open on the pending list
+(the model, the counter and its flow).
 
 ## Layout of the project
 
