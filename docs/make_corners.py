@@ -203,15 +203,24 @@ def yield_table(paths):
     return "\n".join(out)
 
 
-def write_between(path, key, body, source):
+def between(text, key, body, source, generator="docs/make_corners.py"):
+    """text with body written between its '<!-- key:begin -->' and '<!-- key:end -->' markers,
+    under a line naming the generator and its source."""
     begin, end = f"<!-- {key}:begin -->", f"<!-- {key}:end -->"
-    text = Path(path).read_text()
     if begin not in text or end not in text:
-        raise CornersError(f"{path} has no {key} markers")
+        raise CornersError(f"no {key} markers")
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
-    note = f"<!-- written by docs/make_corners.py from {source}; do not edit by hand -->"
-    Path(path).write_text(head + begin + "\n" + note + "\n" + body.rstrip() + "\n" + end + tail)
+    note = f"<!-- written by {generator} from {source}; do not edit by hand -->"
+    return head + begin + "\n" + note + "\n" + body.rstrip() + "\n" + end + tail
+
+
+def write_between(path, key, body, source):
+    try:
+        text = between(Path(path).read_text(), key, body, source)
+    except CornersError as e:
+        raise CornersError(f"{path}: {e}") from None
+    Path(path).write_text(text)
 
 
 def main(argv):

@@ -22,7 +22,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from make_corners import CornersError, between  # noqa: E402
+
 LEAVES = ["gietally_detector", "gietally_oneshot", "gietally_refsink", "gietally_testmux"]
 # signoff's netlist column: "layout" or "configured" where every cell of the run is as configured
 # (the drawn leaves extracted); "schematic" where one cell is a schematic, which in a whole-circuit
@@ -88,12 +90,13 @@ def main(values_csv, readme):
         samples = []
         views = set()
         allowed = set(row.get("corners", corners))
+        mixed = holds_drawn(root, config, row["figure"], drawn)
         for x in recs:
             where = x["where"].split()
             if where[0] not in allowed:
                 continue
             value = float(x["value"])
-            if x["netlist"] == "schematic" and holds_drawn(root, config, row["figure"], drawn):
+            if x["netlist"] == "schematic" and mixed:
                 views.add(WHOLE)
             else:
                 views.add(VIEW.get(x["netlist"], x["netlist"]))
@@ -118,10 +121,13 @@ def main(values_csv, readme):
             f"{', '.join(sorted(views))} | {'signoff run, bench ' + bench if every else ''} | {status} |"
         )
 
-    text = write_between(Path(readme).read_text(), BEGIN, END, lines, "signoff's spec/values.csv")
-    build = Path(values_csv).resolve().parent.parent.parent
-    text = write_between(text, "<!-- leaves:begin -->", "<!-- leaves:end -->", leaf_lines(build),
-                         "the leaves' report.json")
+    try:
+        text = between(Path(readme).read_text(), "results", "\n".join(lines), "signoff's spec/values.csv",
+                       "docs/make_table.py")
+        build = Path(values_csv).resolve().parent.parent.parent
+        text = between(text, "leaves", "\n".join(leaf_lines(build)), "the leaves' report.json", "docs/make_table.py")
+    except CornersError as e:
+        raise SystemExit(f"make_table: {readme}: {e}")
     Path(readme).write_text(text)
 
 
@@ -156,15 +162,6 @@ def leaf_lines(build):
                      f"{checks.get('lvs', 'not run')} | {area:.1f} | {'' if wiring is None else f'{wiring:.1f}'} |")
     lines.append(f"| the four leaves | | | | {total:.1f} | |")
     return lines
-
-
-def write_between(text, begin, end, lines, source):
-    if begin not in text or end not in text:
-        raise SystemExit(f"make_table: the README has no {begin} {end} markers")
-    head, rest = text.split(begin, 1)
-    _, tail = rest.split(end, 1)
-    note = f"<!-- written by docs/make_table.py from {source}; do not edit by hand -->"
-    return head + begin + "\n" + note + "\n" + "\n".join(lines) + "\n" + end + tail
 
 
 if __name__ == "__main__":
