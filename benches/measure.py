@@ -26,6 +26,10 @@ SIGNOFF_DIR set. Each option adds one figure, printed as "name = value" for sign
                              cut into N equal windows, each measured as --freq does, in % (0
                              when it never falls): an over-range ramp
   --min NAME=A,B,...         the smallest of figures made above (the worst case of a margin)
+  --spread NAME=COL:T0:T1    spread of the pulse widths of COL (rising to falling VDD/2 crossing)
+                             over the pulses wholly in [T0, T1]: (largest - smallest) / median,
+                             in %; with t_p_min_ns, t_p_max_ns, t_p_median_ns; at least three
+                             whole pulses
 
 Times take SPICE suffixes (120u). Any missing file, column or edge, or a line that does not
 parse, stops the script with an error and a non-zero exit, so that the run fails.
@@ -99,6 +103,33 @@ def rising_edges(t, v, threshold):
             frac = (threshold - v[i - 1]) / (v[i] - v[i - 1])
             edges.append(t[i - 1] + frac * (t[i] - t[i - 1]))
     return edges
+
+
+def falling_edges(t, v, threshold):
+    """Times where v crosses threshold downwards, by linear interpolation."""
+    return rising_edges(t, [-x for x in v], -threshold)
+
+
+def pulse_widths(rises, falls, t0, t1):
+    """Width of each pulse that rises and falls within [t0, t1]."""
+    widths = []
+    for r in edges_in(rises, t0, t1):
+        after = [f for f in falls if f > r]
+        if after and after[0] <= t1:
+            widths.append(after[0] - r)
+    return widths
+
+
+def width_spread(widths):
+    """(largest - smallest) / median width, in %."""
+    if len(widths) < 3:
+        raise MeasureError(f"{len(widths)} whole pulses in the window: too few for a spread")
+    w = sorted(widths)
+    n = len(w)
+    median = w[n // 2] if n % 2 else (w[n // 2 - 1] + w[n // 2]) / 2
+    if median <= 0:
+        raise MeasureError("pulse widths are not positive")
+    return (w[-1] - w[0]) / median * 100, median
 
 
 def edges_in(edges, t0, t1):
@@ -272,6 +303,7 @@ def run(argv, env):
     ap.add_argument("--pm", action="append", default=[])
     ap.add_argument("--fall", action="append", default=[])
     ap.add_argument("--min", action="append", default=[])
+    ap.add_argument("--spread", action="append", default=[])
     a = ap.parse_args(argv)
 
     folder = env.get("SIGNOFF_DIR", ".")
@@ -280,7 +312,7 @@ def run(argv, env):
     figures = {}
     need_pulse = a.freq or a.idd or a.settle or a.fall
     vdd = None
-    if need_pulse or a.zero:
+    if need_pulse or a.zero or a.spread:
         if "SIGNOFF_VDD" not in env:
             raise MeasureError("SIGNOFF_VDD is not set: the PULSE threshold and rails are unknown")
         vdd = float(env["SIGNOFF_VDD"])
@@ -353,6 +385,17 @@ def run(argv, env):
         out.append((name, pm))
         ugf = "ugf" + name[2:-4] + "_mhz" if name.startswith("pm") and name.endswith("_deg") else name + "_ugf_mhz"
         out.append((ugf, fc / 1e6))
+    for spec in a.spread:
+        name, body = named(spec)
+        col, t0, t1 = split(body, 3, "--spread")
+        t = column(cols, "time")
+        v = column(cols, col)
+        widths = pulse_widths(rising_edges(t, v, vdd / 2), falling_edges(t, v, vdd / 2), number(t0), number(t1))
+        spread, median = width_spread(widths)
+        out.append((name, spread))
+        out.append(("t_p_min_ns", min(widths) * 1e9))
+        out.append(("t_p_max_ns", max(widths) * 1e9))
+        out.append(("t_p_median_ns", median * 1e9))
     for spec in a.min:
         name, body = named(spec)
         picked = body.split(",")

@@ -330,6 +330,91 @@ class PhaseMargin(unittest.TestCase):
             measure.phase_margin(f[-20:], h[-20:])
 
 
+class PacketSpread(unittest.TestCase):
+    """Pulse-width spread: (largest - smallest) / median over the pulses wholly in the window."""
+
+    @staticmethod
+    def train(widths, period=3e-6, t_first=1e-6, vdd=1.8, edge=20e-9, step=5e-9):
+        """Pulses of the given widths (between the VDD/2 crossings), one a period."""
+        t, v = [], []
+        x = 0.0
+        t_end = t_first + period * len(widths) + period
+        while x <= t_end:
+            k = math.floor((x - t_first) / period) if x >= t_first else -1
+            y = 0.0
+            if 0 <= k < len(widths):
+                ph = x - (t_first + k * period)
+                w = widths[k]  # both edges cross VDD/2 at their middle
+                if ph < edge:
+                    y = vdd * ph / edge
+                elif ph < w:
+                    y = vdd
+                elif ph < w + edge:
+                    y = vdd * (1 - (ph - w) / edge)
+            t.append(x)
+            v.append(y)
+            x += step
+        return t, v
+
+    def spread(self, widths, t0=0.0, t1=1.0):
+        t, v = self.train(widths)
+        got = measure.pulse_widths(measure.rising_edges(t, v, 0.9), measure.falling_edges(t, v, 0.9), t0, t1)
+        return got, measure.width_spread(got)
+
+    def test_known_spread(self):
+        got, (spread, median) = self.spread([1000e-9, 1005e-9, 1010e-9, 1000e-9, 1000e-9])
+        self.assertEqual(len(got), 5)
+        self.assertAlmostEqual(median * 1e9, 1000.0, delta=0.1)
+        self.assertAlmostEqual(spread, 1.0, delta=0.02)
+
+    def test_one_short_packet_among_equal_ones(self):
+        got, (spread, median) = self.spread([1000e-9] * 3 + [700e-9] + [1000e-9] * 3)
+        self.assertAlmostEqual(min(got) * 1e9, 700.0, delta=0.1)
+        self.assertAlmostEqual(median * 1e9, 1000.0, delta=0.1)
+        self.assertAlmostEqual(spread, 30.0, delta=0.05)
+
+    def test_width_is_high_time_not_gap(self):
+        # period 3 us, width 1 us: a swapped edge would read the 2 us gap
+        got, (spread, median) = self.spread([1000e-9] * 4)
+        self.assertAlmostEqual(median * 1e9, 1000.0, delta=0.1)
+        self.assertLess(spread, 0.01)
+
+    def test_pulses_cut_by_the_window_are_left_out(self):
+        # window from inside the first pulse to inside the last: only the three whole ones count
+        got, (spread, _) = self.spread([700e-9, 1000e-9, 1000e-9, 1000e-9, 700e-9], t0=1.5e-6, t1=13.5e-6)
+        self.assertEqual(len(got), 3)
+        self.assertLess(spread, 0.01)
+
+    def test_through_file(self):
+        with tempfile.TemporaryDirectory() as d:
+            t, v = self.train([1000e-9, 1020e-9, 1000e-9, 1000e-9])
+            write_table(d, "fs.txt", ["time", "v(x1.pulse_int)"], zip(t, v))
+            r = run_script(d, ["fs.txt", "--spread", "t_p_spread_pct=v(x1.pulse_int):0:20u"])
+            self.assertEqual(r.returncode, 0, r.stderr)
+            f = figures(r.stdout)
+            self.assertAlmostEqual(f["t_p_spread_pct"], 2.0, delta=0.02)
+            self.assertAlmostEqual(f["t_p_max_ns"], 1020.0, delta=0.1)
+            self.assertAlmostEqual(f["t_p_min_ns"], 1000.0, delta=0.1)
+
+    def test_missing_falling_edge_fails(self):
+        # the second pulse never falls: one whole pulse in the window, no spread
+        with tempfile.TemporaryDirectory() as d:
+            t, v = self.train([1000e-9, 1000e-9])
+            v = [1.8 if x > 4.5e-6 else y for x, y in zip(t, v)]
+            write_table(d, "fs.txt", ["time", "v(x1.pulse_int)"], zip(t, v))
+            r = run_script(d, ["fs.txt", "--spread", "t_p_spread_pct=v(x1.pulse_int):0:20u"])
+            self.assertNotEqual(r.returncode, 0)
+            self.assertIn("too few", r.stderr)
+
+    def test_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            t, v = self.train([1000e-9] * 4)
+            write_table(d, "fs.txt", ["time", "v(pulse)"], zip(t, v))
+            r = run_script(d, ["fs.txt", "--spread", "t_p_spread_pct=v(x1.pulse_int):0:20u"])
+            self.assertNotEqual(r.returncode, 0)
+            self.assertIn("no column", r.stderr)
+
+
 class BadInput(unittest.TestCase):
     def expect_failure(self, table, args, vdd="1.8", folder=CASES):
         r = run_script(folder, [table] + args, vdd=vdd)
