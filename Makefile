@@ -14,57 +14,57 @@ help:
 	@echo "make test                         the project's own tests (measurement code)"
 	@echo "make sim BENCH=steps CORNER=tt    one bench at one corner"
 	@echo "make signoff                      signoff run, whole"
-	@echo "make tp | overrange | r6 | crowbar | delay   the review runs (docs/review.md)"
+	@echo "make tp | overrange | r6 | crowbar | delay   the review runs (doc/design_review.rst)"
 	@echo "make table                        README's results table from the last signoff run"
 	@echo "make gds                          the drawn leaves, build/gds/CELL.gds (layout/draw_core.py)"
-	@echo "make layout-png                   docs/layout.png, the drawn leaves side by side"
-	@echo "make crossings                    block benches and steps at the crossings (docs/corners.md)"
-	@echo "make yield                        100 fixed seeds at tt (docs/corners.md)"
+	@echo "make layout-png                   doc/layout.png, the drawn leaves side by side"
+	@echo "make crossings                    block benches and steps at the crossings (doc/corners.md)"
+	@echo "make yield                        100 fixed seeds at tt (doc/corners.md)"
 	@echo "make flow                         the counter through the OpenROAD flow, build/flow (flow/run.sh)"
 	@echo "make model CORNER=tt              the model bench: block benches, model, transistor loop"
 	@echo "make model-params                 model/params_tt.txt, the model's parameters at tt (bench model)"
-	@echo "make datasheet [BUILD=...]        docs/datasheet.md and its plots from a signoff build folder"
+	@echo "make datasheet [BUILD=...]        doc/datasheet.md and its plots from a signoff build folder"
 
-sim:
+sim: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-demo:
+demo: gds
 	signoff sim $(CONFIG) steps --corner tt
 
 test:
 	python3 -m unittest discover -s tests -v
 
-signoff:
+signoff: gds
 	signoff run $(CONFIG)
 
 # R1: the one-shot's T_P at both supply ends, typical process
-tp:
+tp: gds
 	signoff sim $(CONFIG) oneshot --corner tt --at vdd=1.62,1.98
 
 # R2: input ramp 0 to 3 uA: f never falls, IIN stays within the clamp
-overrange:
+overrange: gds
 	for c in tt slow fast; do signoff sim $(CONFIG) overrange --corner $$c; done
 
 # R6: full_scale with 15 pF more on PULSE against the counter's load alone
-r6:
+r6: gds
 	signoff sim $(CONFIG) full_scale --corner tt --samples 0 --at cpulse=1e-18,15p
 
 # R8: crowbar at every corner (detector bench), delay at slow, 0 C
-crowbar:
+crowbar: gds
 	for c in tt slow fast; do signoff sim $(CONFIG) detector --corner $$c; done
-delay:
+delay: gds
 	signoff sim $(CONFIG) detector_delay --corner slow
 
 # Crossings of process, passives, supply and temperature (signoff/crossings/corners.toml): each
 # leaf's block bench and the steps bench once at each, and the slow corner, crossing (a).
 # Benches run side by side, the corners of one bench one after another (they share a run folder).
 # signoff sim exits non-zero where a row misses (function_typical, a tt row, misses at the slow
-# corner), so its status is not the test: docs/make_corners.py fails on any log that holds no
+# corner), so its status is not the test: doc/make_corners.py fails on any log that holds no
 # figures (a crashed or void run), and marks each value that misses a limit.
 XCONFIG  := signoff/crossings/gietally_crossings.toml
 XCORNERS := slow ff_lowv ss_rclow ff_rchigh sf fs
 XBENCHES := detector oneshot refsink refsink_vdsat testmux steps
-crossings:
+crossings: gds
 	rm -rf build/crossings && mkdir -p build/crossings
 	for b in $(XBENCHES); do \
 	  ( for c in $(XCORNERS); do \
@@ -72,54 +72,55 @@ crossings:
 	      signoff sim $(XCONFIG) $$b --corner $$c --samples 0 $$flag > build/crossings/$$b.$$c.log 2>&1; \
 	    done ) & \
 	done; wait
-	python3 docs/make_corners.py crossings build/crossings docs/corners.md
+	python3 doc/make_corners.py crossings build/crossings doc/corners.md
 
 # 100 fixed seeds at tt: full_scale (both supply ends), zero_input at 70 C, hysteresis and
 # test_thresholds; signoff sim runs the seeds side by side. A seed that misses its row makes
-# signoff sim exit non-zero; it is counted, not a stop: docs/make_corners.py fails where a row has
+# signoff sim exit non-zero; it is counted, not a stop: doc/make_corners.py fails where a row has
 # no seeds at all, and counts those that pass.
 YIELD_SEEDS ?= 100
-yield:
+yield: gds
 	rm -rf build/yield && mkdir -p build/yield
 	for b in full_scale zero_input hysteresis; do \
 	  signoff sim $(CONFIG) $$b --corner tt --samples $(YIELD_SEEDS) > build/yield/$$b.log 2>&1; \
 	  cp build/signoff/gietally.sim.$$b/spec/values.csv build/yield/$$b.csv || exit 1; \
 	done
-	python3 docs/make_corners.py yield build/yield/full_scale.csv build/yield/zero_input.csv build/yield/hysteresis.csv docs/corners.md
+	python3 doc/make_corners.py yield build/yield/full_scale.csv build/yield/zero_input.csv build/yield/hysteresis.csv doc/corners.md
 
 # the real-number model: its command bench at one corner (block benches, the parameter file, the
 # model in Icarus, the transistor loop and, at tt, the model's linearity ramp)
-model:
+model: gds
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the parameter file that the counter's bench reads: written by model/bench.py in bench model's run
 # folder at tt, and committed with its header (generator, corner, run folder, views, date)
 MODEL_RUN := build/signoff/gietally.sim.model/spec/model/tt
-model-params:
+model-params: gds
 	signoff sim $(CONFIG) model --corner tt
 	cp $(MODEL_RUN)/params.txt model/params_tt.txt
 
 table:
-	python3 docs/make_table.py build/signoff/gietally/spec/values.csv README.md
+	python3 doc/make_table.py build/signoff/gietally/spec/values.csv README.md
 
-# the analog leaves drawn by layout/draw_core.py (klayout.db); signoff/gietally_<leaf>.toml checks each
+# the analog leaves drawn by layout/draw_core.py (klayout.db); signoff/gietally_<leaf>.toml checks each.
+# Every target that simulates draws them first (under a second), so each works alone on a fresh clone
 gds:
 	$(PYTHON_EXE) layout/draw_core.py
 
 layout-png: gds
-	$(PYTHON_EXE) docs/make_layout_png.py build/gds docs/layout.png
+	$(PYTHON_EXE) doc/make_layout_png.py build/gds doc/layout.png
 
 # the counter RTL to routed layout on sky130_fd_sc_hd, its timing at slow and fast and its power
 # at typical (the bench flow runs the same script in its own folder); work in build/flow
 flow:
 	flow/run.sh
 
-# docs/datasheet.md and its plots from the output of the last signoff run of every configuration
+# doc/datasheet.md and its plots from the output of the last signoff run of every configuration
 # (BUILD: a build/signoff folder; .ci/run writes the same into build/datasheet of its clone)
 BUILD ?= build/signoff
 datasheet:
-	python3 docs/make_datasheet.py $(BUILD) docs/datasheet.md
-	python3 docs/make_plots.py $(BUILD) docs
+	python3 doc/make_datasheet.py $(BUILD) doc/datasheet.md
+	python3 doc/make_plots.py $(BUILD) doc
 
 clean:
 	rm -rf build

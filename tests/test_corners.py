@@ -1,4 +1,4 @@
-"""Tests of docs/make_corners.py: tables with known answers, the worst seed picked in both
+"""Tests of doc/make_corners.py: tables with known answers, the worst seed picked in both
 orders, a missed limit marked, and missing or garbled inputs, which must fail."""
 
 import os
@@ -11,7 +11,7 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CASES = os.path.join(HERE, "cases")
-SCRIPT = os.path.join(ROOT, "docs", "make_corners.py")
+SCRIPT = os.path.join(ROOT, "doc", "make_corners.py")
 
 
 def run(args, doc_text="x\n<!-- crossings:begin -->\n<!-- crossings:end -->\n<!-- yield:begin -->\n<!-- yield:end -->\ny\n"):

@@ -1,4 +1,4 @@
-"""Tests of the datasheet's readers (docs/datasheet_figures.py, docs/make_datasheet.py): known
+"""Tests of the datasheet's readers (doc/datasheet_figures.py, doc/make_datasheet.py): known
 answers, and missing or garbled input, which must fail."""
 import sys
 import tempfile
@@ -6,7 +6,7 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "docs"))
+sys.path.insert(0, str(ROOT / "doc"))
 from datasheet_figures import FiguresError, bench_runs, parse_folder, read_log, spread  # noqa: E402
 from make_datasheet import DatasheetError, fill, loop_points, model_curves, nominal, open_items  # noqa: E402
 

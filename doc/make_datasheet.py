@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Writes docs/datasheet.md (generator of that file) from docs/datasheet_template.md and the
-output of signoff's runs in a build folder, and the datasheet's plots (docs/make_plots.py).
+"""Writes doc/datasheet.md (generator of that file) from doc/datasheet_template.md and the
+output of signoff's runs in a build folder, and the datasheet's plots (doc/make_plots.py).
 
-    python3 docs/make_datasheet.py BUILD [OUT]        BUILD: a project's build/signoff
+    python3 doc/make_datasheet.py BUILD [OUT]        BUILD: a project's build/signoff
 
 It reads BUILD/gietally/spec/values.csv (every row at every corner and seed, by the README's
-own gatherer in docs/make_table.py), the run logs of the whole circuit's benches in
+own gatherer in doc/make_table.py), the run logs of the whole circuit's benches in
 BUILD/gietally/spec/BENCH/RUN/, and each drawn leaf's BUILD/gietally_LEAF/ (its report.json for
 the area, its spec/values.csv). Every {{name}} of the template is replaced; a name left over, a
 missing run or a garbled figure stops it with an error and writes nothing.
@@ -159,7 +159,7 @@ def main(build, out):
     oneshot = nominal(bench_runs(spec, "oneshot"), "tt")
     rows = gather(spec / "values.csv")
     parts = {
-        "generated": ("<!-- written by docs/make_datasheet.py from docs/datasheet_template.md and signoff's "
+        "generated": ("<!-- written by doc/make_datasheet.py from doc/datasheet_template.md and signoff's "
                       "output; do not edit by hand -->\n"
                       f"Made from the last `signoff run` of each configuration (the whole circuit: {verdict}); "
                       "each figure names its bench, corner and view."),
@@ -365,7 +365,7 @@ def sources_part(build):
         lines.append(f"| signoff/{name}.toml | {verdict} | {what.get(name, 'the drawn leaf: DRC, LVS, extraction, its own rows')} |")
     return ("Every figure above comes from the last `signoff run` of each configuration, made by `.ci/run` on "
             "a clean clone (build/signoff/NAME: report.json, spec/values.csv and each run's folder and log), "
-            "read by docs/make_datasheet.py and docs/make_plots.py. Open items are listed in signoff/pending.\n\n"
+            "read by doc/make_datasheet.py and doc/make_plots.py. Open items are listed in signoff/pending.\n\n"
             + "\n".join(lines))
 
 

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the tables of docs/corners.md (generator of those tables): the crossings and the yield.
+"""Writes the tables of doc/corners.md (generator of those tables): the crossings and the yield.
 
-  python3 docs/make_corners.py crossings LOGDIR docs/corners.md
+  python3 doc/make_corners.py crossings LOGDIR doc/corners.md
       LOGDIR holds BENCH.CORNER.log, each what `signoff sim CONFIG BENCH --corner CORNER`
       printed. One table a bench: a line a corner, a column a figure that the bench printed,
       each value marked where it misses a limit of the project's configurations.
-  python3 docs/make_corners.py yield VALUES.csv [VALUES.csv ...] docs/corners.md
+  python3 doc/make_corners.py yield VALUES.csv [VALUES.csv ...] doc/corners.md
       Each VALUES.csv is the spec/values.csv that `signoff sim ... --samples N` left. For each
       row and condition (corner, at-values): how many seeds meet the row's limits, the worst
       seed and its figure, mean and sigma.
@@ -203,7 +203,7 @@ def yield_table(paths):
     return "\n".join(out)
 
 
-def between(text, key, body, source, generator="docs/make_corners.py"):
+def between(text, key, body, source, generator="doc/make_corners.py"):
     """text with body written between its '<!-- key:begin -->' and '<!-- key:end -->' markers,
     under a line naming the generator and its source."""
     begin, end = f"<!-- {key}:begin -->", f"<!-- {key}:end -->"

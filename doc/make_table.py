@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes README's results tables from signoff's output (generator of those tables).
 
-Usage: python3 docs/make_table.py build/signoff/gietally/spec/values.csv README.md
+Usage: python3 doc/make_table.py build/signoff/gietally/spec/values.csv README.md
 
 The results table comes from the whole circuit's spec/values.csv; the drawn leaves' table from
 build/signoff/gietally_<leaf>/report.json of each leaf's configuration (its verdict, its DRC and
@@ -161,9 +161,9 @@ def main(values_csv, readme):
 
     try:
         text = between(Path(readme).read_text(), "results", "\n".join(lines), "signoff's spec/values.csv",
-                       "docs/make_table.py")
+                       "doc/make_table.py")
         build = Path(values_csv).resolve().parent.parent.parent
-        text = between(text, "leaves", "\n".join(leaf_lines(build)), "the leaves' report.json", "docs/make_table.py")
+        text = between(text, "leaves", "\n".join(leaf_lines(build)), "the leaves' report.json", "doc/make_table.py")
     except CornersError as e:
         raise SystemExit(f"make_table: {readme}: {e}")
     Path(readme).write_text(text)

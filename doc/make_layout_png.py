@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Draws docs/layout.png, the picture of gietally's drawn leaves (generator of that file).
+"""Draws doc/layout.png, the picture of gietally's drawn leaves (generator of that file).
 
-    $PYTHON_EXE docs/make_layout_png.py build/gds docs/layout.png
+    $PYTHON_EXE doc/make_layout_png.py build/gds doc/layout.png
 
 Reads build/gds/CELL.gds of each drawn leaf (made by `make gds`), places the leaves side by side
 in one view, 0.5 um apart, with the kit's layer colours (sky130A.lyp), and writes a PNG about

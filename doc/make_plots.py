@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots (generator of docs/transfer.png, full_scale.png, thresholds.png
+"""Draws the datasheet's plots (generator of doc/transfer.png, full_scale.png, thresholds.png
 and pulse_width.png) from the output of signoff's runs in a build folder.
 
-    python3 docs/make_plots.py BUILD [OUTDIR]        BUILD: a project's build/signoff
+    python3 doc/make_plots.py BUILD [OUTDIR]        BUILD: a project's build/signoff
 
-Reads the same runs as docs/make_datasheet.py (its readers), so a missing run or a garbled figure
+Reads the same runs as doc/make_datasheet.py (its readers), so a missing run or a garbled figure
 stops it. Needs matplotlib. Each plot is small (about 700 x 450 pixels).
 """
 

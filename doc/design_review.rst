@@ -1,0 +1,132 @@
+gietally: design review table
+=============================
+
+Each finding of the design reviews (R1 to R26) and each case of the second review (2.1, 3.1,
+3.2): the failing case, its severity (what it would have cost: a row missed, a figure wrong, a test
+blind, a cost), the fix or the reason for none with its status, and the test or run that covers
+it, with its figure. Each figure names its run: "signoff run" is ``signoff run
+signoff/gietally.toml`` in CI (the whole circuit, with the four drawn leaves simulated from their
+extracted netlists and the integrator as a schematic), "signoff run of a leaf" is ``signoff run
+signoff/gietally_<leaf>.toml`` (its DRC, LVS and its row on the extracted leaf), "make X" is the
+Makefile's run of that name, which runs ``signoff sim`` on one bench. A figure says "schematic"
+where it is one. Parts not built yet say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 12 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it, and its figure
+   * - R1
+     - The packet followed VDD.
+     - row missed: full_scale over 625 kHz at fast, cap low, 1.62 V
+     - Fixed. The one-shot ends its pulse where the C_OS ramp crosses VCM (cells/gietally_oneshot.spice), so Q = (I_SINK/I_OS) C_OS VCM. ``make tp``: oneshot bench, tt, at 1.62 and 1.98 V. full_scale at both supply ends: signoff run (rows full_scale, full_scale_corners, full_scale_seeds) and ``make r6``.
+     - T_P 1003.3 ns at 1.62 V, 1000.2 ns at 1.98 V (0.31%, oneshot bench, tt, extracted); f(1 uA) 499.44 kHz at 1.62 V and 501.10 kHz at 1.98 V (0.33%, full_scale, tt); over corners and both supply ends 446.2 to 563.4 kHz; 10 seeds at each of tt, slow and fast 439.3 to 576.2 kHz; 100 seeds at tt 477.8 kHz worst, sigma 8.2 kHz (doc/corners.md).
+   * - R2
+     - Nothing bounded IIN or INT when the loop cannot balance.
+     - row missed: startup after a TEST spell; over-range counted with no flag
+     - Fixed. Back-to-back lvt diode clamp IIN to VCM (integrator); sink steered to its dump while TEST=1 (refsink, TESTB from the test mux). startup bench (signoff run): supply ramp with 0.5 uA on from t = 0, then TEST=1 for 210 us at ATEST = 0 and again at ATEST = VDD. ``make overrange``: 0 to 3 uA ramp at tt, slow, fast. The counter's sticky OVERRANGE (PULSE low under 5 clocks): logic bench cases (bench logic, signoff run) and the accumulation record's over-range burst (bench model, tt, row model_overrange).
+     - startup 19.1 / 22.3 / 19.7 us (tt / slow / fast, limit 50); over-range: largest fall of the rate between 10-us windows 0.086% / 0.036% / 0.121%, rate at 3 uA 723.0 / 642.8 / 813.2 kHz, IIN at most 586 / 623 / 540 mV from VCM. OVERRANGE: 0 wrong readings over the 1 s accumulation record, high in the 11 window readings of the 3 uA burst and in no other (bench model, tt, model view, row model_overrange); the logic bench made a short PULSE low time 1214 times, 4 cycles low 1088 times and 5 cycles low 597 times, with 0 failures (bench logic).
+   * - R3
+     - The zero-input figure read about 0 pA whenever INT sat on a rail.
+     - test blind: zero_input read 0 pA at three times its limit
+     - Fixed. zero_input bench: -I_cal then +I_cal (2 nA) after a packet, slopes fitted only where INT is 0.3 V from both rails, I_net = I_cal (s+ + s-)/(s+ - s-), the run fails unless s+ < 0 < s- (benches/measure.py). Tests: tests/test_measure.py, class ZeroInput (known leaks of +300, -300 and +40 pA recovered within 1 pA; INT on a rail fails; wrong slope signs fail).
+     - 4.6 / 3.7 / 7.5 pA at 70 C (tt / slow / fast); 10 seeds at each corner 0.33 to 22.3 pA; 100 seeds at tt 32.4 pA worst (doc/corners.md) (signoff run).
+   * - R4
+     - Counter priorities at the window boundary were undefined.
+     - figure wrong: a window's count lost with no OVERRUN
+     - Fixed. A latch beats ACK; WINDOW is taken into the window's down-counter at each window's first cycle, the window ends when it runs out (rtl/gietally_counter.sv). Logic bench around the model (bench logic, signoff run; tb/gietally_counter_tb.sv), 20 cases each made at least once, among them ACK in the latch cycle with READY high and low, WINDOW written below and above the cycles already run, a PULSE edge in a window's last and first cycle, EN dropped mid-window and in the cycle a window would end, reset mid-window. F4 (the window's end compared one cycle early, a patch on a copy) must fail logic_bench: faults check of signoff run.
+     - 0 failures in 437576 checks, 20 of 20 cases made: ACK in the latch cycle with READY high 3 times and with READY low 3 times, WINDOW written below the cycles already run 4 times and above 9 times, a PULSE edge in a window's last cycle 38 times and in its first 42 times, EN dropped mid-window 4 times and in the cycle a window would end 3 times, reset mid-window 6 times (bench logic, signoff run, RTL in Icarus around the model); reset test: 0 unknown outputs over 2182 samples of the 23 output bits; F4 caught with 109465 failures (faults check of signoff run).
+   * - R5
+     - test_offset could not fail, and hysteresis was biased by ramp lag.
+     - test blind: test_thresholds could not fail; hysteresis biased by ramp lag
+     - Fixed. hysteresis bench (signoff run): the tester's thresholds = ATEST at DTEST's 50% edge with 15 pF and a 10 mV/us ramp; the internal thresholds on a 1 mV/us ramp through 30 mV around each, read at DET_OUT (the whole circuit has no DC solution while the one-shot re-fires; the detector bench shows such a ramp within 0.6 mV of a DC sweep).
+     - hysteresis 59.9 / 55.2 / 65.7 mV (tt / slow / fast), 54.8 to 66.3 mV over 10 seeds at each corner; test offset 0.93 / 1.15 / 1.40 mV, 0.89 to 1.46 mV over the seeds (limit 5).
+   * - R6
+     - One PULSE net drove the steering switches and the pin.
+     - figure wrong: the packet 3-4% short at slow, and the tester timing another T_P
+     - Fixed. PULSE_INT drives the sink; PULSE has its own three-stage buffer (one-shot). ``make r6``: full_scale at tt with and without 15 pF more on PULSE, at 1.62 and 1.98 V. supply bench loads PULSE as the counter does.
+     - f(1 uA) 499.44 kHz with and without 15 pF at 1.62 V, 501.10 kHz with and without at 1.98 V: no change at the printed digits (limit 0.2%); supply 14.0 uA at tt (signoff run).
+   * - R7
+     - T_P +-5% used up the whole function_typical window.
+     - row missed: function_typical at the edge of its window
+     - Fixed. C_OS trimmed so that T_P = 1.00 us in the loop with the one-shot extracted; function_typical (steps bench, signoff run).
+     - 250.08 kHz at 0.5 uA (window 237.5 to 262.5); T_P 1000.1 / 996.5 ns in the loop at 1 uA, 1.62 / 1.98 V (``make r6``, tt).
+   * - R8
+     - 45 ns for Schmitt and buffers at slow, 0 C did not fit long devices near 1 uA of crowbar.
+     - row missed: detector_delay at slow, 0 C
+     - Fixed. detector_delay bench at slow (signoff run; ``make delay`` runs it alone). ``make crowbar``: detector bench at tt, slow, fast.
+     - delay 61.2 ns at slow (whole path, limit 100, budget 85); detector alone 58.8 ns at slow (budget 60); crowbar 0.70 / 0.25 / 1.46 uA (tt / slow / fast); 20 nA slope 122.7 / 145.8 / 92.4 ns (extracted detector).
+   * - R9
+     - A standard PMOS input pair had no headroom at VCM 0.60 V at slow and cold.
+     - row missed: ota_phase_margin at slow (gain and bandwidth collapse)
+     - Fixed. pfet_01v8_lvt input pair with its well on the tail (integrator). ota_loop bench (signoff run); the integrator bench prints the tail's headroom.
+     - phase margin 67.6 / 69.0 / 65.7 deg (tt / slow / fast); tail V_DS - V_DSAT 312 mV at slow (integrator bench, slow, first cut, schematic).
+   * - R10
+     - The zero-input budget did not add up, and the model left it out.
+     - figure wrong: the model off the transistors at 20 nA
+     - Fixed. zero_input_stretch row (signoff run); the model's I_0 from a block bench: the model's integrator deck (model/decks/integrator.sp) at each corner, in bench model; model_agreement compares model and transistors at 20 nA, where I_0 weighs most.
+     - 22.3 pA worst over 10 seeds at each corner, 70 C, and 32.4 pA worst over 100 seeds at tt (make yield), against 200 pA. The model's I_0: 4.73 / 3.95 / 7.20 pA into IIN (tt / slow / fast, the model's integrator deck in bench model, extracted leaves and integrator schematic); with it the model agrees with the transistors within 0.0041 / 0.0036 / 0.0021% at 20 nA, 0.5 uA and 1 uA (row model_agreement, limit 1%).
+   * - R11
+     - The supply budget left out the counter on the same rail.
+     - row missed: supply with the counter on the rail (23-28 uA against 24)
+     - Fixed. supply bench (signoff run) for the core; the counter's power at 10 MHz from the flow (bench flow: OpenSTA at typical, 1.80 V, with the activity of a simulation of the routed netlist, PULSE at 500 kHz); the datasheet states the sum.
+     - core 14.0 uA at tt, including the 2 uA of I_REF drawn from VDD (row 24 uA, budget 16 uA); 13.1 / 17.3 uA at slow / fast. The counter: 5.29 uA at 10 MHz (9.51 uW, of which the clock trees 3.72 uW; bench flow, typical, PULSE at 500 kHz), within its 6 uA target, from clock-gated flip-flop groups (design notes); first cut 25.1 uA. Core and counter 19.25 uA at tt; the datasheet states the sum.
+   * - 2.1
+     - Second review of the plan, case 1: the phase-margin bench could miss the pulse state, where the OTA's second stage gives up the 1.98 uA that it sources into C_F and its margin is lowest.
+     - test blind: the phase margin read in the easier state
+     - Fixed. ota_loop bench runs two states and reports the lower margin: at rest (sink on its dump, 20 nA in, INT at VDD/2 + 0.15 V) and in a packet (sink on IIN, 20 nA in, INT held near V_L, C_F's 1.98 uA drawn from the output as DC through the bias inductor).
+     - packet state 67.6 / 69.0 / 65.7 deg against 75.4 / 77.2 / 73.2 deg at rest (tt / slow / fast): the packet state is the lower, as the case said.
+   * - R12
+     - The planted faults stop reaching what is simulated once the core is drawn.
+     - test blind: F1 and F3 no longer caught
+     - Fixed. F1 halves C_OS's sides in the schematic and in the layout script alike (tests/faults/make_patches.sh), with ``build = "make gds"``; F3 (one I_SINK unit of the refsink's array not drawn) is a patch of the layout script with ``build = "make gds"`` in signoff/gietally_refsink.toml; every patch regenerated after the drawing. Faults check of signoff run and of the refsink's run.
+     - F1 fails function_typical with the one-shot extracted (853.6 kHz at 0.5 uA, steps, tt, a run on a patched copy), and again, as a second fault entry, the model's full scale (row model_full_scale, bench model_fs: 1307 to 1650 kHz at tt, slow and fast under F1, against 500.5 / 446.2 / 563.4 kHz without it); F3 fails lvs ("XMS1 ... W=8 L=20 in the schematic and W=6 L=20 in the layout"). Faults 4 of 4 (F1 twice, F2, F4) and 1 of 1 caught.
+   * - R13
+     - The refsink's bias headroom was judged on a bench that cannot see it.
+     - test blind: the bias headroom not seen (73 mV left at slow)
+     - Fixed. refsink bench: IOS, ICMP and IB sink out of copies of their real diodes (the one-shot's I_OS and I_CMP diodes as drawn, the integrator's lvt 8/4), headroom printed from node voltages; refsink_vdsat bench (schematic only): V_DSAT of every cascode and mirror unit, margin V_DS - V_DSAT. Fixes: cascodes of W/L 16, a 100 kOhm bias resistor, no cascode on I_CMP, and the one-shot's I_OS diode and ramp copy 40/8 (V_SG 1.09 V at slow). ``make crossings``.
+     - smallest margin over V_DSAT 132.2 mV at slow, 132.9 at ss_rclow, 134.3 at ff_lowv, 135.4 at ff_rchigh, 156.1 at sf, 160.7 at fs (refsink_vdsat, schematic; the IOS cascode had 20 mV of V_DS at slow before); the refsink's change moved f(1 uA) at tt by +0.09% / +0.05% at 1.62 / 1.98 V (full_scale, schematic); output resistance 1.37 to 2.17 GOhm (extracted).
+   * - R14
+     - The planned model was linear by construction.
+     - test blind: the model's INL read 0 by construction
+     - Fixed. The model (model/gietally_afe.sv) carries T_P against the off-time before each packet, T_P's and the packet's change with VCM (which falls with the input through VCM's source resistance) and with the sink node's step, the sink's output resistance and the OTA's gain, each from a block bench of the same corner (bench model); row model_inl_match holds the model's INL at the five currents within 0.02% of f(1 uA) of the transistor loop's, at tt, slow and fast. Each term left out in turn shows its weight (bench model, inl_diff_without_*).
+     - INL difference 0.0048 / 0.0020 / 0.0172% of f(1 uA) (tt / slow / fast, limit 0.02, row model_inl_match): model INL 0.0315 / 0.0392 / 0.0259% against the transistors' 0.0313 / 0.0381 / 0.0169% at the five currents. Without the trip voltage's drop the difference is 0.053 / 0.053 / 0.044%, the largest term (the packet changes by -0.188% from 20 nA to 1.2 uA through it); the sink node's step +0.095%, the sink's edge charge -0.018%, T_P against rate -0.001%, the sink's output resistance and the OTA's DC gain under 0.0004% (bench model, model view beside the transistor loop, extracted leaves, integrator schematic). The model's ramp at tt: 0.0332% over 119 currents (row model_ramp_inl).
+   * - R15
+     - CI would not fit in 30 minutes.
+     - cost: CI over its time
+     - Fixed: under 30 minutes on 8 cores; the CPU time is at the edge of about 180 minutes. The hysteresis bench ramps slowly only within 15 mV of each first reading (about 144 us of transient in place of 470 us), the detector_delay bench likewise (108 us in place of 240 us); the 100-seed yield and the crossings are make targets (doc/corners.md). The model's ramp (119 currents) and the accumulation record (1 s, 10^7 clocks, in Verilator) run once, at tt, in bench model, and in no fault (the model-moving fault runs bench model_fs, without them). ``.ci/run`` timed on a clean clone, idle machine.
+     - ``.ci/run`` on a clean clone, idle 8-core machine, empty HOME: 25 min 58 s wall, 179 CPU-minutes (user 177 min 25 s, sys 1 min 21 s); 29 min 2 s and 203 CPU-minutes the run before, with the full_scale bench's 70 us; the model bench, the flow and the model's fault are in it (README)
+   * - R16
+     - The accumulation criterion contradicted the over-range design.
+     - row missed: the accumulation record failed by design
+     - Fixed. The accumulation record (tb/gietally_accum_tb.sv, run by bench model at tt): 1 s of a battery-current profile with steps, a 1 kHz ripple and a 3 uA burst, the model's PULSE counted by the counter; judged against the input clipped at the model's own saturation current, computed from the corner's parameters (f_model at 3 uA times Q); the charge lost in the burst printed apart; OVERRANGE read at each window, high in the burst's windows only. Rows model_accum and model_overrange.
+     - Counted 569.667 nC against 569.488 nC clipped at the model's saturation (1.4488 uA at tt): 0.0314%, against the bound of one packet and 0.1% (0.1004%; row model_accum holds 0.1%); 15.51 nC of the 585.00 nC input lost in the burst, by design; 1000 windows, 284916 pulses; OVERRANGE wrong in 0 readings (bench model, tt, model view; the counter's RTL in Verilator).
+   * - R17
+     - The test mux's own row, as first written, could not fail.
+     - test blind: the test mux row could not fail
+     - Fixed. testmux bench, the test mux's own configuration: ATEST at DTEST's 50% edge (15 pF, 10 mV/us) against DET_IN at DET_OUT's 50% edge, DET_IN loaded by the drawn detector, the larger of rising and falling.
+     - 0.36 to 1.17 mV over the three corners and five crossings (signoff run of the test mux, extracted), against 5 mV; 0.93 / 1.15 / 1.40 mV for the whole circuit's tester reading (signoff run).
+   * - R18
+     - The off-time budget allowed a value that defeats OVERRANGE.
+     - figure wrong: OVERRANGE never raised with t_OFF near its top
+     - Fixed. t_OFF 300-450 ns: the off-timer's trip pfet 0.42/14 (its trip follows VDD less, and its gate is a share of C_OFF that does not follow the MIM), C_OFF trimmed on the extracted leaf; the project row off_time of signoff/gietally_oneshot.toml at the three corners and five crossings; budget_oneshot_off_time tightened to 450 ns.
+     - 311.4 to 438.6 ns over the eight corners (signoff run of the one-shot, extracted); 299.6 to 480 ns at the crossings before (oneshot bench, schematic, first cut).
+   * - R19
+     - The detector's crowbar was not "near a microamp".
+     - budget missed: crowbar 2.7 uA at fast against 1.5
+     - Fixed at every corner and crossing; 1.58 uA on one fast seed. Both first-inverter devices lvt and narrow, the crowbar at 0.70 uA at tt so as to stay under 1.5 uA at fast, the buffer pfet lengthened against leakage, the feedback as an hvt-gated stack; ``make crowbar``, and the detector's configuration at the crossings; three recorded attempts in doc/design-notes.md.
+     - crowbar 0.70 / 0.25 / 1.46 uA (tt / slow / fast), 0.75 / 0.25 / 1.46 / 0.55 / 0.86 uA at ff_lowv / ss_rclow / ff_rchigh / sf / fs (detector bench, extracted; make crossings); detector 58.8 ns at slow against its 60 ns budget, whole path 61.2 ns (detector_delay, limit 100). Over 10 seeds at fast the crowbar reaches 1.58 uA.
+   * - 3.1
+     - Mismatch ran at tt only (first cut).
+     - test blind: mismatch at slow and fast not run
+     - Fixed. Rows full_scale_seeds, zero_input_seeds, hysteresis_seeds and test_thresholds_seeds run the same 10 fixed seeds at slow and fast (signoff run); ``make yield``: 100 seeds at tt.
+     - every seed met at every corner: figures in R1, R3, R5 and doc/corners.md (100 of 100 seeds pass each row at tt).
+   * - 3.2
+     - Crossings of process, passives, supply and temperature were not run.
+     - test blind: the crossings not run
+     - Fixed. ``make crossings``: each leaf's block bench and steps at slow and five crossings (doc/corners.md); the leaves' configurations run their rows at the crossings in CI.
+     - every row met at every crossing; the one-shot's supply budget (2.5 uA, printed) is missed at each (2.77 to 3.99 uA).

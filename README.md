@@ -13,7 +13,7 @@ drawn by one klayout.db script (layout/draw_core.py), checked by DRC and LVS, an
 extracted in every whole-circuit row; the integrator stays schematic. The counter
 (rtl/gietally_counter.sv) is synthesisable SystemVerilog, checked by a self-checking bench around
 the real-number model of the core (model/gietally_afe.sv) and taken through the kit's OpenROAD
-flow on sky130_fd_sc_hd (flow/). The datasheet (docs/datasheet.md) is generated from the last CI
+flow on sky130_fd_sc_hd (flow/). The datasheet (doc/datasheet.md) is generated from the last CI
 run.
 
 ```
@@ -47,10 +47,10 @@ integrator and the top's estimated wires between blocks stay schematic). The row
 are the blocks' budgets from their own benches: they are printed at every corner and gate
 nothing. Corners: tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, res/cap high), fast (ff, 1.98 V,
 70 C, res/cap low); mismatch is 10 fixed seeds at each of tt, slow and fast. The crossings and
-the 100-seed yield are in docs/corners.md.
+the 100-seed yield are in doc/corners.md.
 
 <!-- results:begin -->
-<!-- written by docs/make_table.py from signoff's spec/values.csv; do not edit by hand -->
+<!-- written by doc/make_table.py from signoff's spec/values.csv; do not edit by hand -->
 | row | limit | unit | tt | slow | fast | mismatch, 10 seeds at each corner | view | run | status |
 |---|---|---|---|---|---|---|---|---|---|
 | linearity | <= 0.5 | % of f(1 uA) | 0.03125 | 0.0381 | 0.01692 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
@@ -102,10 +102,10 @@ the 100-seed yield are in docs/corners.md.
 
 The drawn leaves, each signed off alone by its configuration (signoff/gietally_<leaf>.toml: DRC
 in the kit's KLayout deck and in Magic's full rules, LVS by netgen, its row on the extracted
-leaf at the three corners and five crossings); docs/layout.png shows them side by side.
+leaf at the three corners and five crossings); doc/layout.png shows them side by side.
 
 <!-- leaves:begin -->
-<!-- written by docs/make_table.py from the leaves' report.json; do not edit by hand -->
+<!-- written by doc/make_table.py from the leaves' report.json; do not edit by hand -->
 | leaf | verdict | drc | lvs | area, um2 | wiring, fF |
 |---|---|---|---|---|---|
 | gietally_detector | PASS | pass | pass | 135.7 | 25.7 |
@@ -141,9 +141,9 @@ whole-circuit sign-off; `.ci/run` is what CI runs on a clean clone: `make gds`, 
 `signoff run` on every configuration in signoff/ (the whole circuit with the model, the counter's
 benches and its flow, and the four drawn leaves), and the datasheet from that run into
 build/datasheet. `make model CORNER=slow` runs the model's bench at one corner, `make flow` the
-counter's flow, `make datasheet BUILD=<a build/signoff>` writes docs/datasheet.md and its plots.
+counter's flow, `make datasheet BUILD=<a build/signoff>` writes doc/datasheet.md and its plots.
 Longer sweeps are make targets whose results are recorded: `make crossings` and `make yield`
-(docs/corners.md), `make layout-png` (docs/layout.png), and the review runs of docs/review.md.
+(doc/corners.md), `make layout-png` (doc/layout.png), and the review runs of doc/design_review.rst.
 
 The last `.ci/run`, on a clean clone with an empty HOME on this idle 8-core machine, took
 25 minutes 58 s of wall time and 179 CPU-minutes (user 177 min 25 s, sys 1 min 21 s), against an
@@ -175,6 +175,6 @@ are the new parts.
   configuration that `make crossings` runs; CI does not run that folder).
 - `tests/`: tests of the measurement code, the model, the counter's readers, the flow's and the
   datasheet's readers, their cases, and the planted fault patches with their generator.
-- `docs/`: the datasheet and its plots, the review table (`review.md`), the design notes
+- `doc/`: the datasheet and its plots, the review table (`design_review.rst`), the design notes
   (`design-notes.md`), the crossings and yield (`corners.md`), the layout picture, and the
   generators of the tables, the datasheet and the pictures.

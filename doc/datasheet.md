@@ -1,6 +1,6 @@
 # gietally datasheet
 
-<!-- written by docs/make_datasheet.py from docs/datasheet_template.md and signoff's output; do not edit by hand -->
+<!-- written by doc/make_datasheet.py from doc/datasheet_template.md and signoff's output; do not edit by hand -->
 Made from the last `signoff run` of each configuration (the whole circuit: PASS); each figure names its bench, corner and view.
 
 ## What it is
@@ -299,7 +299,7 @@ From signoff/pending, as committed with this datasheet:
 
 ## Where the figures come from
 
-Every figure above comes from the last `signoff run` of each configuration, made by `.ci/run` on a clean clone (build/signoff/NAME: report.json, spec/values.csv and each run's folder and log), read by docs/make_datasheet.py and docs/make_plots.py. Open items are listed in signoff/pending.
+Every figure above comes from the last `signoff run` of each configuration, made by `.ci/run` on a clean clone (build/signoff/NAME: report.json, spec/values.csv and each run's folder and log), read by doc/make_datasheet.py and doc/make_plots.py. Open items are listed in signoff/pending.
 
 | configuration | verdict | what it judges |
 |---|---|---|

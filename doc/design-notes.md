@@ -50,6 +50,14 @@ ff_rchigh, sf, fs).
   forms; the loop's own start settles by 15 us (20-50 us window against 40-70 us, scratch runs:
   446.24 / 446.24 kHz at slow 1.62 V, 560.41 / 563.36 kHz at fast, 499.44 kHz and seeds within
   0.002% at tt): the deck runs 50 us, not 70, in the window 20-50 us.
+- **The hysteresis bench's 10 mV/us window missed V_H at slow** (first cut of its three ramps:
+  10 mV either side of the 100 mV/us reading; vh_test_v, vh_second_v and vh_v found nothing).
+  Cause: at 100 mV/us the detector's delay makes the first readings late, 3.1 to 7.6 mV on V_L
+  and 8.1 to 10.3 mV on V_H (hysteresis bench, extracted, tt, slow and fast, 10 seeds each).
+  Fix: each 10 mV/us ramp reaches 20 mV beyond its first reading on its threshold's side and
+  5 mV on the other, and each 1 mV/us ramp 4 mV and 2 mV beyond the 10 mV/us reading (late by
+  0.5 to 1.7 mV): at least 7.6 and 2.3 mV of margin to each threshold and edge over those 33
+  runs and the five crossings.
 
 ## Integrator (figures from the integrator bench)
 

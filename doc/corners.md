@@ -1,7 +1,7 @@
 # gietally: crossings and yield
 
 Two sweeps too long for CI, run by make targets; the tables are written by
-docs/make_corners.py from what the runs printed (never typed in by hand).
+doc/make_corners.py from what the runs printed (never typed in by hand).
 
 ## Crossings
 
@@ -15,7 +15,7 @@ configuration includes signoff/gietally.toml, so the four drawn leaves are simul
 (`--schematic`). Block benches bring only their own leaf; steps is the whole circuit.
 
 <!-- crossings:begin -->
-<!-- written by docs/make_corners.py from the logs of make crossings; do not edit by hand -->
+<!-- written by doc/make_corners.py from the logs of make crossings; do not edit by hand -->
 **detector** (`signoff sim signoff/crossings/gietally_crossings.toml detector --corner C`)
 
 | corner | crowbar_ua | hyst_mv | t_ns | t_20n_ns | extra_edges |
@@ -102,7 +102,7 @@ one nearest to, or furthest past, a limit. The last run took 36 minutes on 8 cor
 CPU-minutes).
 
 <!-- yield:begin -->
-<!-- written by docs/make_corners.py from the values.csv of make yield; do not edit by hand -->
+<!-- written by doc/make_corners.py from the values.csv of make yield; do not edit by hand -->
 | row | where | limit | seeds | pass | worst seed | its figure | mean | sigma |
 |---|---|---|---|---|---|---|---|---|
 | full_scale | tt vdd=1.62 | >= 375 and <= 625 kHz | 100 | 100 | 68 | 477.8 | 499.5 | 8.24 |
