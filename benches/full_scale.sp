@@ -1,25 +1,23 @@
 gietally full_scale: frequency at 1 uA
-* Supply ramp 1 us, then 1 uA on from 1.5 us, once the supply is up: an input on from t = 0 left its
-* charge on IIN while the supply ramped, and the loop paid it back at its top rate for 25-32 us.
-* PULSE carries the counter's load plus {cpulse} (default 1 aF; the R6 run sets 15 pF to show that
-* the packet does not see the pin). benches/measure.py reads f over the whole periods in 20-50 us
-* (the loop's own start settles by 15 us at tt, slow and fast); T_P is PULSE_INT's width.
+* Supply ramp 1 us; the loop's first packet (about 3 us) lifts INT above the detector's lower
+* threshold with no input, then 1 uA steps on at 8 us: an input on before that first packet drove
+* INT low and the loop paid the charge back at its top rate until 18 us (slow, 1.98 V). Periods
+* are regular from the second packet after the step (10 us). PULSE carries the counter's load plus
+* {cpulse} (default 1 aF; the R6 run sets 15 pF to show that the packet does not see the pin).
+* benches/measure.py reads f over the whole periods in 15-30 us, and the spread of PULSE_INT's
+* widths over the same packets (every packet whole, none ended early).
 .param trise=1u cpulse=1e-18
 .include $ROOT/benches/harness.sp
-ISRC VCM IIN dc 1u pwl(0 0 1.5u 0 1.6u 1u)
+ISRC VCM IIN dc 1u pwl(0 0 8u 0 8.1u 1u)
 VTEST TEST_SRC 0 0
 VATEST ATEST_SRC 0 0
 CPULSE PULSE 0 {cpulse}
 .control
 set num_threads=1
-save v(pulse) v(x1.pulse_int) v(vdd)
-tran 10n 50u 0 20n
-let half = v(vdd)[length(v(vdd)) - 1] / 2
-meas tran tp_s trig v(x1.pulse_int) val=$&half rise=5 targ v(x1.pulse_int) val=$&half fall=5
-let t_p_ns = tp_s * 1e9
-echo "t_p_ns = $&t_p_ns"
+save v(pulse) v(x1.pulse_int)
+tran 10n 30u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata full_scale.txt v(pulse)
+wrdata full_scale.txt v(pulse) v(x1.pulse_int)
 .endc
 .end
