@@ -59,6 +59,54 @@ ff_rchigh, sf, fs).
   0.5 to 1.7 mV): at least 7.6 and 2.3 mV of margin to each threshold and edge over those 33
   runs and the five crossings.
 
+### Numerics of the whole-circuit benches
+
+- **A packet ended early at slow, 1.98 V, and the cause was the simulator.** In the full_scale
+  deck (input on at 1.5 us, window 20-50 us) one packet ended with the ramp on C_OS at 0.43 V:
+  the one-shot's latch flipped in a single 0.65 ns step with both its set and reset inputs
+  inactive. The default charge tolerance (chgtol 1e-14 C) is more than the 6 fC that the latch
+  nodes swing, so that step's truncation error was not seen. Reproduced in a scratch run of the
+  same deck at slow, 1.98 V, 30 us, window 15-30 us: 496.2 kHz with one packet of 782 ns among
+  packets of 1117.5 ns (spread 30%); with a largest step of 5 ns, 478.3 kHz and spread 0.019%,
+  and with chgtol 1e-15, 478.2 kHz and 0.019% (that deck's window still held the start-up burst
+  below, hence 478 and not 447 kHz).
+- **Numerics run.** The full_scale deck (30 us, 1 uA on at 8 us, window 15-30 us) at slow
+  1.98 V, fast 1.62 V and seeds 1-3 at slow 1.98 V, and the linearity deck at slow and fast, for
+  charge tolerances of 1e-14 (the default), 5e-15, 3e-15, 1e-15 and 1e-16 C and largest steps of
+  20, 10, 5 and 2 ns (scratch configurations equal to signoff/gietally.toml but for [spice] and the
+  tran line; extracted leaves, integrator schematic). The reference is chgtol 1e-16 with a 2 ns
+  step; chgtol 1e-16 with 20 ns reads within 0.003% of it. f(1 uA) is against the reference, T_P
+  the median PULSE_INT width, CPU the full_scale runs at slow and fast against the default's:
+
+  | chgtol, C | largest step | f at slow 1.98 V / fast 1.62 V, kHz | f, largest difference over the five points | T_P, largest difference | linearity INL slow / fast, % FS | CPU |
+  |---|---|---|---|---|---|---|
+  | 1e-14 | 20 ns | 447.384 / 560.407 | +0.035% | 0.035% | 0.0381 / 0.0169 | 1.00 |
+  | 1e-14 | 10 ns | 447.406 / 560.425 | +0.038% | 0.038% | | 1.03 |
+  | 1e-14 | 5 ns | 447.342 / 560.285 | +0.013% | 0.012% | 0.0383 / 0.0240 | 1.10 (linearity 1.6-1.75) |
+  | 1e-14 | 2 ns | 447.316 / 560.248 | +0.006% | 0.006% | | 1.66 |
+  | 5e-15 | 20 ns | 447.345 / 560.326 | +0.020% | 0.019% | - / 0.0232 | 1.33 |
+  | 3e-15 | 20 ns | 447.330 / 560.287 | +0.013% | 0.013% | - / 0.0251 | 1.44 |
+  | 1e-15 | 20 ns | 447.316 / 560.260 | +0.008% | 0.008% | 0.0379 / 0.0265 | 1.49 (linearity 1.53) |
+  | 1e-15 | 5 ns | 447.321 / 560.234 | +0.004% | 0.005% | | 2.05 |
+  | 1e-16 | 20 ns | 447.301 / 560.230 | +0.003% | 0.003% | 0.0378 / 0.0276 | 2.56 |
+  | 1e-16 | 2 ns | 447.303 / 560.214 | reference | reference | | 2.57 |
+
+  The default read the fast corner's INL 0.011% of full scale low (0.0169 against 0.0276), and
+  every f about 0.02-0.035% high. chgtol 1e-15 with the 20 ns step is the cheapest setting within
+  0.01% of the reference in f and T_P at every point, and within 0.0011% of full scale in INL; a
+  5 ns step alone misses at fast (0.013%) and costs 1.6-1.75 times on the linearity deck's slow
+  20 nA step. Every packet in every run of the table was whole (largest spread 0.005%). Fix:
+  `chgtol=1e-15` in [spice] of signoff/gietally.toml and signoff/gietally_oneshot.toml (whose
+  bench holds the same latch); the decks keep their 20 ns largest step. The row packet_spread
+  (full_scale.t_p_spread_pct, at most 0.5%) holds every full_scale point to it.
+- **The full_scale window held the loop's start-up burst at slow, 1.98 V** (scratch runs above,
+  input on at 1.5 us: top-rate periods of 1582 ns until 18 us, then 2235 ns). Cause: an input
+  switched on before the loop's first packet drives INT far below the detector's lower
+  threshold, and the loop pays that charge back at its top rate. Fix: the input steps on at 8 us,
+  after the first packet (about 3 us) has lifted INT; the periods are regular from 10 us, and the
+  deck runs 30 us with its window at 15-30 us (447.316 kHz at slow 1.98 V, 560.260 kHz at fast
+  1.62 V, chgtol 1e-15).
+
 ## Integrator (figures from the integrator bench)
 
 - A phase read with `db()` over the whole AC vector failed ("argument out of range"): magnitudes
@@ -160,17 +208,13 @@ ff_rchigh, sf, fs).
   against 24 uA at tt, I_REF included, signoff run); halving the tail would raise the
   comparator's lag, which is already over its 2% budget on the extracted leaf (16.2 mV of
   600 mV at tt).
-- **Still open: at slow and 1.98 V some packets end early.** full_scale read 468.97 kHz at slow,
-  1.98 V against 446.24 kHz at 1.62 V (signoff run, extracted leaves), though T_P is the same at
-  both (1117 and 1120 ns) and so are the steady periods (2.235 and 2.241 us). A scratch run of the
-  full_scale deck at slow, 1.98 V, with the one-shot's nodes saved: the packet that began at
-  23.45 us ended at 24.2 us, with the ramp on C_OS at 0.42 V, not at VCM (0.60 V), at the moment
-  the detector released TRIG (TRIG rising, 0.77 us into the packet); in the other packets of the
-  20-50 us window TRIG rises at the same point (ramp near 0.45 V) and the pulse runs on to VCM. A short packet still counts as one pulse: the next period shortens (1.563 us) and
-  the count reads high, by 2.5% in the 40-70 us window and 2.4% in the 20-50 us window. Not yet
-  fixed: the cause inside the one-shot (its latch or off-timer at TRIG's release) is not found.
-  The rows hold (full_scale 375-625 kHz), but it is a gain error at that corner; it is on the
-  pending list.
+- **At slow and 1.98 V some packets ended early** (full_scale read 468.97 kHz at slow, 1.98 V
+  against 446.24 kHz at 1.62 V, signoff run, extracted leaves, though T_P and the steady periods
+  were the same at both). A scratch run with the one-shot's nodes saved: the packet that began
+  at 23.45 us ended at 24.2 us with the ramp on C_OS at 0.42 V, not VCM, at the moment the
+  detector released TRIG. Cause: not the circuit but the simulator's charge tolerance, which let
+  the latch flip in one 0.65 ns step with both its inputs inactive (Whole circuit, numerics).
+  Fix: chgtol 1e-15 C; every packet is whole at every full_scale point (row packet_spread).
 
 ## Reference sink
 
