@@ -68,11 +68,13 @@ VSA3 la_3 iin_a3 {vdd-0.3-vcm} ac 1
 RSA3 iin_a3 vq 100meg
 
 * ---- T: slew, the input source's return steps 0.3 V, INT moves 0.6 V through C_F ----
+* DC hold: 1 Ohm (a follower) until the transient, which sets 1 GOhm: at 1 GOhm the clamp sweep,
+* each point solved afresh, takes 25 s at tt against 1.5 s
 VDDT vddt 0 {vdd}
 IBT ib_t 0 1u
 XT vddt 0 vq iin_t int_t ib_t gietally_integrator
-LT int_t lt_t 1e6
-VST lt_t iin_t {vdd/2-0.3-vcm}
+RBT int_t rb_t 1
+VST rb_t iin_t {vdd/2-0.3-vcm}
 VQT vq_t 0 pulse({vcm} {vcm-0.3} 1u 2n 2n 5u 20u)
 RST iin_t vq_t 100meg
 CST iin_t vq_t 10p
@@ -196,15 +198,16 @@ echo "pm_sink_deg = $&pm_sink_deg"
 echo "pm_deg = $&pm_deg"
 
 save v(int_t)
-* 1 MH bias inductors and steps under 10 ns stall the first transient step: 1 kH holds the DC as well over 10 us
-* (0.6 V across LT for 5 us moves its current by 3 nA against the uA being measured)
-alter lr 1e3
-alter lp 1e3
-alter ls 1e3
-alter la1 1e3
-alter la2 1e3
-alter la3 1e3
-alter lt 1e3
+* only copy T is measured here: shrink the other bias inductors to 1 nH (DC followers), since a kH one
+* is 1e13 Ohm at the 0.1 ns steps of the start and the edges, and Newton then stalls on round-off
+alter lr 1e-9
+alter lp 1e-9
+alter ls 1e-9
+alter la1 1e-9
+alter la2 1e-9
+alter la3 1e-9
+* copy T's DC hold: R C_F = 5 ms against the 10 us run, 0.6 nA at 0.6 V against the 2 uA slew
+alter rbt 1e9
 tran 10n 10u 0 10n
 meas tran v_a_v find v(int_t) at=0.95u
 meas tran v_b_v find v(int_t) at=5.95u

@@ -121,6 +121,12 @@ ff_rchigh, sf, fs).
   R_Z 28 kOhm bring it back to 66-70 deg.
 - A 1 MH bias inductor stalled the transient at t = 0 under signoff's start-up file: the block
   bench switches it to 1 kH before its transient.
+- **The transient stopped at 0.1 ns at ff_lowv and ff_rchigh** (timestep too small at t = 1e-10 s,
+  no node named: a device's current test failed). Cause: round-off from the unmeasured copies' 1 kH
+  bias inductors, 1e13 Ohm at the 0.1 ns start and edge steps; copy S alone stops, and runs with KLU
+  or with no DC current in its inductor. Fix: those go to 1 nH before the transient, and the slew
+  copy holds its DC with 1 GOhm (R C_F = 5 ms). All eight corners run (gietally_integrator.toml);
+  slew at tt / slow / fast 1.2213 / 1.1168 / 1.3380 V/us, 1.2210 / 1.1166 / 1.3376 before.
 
 ## Detector (figures from the detector bench)
 
