@@ -63,7 +63,7 @@ delay: gds
 # figures (a crashed or void run), and marks each value that misses a limit.
 XCONFIG  := signoff/crossings/gietally_crossings.toml
 XCORNERS := slow ff_lowv ss_rclow ff_rchigh sf fs
-XBENCHES := detector oneshot refsink refsink_vdsat testmux steps
+XBENCHES := integrator detector oneshot refsink refsink_vdsat testmux steps
 crossings: gds
 	rm -rf build/crossings && mkdir -p build/crossings
 	for b in $(XBENCHES); do \

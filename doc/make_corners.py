@@ -28,6 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # the figures that each crossing table shows, in order (the bench prints more)
 FIGURES = {
+    "integrator": ["idd_ua", "a0_db", "slew_v_per_us", "clamp_leak_pa", "offset_mv", "pm_deg"],
     "detector": ["crowbar_ua", "hyst_mv", "t_ns", "t_20n_ns", "extra_edges"],
     "oneshot": ["t_p_ns", "t_off_ns", "t_trig_ns", "idd_ua"],
     "refsink": ["i_sink_ua", "ratio_err_pct", "rout_gohm", "leak_iin_pa", "vds_cas_sink_mv", "vds_cas_os_mv"],
