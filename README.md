@@ -125,10 +125,9 @@ missing), Yosys, OpenROAD, OpenSTA and the OpenROAD flow scripts at `$FLOW_HOME`
 flow), and matplotlib for the datasheet's plots. Only a run whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-Draw the four leaves (build/gds/CELL.gds), then run the converter at typical and print its
-frequency at 20 nA, 0.5 uA and 1.2 uA:
+Run the converter at typical and print its frequency at 20 nA, 0.5 uA and 1.2 uA (it draws the
+four leaves into build/gds first, as every target that simulates does):
 
-    make gds
     make demo
 
 Run the project's own tests (the measurement code of the benches, the model and its bench, the
