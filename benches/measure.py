@@ -15,6 +15,11 @@ SIGNOFF_DIR set. Each option adds one figure, printed as "name = value" for sign
   --settle NAME=T0:T1,...    for each window (an event at T0), the time from T0 until every
                              later period in the window is within 1% of the window's last
                              three; the largest, in us
+  --settle-from NAME=COL:LENGTH
+                             as --settle, over windows LENGTH long from each start of the loop
+                             found in the column COL (TEST, threshold VDD/2): power-up (t = 0)
+                             where COL starts low, and each fall of COL; fails where there is
+                             none, or where a window ends past the table or after COL rises
   --zero NAME=COL:P0:P1:M0:M1:ICAL
                              net current at zero input from the INT slopes s+ (+I_cal, in
                              [P0, P1]) and s- (-I_cal, in [M0, M1]), fitted only where INT is
@@ -130,6 +135,27 @@ def width_spread(widths):
     if median <= 0:
         raise MeasureError("pulse widths are not positive")
     return (w[-1] - w[0]) / median * 100, median
+
+
+def loop_windows(t, test, threshold, length):
+    """Windows of the given length from each start of the loop: power-up (t = 0) if TEST starts
+    low, and each fall of TEST. Each must end inside the table and before TEST rises again."""
+    if length <= 0:
+        raise MeasureError("the settling window's length is not positive")
+    starts = ([0.0] if test[0] < threshold else []) + falling_edges(t, test, threshold)
+    if not starts:
+        raise MeasureError("TEST is high all through: neither power-up nor a release to settle from")
+    rises = rising_edges(t, test, threshold)
+    windows = []
+    for t0 in starts:
+        t1 = t0 + length
+        if t1 > t[-1] * (1 + 1e-9):
+            raise MeasureError(f"the window from {t0:g} s runs past the table's end at {t[-1]:g} s")
+        inside = [r for r in rises if t0 < r < t1]
+        if inside:
+            raise MeasureError(f"TEST rises at {inside[0]:g} s, inside the window from {t0:g} s")
+        windows.append((t0, t1))
+    return windows
 
 
 def edges_in(edges, t0, t1):
@@ -299,6 +325,7 @@ def run(argv, env):
     ap.add_argument("--fs", default=None)
     ap.add_argument("--idd", action="append", default=[])
     ap.add_argument("--settle", action="append", default=[])
+    ap.add_argument("--settle-from", action="append", default=[])
     ap.add_argument("--zero", action="append", default=[])
     ap.add_argument("--pm", action="append", default=[])
     ap.add_argument("--fall", action="append", default=[])
@@ -310,7 +337,7 @@ def run(argv, env):
     cols = read_table(os.path.join(folder, a.table))
     out = []
     figures = {}
-    need_pulse = a.freq or a.idd or a.settle or a.fall
+    need_pulse = a.freq or a.idd or a.settle or a.settle_from or a.fall
     vdd = None
     if need_pulse or a.zero or a.spread:
         if "SIGNOFF_VDD" not in env:
@@ -361,6 +388,15 @@ def run(argv, env):
             t0, t1 = (number(x) for x in split(win, 2, "--settle"))
             s = settle_time(edges, t0, t1) * 1e6
             out.append((f"{name}_at_{t0 * 1e6:g}us", s))
+            worst = s if worst is None else max(worst, s)
+        out.append((name, worst))
+    for spec in a.settle_from:
+        name, body = named(spec)
+        col, length = split(body, 2, "--settle-from")
+        worst = None
+        for t0, t1 in loop_windows(t, column(cols, col), vdd / 2, number(length)):
+            s = settle_time(edges, t0, t1) * 1e6
+            out.append((f"{name}_at_{t0 * 1e6:.0f}us", s))
             worst = s if worst is None else max(worst, s)
         out.append((name, worst))
     for spec in a.zero:

@@ -1,23 +1,31 @@
 gietally startup: settling from power-up and from test mode, at 0.5 uA
-* The supply ramps over 10 us with 0.5 uA on from t = 0. TEST = 1 from 80 us to 290 us
-* with ATEST at 0 V (the detector asks all the time), then from 360 us to 570 us with
-* ATEST at VDD (it never asks); each time the input keeps flowing and the clamp holds IIN.
-* benches/measure.py gives, for power-up and each TEST release, the time until every
-* period is within 1% of the final one; t_settle_us is the largest.
+* 0.5 uA flows from t = 0, and the clamp holds IIN while TEST = 1; the supply ramps over 10 us.
+* Spell 1: TEST = 1 from 70 us to 270 us with ATEST at VDD (the detector never asks).
+* Spell 2 (.param spell=2): TEST = 1 from before power-up to 210 us, 200 us after the ramp,
+* with ATEST at 0 V (the detector asks all the time). benches/measure.py finds power-up (TEST
+* low at t = 0) and TEST's release in the table and gives, for each, the time until every
+* period is within 1% of the final one over the next 70 us; t_settle_us is the larger.
 .param trise=10u
+.param spell=1
+.param test0={spell == 1 ? 0 : vdd}
+.param release={spell == 1 ? 270u : 210u}
+* the run ends 1 us after the release's 70 us window
+.csparam tstop={release + 71u}
 .include $ROOT/benches/harness.sp
 ISRC VCM IIN 0.5u
-VTEST TEST_SRC 0 pwl(0 0 80u 0 80.01u {vdd} 290u {vdd} 290.01u 0 360u 0 360.01u {vdd} 570u {vdd} 570.01u 0)
-VATEST ATEST_SRC 0 pwl(0 0 300u 0 300.01u {vdd})
+* TEST drives gates only, so spell 2 may hold it high before the supply is up
+VTEST TEST_SRC 0 pwl(0 {test0} 70u {test0} 70.01u {vdd} {release} {vdd} {release + 10n} 0)
+* ATEST follows the supply: a pin held above an unpowered VDD would feed it
+VATEST ATEST_SRC 0 pwl(0 0 {trise} {spell == 1 ? vdd : 0})
 .control
 set num_threads=1
-save v(pulse) v(iin) v(x1.int)
-tran 10n 640u 0 20n
+save v(pulse) v(test) v(iin)
+tran 10n $&tstop 0 20n
 let dev = abs(v(iin) - 0.6)
 let iin_excursion_mv = vecmax(dev) * 1000
 echo "iin_excursion_mv = $&iin_excursion_mv"
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(pulse)
+wrdata startup.txt v(pulse) v(test)
 .endc
 .end

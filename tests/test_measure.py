@@ -217,6 +217,77 @@ class Settle(unittest.TestCase):
             measure.settle_time(e, 0.0, 1.0)
 
 
+class SettleFrom(unittest.TestCase):
+    VDD = 1.8
+
+    def table(self, folder, test_steps, trains, t_end=300e-6):
+        # TEST: (time, level) steps with 20 ns edges, crossing VDD/2 at their times; PULSE: 1 us
+        # pulses whose rising edges cross VDD/2 10 ns before the trains' times
+        def test_at(x):
+            level = test_steps[0][1]
+            for when, new in test_steps[1:]:
+                if x >= when + 10e-9:
+                    level = new
+                elif x > when - 10e-9:
+                    level += (new - level) * (x - (when - 10e-9)) / 20e-9
+                    break
+            return level * self.VDD
+        t = {0.0, t_end}
+        for when, _ in test_steps[1:]:
+            t |= {when - 10e-9, when + 10e-9}
+        pulse = {}
+        for e in [x for train in trains for x in train]:
+            for dt, v in ((-20e-9, 0.0), (0.0, self.VDD), (1e-6, self.VDD), (1.02e-6, 0.0)):
+                pulse[e + dt] = v
+        t |= set(pulse)
+        rows = [(x, pulse.get(x, 0.0), test_at(x)) for x in sorted(t) if x <= t_end]
+        write_table(folder, "s.txt", ["time", "v(pulse)", "v(test)"], rows)
+
+    def test_power_up_and_release(self):
+        # power-up settles after 2 long periods, the release at 200 us after 5; TEST's rise at
+        # 100 us is no event
+        with tempfile.TemporaryDirectory() as d:
+            self.table(d, [(0, 0), (100e-6, 1), (200e-6, 0)],
+                       [Settle.edges_with_transient(0.5e-6, 2, n=18),
+                        Settle.edges_with_transient(200.5e-6, 5, n=18)])
+            r = run_script(d, ["s.txt", "--settle-from", "t_settle_us=v(test):90u"])
+            self.assertEqual(r.returncode, 0, r.stderr)
+            f = figures(r.stdout)
+            self.assertEqual(sorted(f), ["t_settle_us", "t_settle_us_at_0us", "t_settle_us_at_200us"])
+            self.assertAlmostEqual(f["t_settle_us_at_0us"], 0.49 + 2 * 4.2, delta=0.002)
+            self.assertAlmostEqual(f["t_settle_us_at_200us"], 0.49 + 5 * 4.2, delta=0.002)
+            self.assertAlmostEqual(f["t_settle_us"], 0.49 + 5 * 4.2, delta=0.002)
+
+    def test_test_high_from_the_start(self):
+        # no power-up event: the train before the release is test-mode firing, not the loop
+        with tempfile.TemporaryDirectory() as d:
+            fast = [0.5e-6 + k * 1.3e-6 for k in range(150)]
+            self.table(d, [(0, 1), (200e-6, 0)], [fast, Settle.edges_with_transient(200.5e-6, 3, n=18)])
+            r = run_script(d, ["s.txt", "--settle-from", "t_settle_us=v(test):90u"])
+            self.assertEqual(r.returncode, 0, r.stderr)
+            f = figures(r.stdout)
+            self.assertEqual(sorted(f), ["t_settle_us", "t_settle_us_at_200us"])
+            self.assertAlmostEqual(f["t_settle_us"], 0.49 + 3 * 4.2, delta=0.002)
+
+    def test_bad_windows_fail(self):
+        trains = [Settle.edges_with_transient(0.5e-6, 2, n=18), Settle.edges_with_transient(200.5e-6, 5, n=18)]
+        up_down = [(0, 0), (100e-6, 1), (200e-6, 0)]
+        cases = [
+            (up_down, "t_settle_us=v(test):101u", 320e-6),                  # TEST rises inside
+            ([(0, 0), (100e-6, 1), (250e-6, 0)], "t_settle_us=v(test):90u", 300e-6),  # past the end
+            ([(0, 1)], "t_settle_us=v(test):90u", 300e-6),                  # TEST never low
+            (up_down, "t_settle_us=v(atest):90u", 300e-6),                  # no such column
+            (up_down, "t_settle_us=v(test):0u", 300e-6),                    # empty window
+            (up_down, "t_settle_us=v(test)", 300e-6),                       # no length
+        ]
+        for steps, arg, t_end in cases:
+            with self.subTest(arg=arg, steps=steps), tempfile.TemporaryDirectory() as d:
+                self.table(d, steps, trains, t_end)
+                r = run_script(d, ["s.txt", "--settle-from", arg])
+                self.assertNotEqual(r.returncode, 0, r.stdout)
+                self.assertIn("error", r.stderr)
+
+
 class ZeroInput(unittest.TestCase):
     C_F = 5e-12
     I_CAL = 2e-9

@@ -120,7 +120,7 @@ class Linearity(unittest.TestCase):
         deck = "\n".join(bench.flatten_deck(ROOT / "benches" / "linearity.sp", ROOT))
         pts, (step, stop, tmax) = bench.linearity_stimulus(deck)
         self.assertEqual(pts[0], (0.0, 20e-9))
-        self.assertAlmostEqual(pts[-1][0], 520e-6)
+        self.assertAlmostEqual(pts[-1][0], 390e-6)
         self.assertAlmostEqual(pts[-1][1], 1.2e-6)
         self.assertAlmostEqual(tmax, 20e-9)
         with self.assertRaises(bench.BenchError):

@@ -107,6 +107,20 @@ ff_rchigh, sf, fs).
   deck runs 30 us with its window at 15-30 us (447.316 kHz at slow 1.98 V, 560.260 kHz at fast
   1.62 V, chgtol 1e-15).
 
+### Run time of the whole-circuit benches
+
+- **The startup bench's run at fast took 360 CPU-seconds, CI's longest single run**, which bounds
+  CI's wall time on 8 cores. Cause: power-up and two 210 us TEST spells in one 640 us run; the
+  spell with ATEST at 0 V, where the one-shot re-fires at its top rate, held 86k of the run's
+  161k time steps. Fix: one run a spell. The default run has power-up and the spell with ATEST at
+  VDD; `.param spell=2` holds TEST high from before power-up with ATEST at 0 V and releases it
+  200 us after the ramp. benches/measure.py --settle-from finds power-up and the release in the
+  run's own TEST, so one post line serves both. 116 s and 246 s (startup, fast, extracted
+  leaves); t_settle_us 19.732 us before, 19.735 us after. First tried: both runs with power-up
+  and the same fixed windows, 292 s for the ATEST = 0 V run. The release with ATEST at 0 V
+  settles in 12.8 to 15.6 us at fast, by where the free-running one-shot stands at the release
+  (three release times); power-up stays the largest.
+
 ## Integrator (figures from the integrator bench)
 
 - A phase read with `db()` over the whole AC vector failed ("argument out of range"): magnitudes
