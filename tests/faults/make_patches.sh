@@ -27,10 +27,10 @@ make_patch tests/faults/f1_cos_quarter.patch cells/gietally_oneshot.spice \
   'Deliberate test bug (fault F1): C_OS at a quarter of its area (its side halved), a slip in w and l
 made alike in the schematic'"'"'s XCOS and in the layout script'"'"'s COS_W/COS_L, so that the drawn
 and extracted one-shot carries it too. The packet falls to under a third (the comparator'"'"'s and
-logic'"'"'s delay stay): T_P falls from about 1000 ns to 300-400 ns, under the one-shot'"'"'s
-pulse_width row (750 ns), and the model'"'"'s full scale, whose T_P comes from the one-shot'"'"'s
-bench, rises past 625 kHz, so both rows must fail. signoff applies it to a copy of the project
-and redraws the leaves (make gds).' \
+logic'"'"'s delay stay): the rate at 0.5 uA rises from 250 to about 850 kHz, and the model'"'"'s
+full scale, whose T_P comes from the one-shot'"'"'s bench, rises past 625 kHz, so the rows
+function_typical and model_full_scale must fail. signoff applies it to a copy of the project and
+redraws the leaves (make gds).' \
   layout/draw_core.py \
   's/^\(    COS_W = COS_L = \)19.63$/\19.815/'
 make_patch tests/faults/f2_cc_tenth.patch cells/gietally_integrator.spice \
