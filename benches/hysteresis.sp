@@ -17,6 +17,9 @@ gietally hysteresis: detector thresholds on the internal node, and as a tester r
 * of V_H after a 0.4 us hold.
 * test_offset_mv is the larger of the rising and falling differences between the tester's
 * thresholds and the static ones.
+* default charge tolerance (1e-14 C) in place of 1e-15: the thresholds move under 0.03 mV
+* against margins of 13.7 and 3.5 mV, at 1.4 times the cost (both in the design notes)
+.options chgtol=1e-14
 .param trise=1u
 .include $ROOT/benches/harness.sp
 ISRC VCM IIN 0

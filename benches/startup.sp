@@ -5,6 +5,9 @@ gietally startup: settling from power-up and from test mode, at 0.5 uA
 * with ATEST at 0 V (the detector asks all the time). benches/measure.py finds power-up (TEST
 * low at t = 0) and TEST's release in the table and gives, for each, the time until every
 * period is within 1% of the final one over the next 70 us; t_settle_us is the larger.
+* default charge tolerance (1e-14 C) in place of 1e-15: t_settle moves under 0.15 us against
+* a 30 us margin, and the top-rate spell costs 1.5 times at 1e-15 (both in the design notes)
+.options chgtol=1e-14
 .param trise=10u
 .param spell=1
 .param test0={spell == 1 ? 0 : vdd}

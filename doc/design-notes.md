@@ -116,10 +116,33 @@ ff_rchigh, sf, fs).
   VDD; `.param spell=2` holds TEST high from before power-up with ATEST at 0 V and releases it
   200 us after the ramp. benches/measure.py --settle-from finds power-up and the release in the
   run's own TEST, so one post line serves both. 116 s and 246 s (startup, fast, extracted
-  leaves); t_settle_us 19.732 us before, 19.735 us after. First tried: both runs with power-up
+  leaves, chgtol 1e-14); t_settle_us 19.732 us before, 19.735 us after. First tried: both runs with power-up
   and the same fixed windows, 292 s for the ATEST = 0 V run. The release with ATEST at 0 V
   settles in 12.8 to 15.6 us at fast, by where the free-running one-shot stands at the release
   (three release times); power-up stays the largest.
+
+- **At chgtol 1e-15 the startup bench's ATEST = 0 V run took 361 CPU-seconds at fast**, over the
+  3.5 units (321 s) that one run may take. Cause: the tighter charge tolerance costs 1.5 times in
+  a 200 us run where the one-shot re-fires at its top rate. The figures do not need it: the startup
+  and hysteresis decks set `.options chgtol=1e-14` over the configuration's 1e-15 C, since their
+  figures move by less than a tenth of their limits' margins (signoff sim of each deck at both
+  tolerances, nominal, extracted leaves; CPU-seconds of a run):
+
+  | bench, figure | corner | chgtol 1e-15 | chgtol 1e-14 | CPU 1e-15 / 1e-14 |
+  |---|---|---|---|---|
+  | startup, t_settle_us (power-up; release after ATEST = VDD) | tt | 19.129 (16.227) | 19.125 (16.220) | - / 89 |
+  | | slow | 22.343 (15.075) | 22.339 (15.068) | 123 / 86 |
+  | | fast | 19.740 (13.552) | 19.735 (13.543) | 153 / 102 |
+  | startup at spell=2, t_settle_us (release after ATEST = 0 V) | tt | 16.823 | 16.710 | 324 / 214 |
+  | | slow | 17.308 | 17.166 | 282 / 202 |
+  | | fast | 12.983 | 12.836 | 361 / 236 |
+  | hysteresis, hyst_mv / test_offset_mv | tt | 59.866 / 0.9035 | 59.859 / 0.9055 | 27.2 / 18.6 |
+  | | slow | 55.231 / 1.1410 | 55.228 / 1.1418 | 24.4 / 17.5 |
+  | | fast | 65.701 / 1.4020 | 65.696 / 1.3970 | 31.3 / 21.7 |
+
+  The largest moves, 0.15 us and 0.007 / 0.005 mV, are under a tenth of the margins (30 us; 13.7
+  and 3.5 mV). The 1e-15 CPU of the default startup run at tt and slow, fast is that of a run of
+  both spells less the spell=2 run.
 
 ## Integrator (figures from the integrator bench)
 
