@@ -130,7 +130,7 @@ ff_rchigh, sf, fs).
 
   | bench, figure | corner | chgtol 1e-15 | chgtol 1e-14 | CPU 1e-15 / 1e-14 |
   |---|---|---|---|---|
-  | startup, t_settle_us (power-up; release after ATEST = VDD) | tt | 19.129 (16.227) | 19.125 (16.220) | - / 89 |
+  | startup, t_settle_us (power-up; release after ATEST = VDD) | tt | 19.129 (16.227) | 19.125 (16.220) | 141 / 89 |
   | | slow | 22.343 (15.075) | 22.339 (15.068) | 123 / 86 |
   | | fast | 19.740 (13.552) | 19.735 (13.543) | 153 / 102 |
   | startup at spell=2, t_settle_us (release after ATEST = 0 V) | tt | 16.823 | 16.710 | 324 / 214 |
@@ -141,7 +141,7 @@ ff_rchigh, sf, fs).
   | | fast | 65.701 / 1.4020 | 65.696 / 1.3970 | 31.3 / 21.7 |
 
   The largest moves, 0.15 us and 0.007 / 0.005 mV, are under a tenth of the margins (30 us; 13.7
-  and 3.5 mV). The 1e-15 CPU of the default startup run at tt and slow, fast is that of a run of
+  and 3.5 mV). The 1e-15 CPU of the default startup run is that of a run of
   both spells less the spell=2 run.
 
 ## Integrator (figures from the integrator bench)
