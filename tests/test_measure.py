@@ -19,12 +19,17 @@ SCRIPT = os.path.join(ROOT, "benches", "measure.py")
 
 
 def pulse_train(period, width, t_first, t_end, vdd=1.8, edge=20e-9, step=10e-9):
-    """Time and voltage of a pulse train: rising edges at t_first + k * period."""
+    """Time and voltage of a pulse train: rising edges at t_first + k * period. width: one for
+    every pulse, or a list with pulse k's (no pulse after the list's end)."""
+    widths = width if isinstance(width, (list, tuple)) else None
     t, v = [], []
     x = 0.0
     while x <= t_end:
         k = math.floor((x - t_first) / period) if x >= t_first else -1
         phase = x - (t_first + k * period) if k >= 0 else -1.0
+        if widths is not None:
+            phase = phase if k < len(widths) else -1.0
+            width = widths[k] if 0 <= k < len(widths) else 0.0
         if phase < 0:
             y = 0.0
         elif phase < edge:
@@ -405,27 +410,9 @@ class PacketSpread(unittest.TestCase):
     """Pulse-width spread: (largest - smallest) / median over the pulses wholly in the window."""
 
     @staticmethod
-    def train(widths, period=3e-6, t_first=1e-6, vdd=1.8, edge=20e-9, step=5e-9):
+    def train(widths, period=3e-6, t_first=1e-6):
         """Pulses of the given widths (between the VDD/2 crossings), one a period."""
-        t, v = [], []
-        x = 0.0
-        t_end = t_first + period * len(widths) + period
-        while x <= t_end:
-            k = math.floor((x - t_first) / period) if x >= t_first else -1
-            y = 0.0
-            if 0 <= k < len(widths):
-                ph = x - (t_first + k * period)
-                w = widths[k]  # both edges cross VDD/2 at their middle
-                if ph < edge:
-                    y = vdd * ph / edge
-                elif ph < w:
-                    y = vdd
-                elif ph < w + edge:
-                    y = vdd * (1 - (ph - w) / edge)
-            t.append(x)
-            v.append(y)
-            x += step
-        return t, v
+        return pulse_train(period, list(widths), t_first, t_first + period * (len(widths) + 1), step=5e-9)
 
     def spread(self, widths, t0=0.0, t1=1.0):
         t, v = self.train(widths)
