@@ -60,7 +60,8 @@ delay: gds
 # Benches run side by side, the corners of one bench one after another (they share a run folder).
 # signoff sim exits non-zero where a row misses (function_typical, a tt row, misses at the slow
 # corner), so its status is not the test: doc/make_corners.py fails on any log that holds no
-# figures (a crashed or void run), and marks each value that misses a limit.
+# figures (a crashed or void run), and marks each value that misses a limit. Each run's ngspice
+# log is kept beside it (BENCH.CORNER.out): signoff's summary line names the first 30 figures only.
 XCONFIG  := signoff/crossings/gietally_crossings.toml
 XCORNERS := slow ff_lowv ss_rclow ff_rchigh sf fs
 XBENCHES := integrator detector oneshot refsink refsink_vdsat testmux steps
@@ -70,6 +71,7 @@ crossings: gds
 	  ( for c in $(XCORNERS); do \
 	      flag=; [ $$b = refsink_vdsat ] && flag=--schematic; \
 	      signoff sim $(XCONFIG) $$b --corner $$c --samples 0 $$flag > build/crossings/$$b.$$c.log 2>&1; \
+	      cp build/signoff/gietally.sim.$$b/spec/$$b/$$c/run.log build/crossings/$$b.$$c.out 2>/dev/null; \
 	    done ) & \
 	done; wait
 	python3 doc/make_corners.py crossings build/crossings doc/corners.md

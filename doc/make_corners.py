@@ -3,7 +3,8 @@
 
   python3 doc/make_corners.py crossings LOGDIR doc/corners.md
       LOGDIR holds BENCH.CORNER.log, each what `signoff sim CONFIG BENCH --corner CORNER`
-      printed. One table a bench: a line a corner, a column a figure that the bench printed,
+      printed, and BENCH.CORNER.out, the run's own ngspice log (for a summary line that signoff
+      cut short). One table a bench: a line a corner, a column a figure that the bench printed,
       each value marked where it misses a limit of the project's configurations.
   python3 doc/make_corners.py yield VALUES.csv [VALUES.csv ...] doc/corners.md
       Each VALUES.csv is the spec/values.csv that `signoff sim ... --samples N` left. For each
@@ -83,14 +84,20 @@ def misses(value, bounds):
 
 
 def parse_log(path, bench, corner):
-    """The figures of the line 'BENCH CORNER: a=1, b=2' that signoff sim printed."""
+    """The figures of the line 'BENCH CORNER: a=1, b=2' that signoff sim printed. signoff cuts a
+    long line ('..., z=3 and 12 more'): the rest then comes from the run's own output beside the
+    log (BENCH.CORNER.out, its ngspice log with the 'name = value' lines)."""
     if not path.is_file():
         raise CornersError(f"no log {path}")
     head = f"{bench} {corner}:"
     for line in path.read_text().splitlines():
         if line.startswith(head):
             figures = {}
+            more = 0
             for item in line[len(head):].split(","):
+                cut = re.fullmatch(r"(.*) and (\d+) more", item.strip())
+                if cut:
+                    item, more = cut.group(1), int(cut.group(2))
                 name, eq, value = item.strip().partition("=")
                 if not eq:
                     raise CornersError(f"{path}: cannot read '{item.strip()}'")
@@ -98,8 +105,27 @@ def parse_log(path, bench, corner):
                     figures[name] = float(value)
                 except ValueError:
                     raise CornersError(f"{path}: {name} is '{value}', not a number") from None
+            if more:
+                figures.update(rest_of_figures(path.with_suffix(".out"), figures, more))
             return figures
     raise CornersError(f"{path}: no line '{head} ...' (the run printed no figures)")
+
+
+def rest_of_figures(path, known, more):
+    """The figures of a run's ngspice output ('name = value' lines) that the summary line left out."""
+    if not path.is_file():
+        raise CornersError(f"{path.with_suffix('.log')} is cut ({more} more figures) and there is no {path}")
+    rest = {}
+    for line in path.read_text().splitlines():
+        m = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if m and m.group(1) not in known:
+            try:
+                rest[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise CornersError(f"{path}: {m.group(1)} is '{m.group(2)}', not a number") from None
+    if len(rest) < more:
+        raise CornersError(f"{path}: {len(rest)} figures beyond the summary, which names {more} more")
+    return rest
 
 
 def crossings_table(logdir):

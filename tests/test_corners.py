@@ -56,6 +56,18 @@ class Crossings(unittest.TestCase):
         res, _ = run(["crossings", os.path.join(CASES, "crossings_noline")])
         self.assertNotEqual(res.returncode, 0)
 
+    def test_cut_summary_read_from_the_run_output(self):
+        # signoff named 5 figures and "4 more": pm_deg and slew come from the run's ngspice log,
+        # the summary's own figures stay (its idd_ua, not the log's 9.999)
+        res, page = run(["crossings", os.path.join(CASES, "crossings_cut")])
+        self.assertEqual(res.returncode, 0, res.stderr)
+        self.assertEqual(table_line(page, "tt")[1:7], ["8.071", "84.69", "1.221", "1.261", "-0.65", "68.09"])
+
+    def test_cut_summary_without_run_output_fails(self):
+        res, _ = run(["crossings", os.path.join(CASES, "crossings_cut_noout")])
+        self.assertNotEqual(res.returncode, 0)
+        self.assertIn("is cut", res.stderr)
+
     def test_missing_folder_fails(self):
         res, _ = run(["crossings", os.path.join(CASES, "no_such_folder")])
         self.assertNotEqual(res.returncode, 0)
