@@ -5,26 +5,41 @@ doc/make_corners.py from what the runs printed (never typed in by hand).
 
 ## Crossings
 
-`make crossings` runs each leaf's block bench and the steps bench once at the slow corner
+`make crossings` runs the integrator's and each drawn leaf's block bench and the steps bench once at the slow corner
 (crossing (a): ss, 1.62 V, 0 C, res and cap high) and at the crossings of
 signoff/crossings/corners.toml: ff_lowv (ff, 1.62 V, 70 C, res and cap low), ss_rclow (ss, 1.62 V,
 0 C, res and cap low), ff_rchigh (ff, 1.98 V, 70 C, res and cap high), sf and fs (1.80 V, 27 C).
 A value that misses a limit of the project's configurations is marked "missed". View: the
 configuration includes signoff/gietally.toml, so the four drawn leaves are simulated extracted
 (the integrator schematic); refsink_vdsat reads device parameters and runs on the schematic
-(`--schematic`). Block benches bring only their own leaf; steps is the whole circuit.
+(`--schematic`). Block benches bring only their own leaf; steps is the whole circuit. The
+integrator's bench runs at every crossing since its transient's start was mended (design notes,
+integrator); CI runs it there too, in signoff/gietally_integrator.toml.
 
 <!-- crossings:begin -->
 <!-- written by doc/make_corners.py from the logs of make crossings; do not edit by hand -->
+**integrator** (`signoff sim signoff/crossings/gietally_crossings.toml integrator --corner C`)
+
+| corner | idd_ua | a0_db | slew_v_per_us | clamp_leak_pa | offset_mv | pm_deg |
+|---|---|---|---|---|---|---|
+| slow | 7.991 | 84.69 | 1.117 | 1.222 | -0.5689 | 69.63 |
+| ff_lowv | 8.097 | 82.37 | 1.33 | 3.69 | -1.054 | 66.27 |
+| ss_rclow | 7.991 | 84.69 | 1.316 | 1.222 | -0.5689 | 67.14 |
+| ff_rchigh | 8.15 | 82.87 | 1.135 | 3.69 | -1.075 | 68.63 |
+| sf | 8.026 | 84.95 | 1.216 | 1.3 | -0.5933 | 67.87 |
+| fs | 8.119 | 81.44 | 1.205 | 1.246 | -1.254 | 68.21 |
+
+Limits applied: integrator.idd_ua: budget_integrator_supply <= 9, budget_supply <= 9; integrator.a0_db: budget_integrator_gain >= 70, budget_gain >= 70; integrator.slew_v_per_us: budget_integrator_slew >= 1, budget_slew >= 1; integrator.clamp_leak_pa: budget_integrator_clamp <= 30, budget_clamp <= 30; integrator.pm_deg: ota_phase_margin >= 55, budget_phase_margin >= 60.
+
 **detector** (`signoff sim signoff/crossings/gietally_crossings.toml detector --corner C`)
 
 | corner | crowbar_ua | hyst_mv | t_ns | t_20n_ns | extra_edges |
 |---|---|---|---|---|---|
-| slow | 0.2454 | 54.25 | 58.83 | 145.8 | 0 |
-| ff_lowv | 0.7526 | 46 | 35.82 | 91.84 | 0 |
-| ss_rclow | 0.2454 | 54.25 | 58.83 | 145.8 | 0 |
+| slow | 0.2454 | 54.25 | 58.83 | 145.9 | 0 |
+| ff_lowv | 0.7526 | 46 | 35.83 | 91.84 | 0 |
+| ss_rclow | 0.2454 | 54.25 | 58.83 | 145.9 | 0 |
 | ff_rchigh | 1.457 | 64.76 | 26.67 | 92.42 | 0 |
-| sf | 0.5546 | 57.5 | 38.47 | 100.6 | 0 |
+| sf | 0.5546 | 57.5 | 38.48 | 100.6 | 0 |
 | fs | 0.8573 | 61.24 | 35.75 | 75.22 | 0 |
 
 Limits applied: detector.crowbar_ua: budget_detector_crowbar <= 1.5; detector.hyst_mv: hysteresis >= 30 and <= 80; detector.t_ns: budget_detector_delay <= 60.
@@ -33,12 +48,12 @@ Limits applied: detector.crowbar_ua: budget_detector_crowbar <= 1.5; detector.hy
 
 | corner | t_p_ns | t_off_ns | t_trig_ns | idd_ua |
 |---|---|---|---|---|
-| slow | 1123 | 438.6 | 1.491 | **2.779 (missed)** |
-| ff_lowv | 894.9 | 311.4 | 0.6921 | **3.206 (missed)** |
-| ss_rclow | 892.4 | 362.8 | 1.492 | **2.77 (missed)** |
-| ff_rchigh | 1120 | 418.8 | 0.5849 | **3.986 (missed)** |
-| sf | 1002 | 359.8 | 1.086 | **2.956 (missed)** |
-| fs | 1012 | 418.6 | 0.5418 | **3 (missed)** |
+| slow | 1123 | 438.6 | 1.494 | **2.779 (missed)** |
+| ff_lowv | 894.9 | 311.4 | 0.692 | **3.205 (missed)** |
+| ss_rclow | 892.4 | 362.8 | 1.494 | **2.77 (missed)** |
+| ff_rchigh | 1120 | 418.8 | 0.585 | **3.984 (missed)** |
+| sf | 1002 | 359.8 | 1.087 | **2.955 (missed)** |
+| fs | 1012 | 418.6 | 0.5417 | **2.999 (missed)** |
 
 Limits applied: oneshot.t_p_ns: pulse_width >= 750 and <= 1250; oneshot.t_off_ns: budget_oneshot_off_time >= 300 and <= 450, off_time >= 300 and <= 450; oneshot.t_trig_ns: budget_oneshot_trigger <= 20; oneshot.idd_ua: budget_oneshot_supply <= 2.5.
 
@@ -70,12 +85,12 @@ Limits applied: refsink.i_sink_ua: sink_current >= 1.5 and <= 2.5; refsink.rout_
 
 | corner | r_on_kohm | leak_det_in_pa | t_dtest_ns | test_offset_mv |
 |---|---|---|---|---|
-| slow | 4.034 | 0.02081 | 7.984 | 0.4612 |
-| ff_lowv | 1.128 | 7.041 | 5.413 | 0.7045 |
-| ss_rclow | 4.034 | 0.02081 | 7.984 | 0.4612 |
-| ff_rchigh | 0.7489 | 7.245 | 4.209 | 0.363 |
-| sf | 1.028 | 0.7596 | 6.007 | 0.3961 |
-| fs | 1.292 | 0.1246 | 4.979 | 1.165 |
+| slow | 4.034 | 0.02081 | 7.984 | 0.4692 |
+| ff_lowv | 1.128 | 7.041 | 5.414 | 0.708 |
+| ss_rclow | 4.034 | 0.02081 | 7.984 | 0.4692 |
+| ff_rchigh | 0.7489 | 7.245 | 4.211 | 0.369 |
+| sf | 1.028 | 0.7596 | 6.008 | 0.4022 |
+| fs | 1.292 | 0.1246 | 4.979 | 1.171 |
 
 Limits applied: testmux.r_on_kohm: budget_testmux_ron <= 20; testmux.leak_det_in_pa: budget_testmux_leak <= 10; testmux.t_dtest_ns: budget_testmux_dtest <= 100; testmux.test_offset_mv: test_thresholds <= 5.
 
@@ -83,12 +98,12 @@ Limits applied: testmux.r_on_kohm: budget_testmux_ron <= 20; testmux.leak_det_in
 
 | corner | f_20n_khz | f_500n_khz | f_1200n_khz | ratio_err_pct | t_p_ns |
 |---|---|---|---|---|---|
-| slow | 8.916 | 223 | 535.5 | 0.07766 | 1122 |
-| ff_lowv | 11.2 | 279.9 | 672.3 | 0.06949 | 893.7 |
-| ss_rclow | 11.22 | 280.6 | 673.9 | 0.08003 | 891.3 |
-| ff_rchigh | 8.954 | 223.8 | 537.5 | 0.05118 | 1118 |
-| sf | 9.995 | 249.9 | 600.3 | 0.07008 | 1001 |
-| fs | 9.899 | 247.4 | 594.3 | 0.06837 | 1011 |
+| slow | 8.915 | 222.9 | 535.5 | 0.07848 | 1122 |
+| ff_lowv | 11.19 | 279.9 | 672.1 | 0.07272 | 894 |
+| ss_rclow | 11.22 | 280.5 | 673.8 | 0.08123 | 891.6 |
+| ff_rchigh | 8.952 | 223.8 | 537.4 | 0.05163 | 1118 |
+| sf | 9.993 | 249.9 | 600.2 | 0.07066 | 1001 |
+| fs | 9.897 | 247.4 | 594.1 | 0.06552 | 1011 |
 
 Limits applied: steps.ratio_err_pct: function_corners <= 1.
 <!-- crossings:end -->
