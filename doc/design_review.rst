@@ -130,3 +130,18 @@ where it is one. Parts not built yet say so.
      - test blind: the crossings not run
      - Fixed. ``make crossings``: each leaf's block bench and steps at slow and five crossings (doc/corners.md); the leaves' configurations run their rows at the crossings in CI.
      - every row met at every crossing; the one-shot's supply budget (2.5 uA, printed) is missed at each (2.77 to 3.99 uA).
+   * - R23
+     - The planned CI goal could not be reached with every seed kept: 146 units of a yardstick (one ``make sim BENCH=steps CORNER=tt`` on d74b438) on an idle 8-core machine, its longest run (startup at fast) 5.1.
+     - cost: CI over its time on a 2-core machine
+     - Fixed. full_scale 30 us with its window at 15-30 us, the input on after the loop's first packet; hysteresis in three ramps, each narrower around the last readings; startup one run a TEST spell (row startup_atest_low runs the ATEST = 0 V spell); zero_input 70 us; steps and linearity (and so the model's transistor loop) with the 20 nA step at 0-270 us; overrange (a stretch row) at tt; T_P against supply at the three inner supplies at tt. F1 stays on function_typical: aimed at the one-shot's pulse_width row it reruns 16 runs at the eight corners (478 s of run time in a scratch run against about 100 s for steps at tt). Every seed point kept.
+     - CI_UNITS_TEXT
+   * - R25
+     - The early-ending packet at slow, 1.98 V was the simulator's: one packet of the full_scale window ended at 0.43 V on the ramp (458.0 kHz against 446.2 at 1.62 V), the latch flipping in one 0.65 ns step with both its inputs inactive.
+     - figure wrong: full_scale 2.5% high at slow, 1.98 V
+     - Fixed. The numerics run of the design notes (full_scale and linearity at slow 1.98 V, fast 1.62 V and seeds 1-3, charge tolerance 1e-14 to 1e-16 C and largest step 20 to 2 ns, against a reference): chgtol 1e-15 C with the 20 ns step is the cheapest setting within 0.01% of the reference in f and T_P and within 0.0011% of full scale in INL; in [spice] of the whole circuit's and the one-shot's configurations. The startup and hysteresis decks keep 1e-14, where their figures move by under a tenth of their margins (shown at tt, slow and fast). Row packet_spread (full_scale.t_p_spread_pct, at most 0.5%) at every full_scale point, with its measurement's tests (tests/test_measure.py, class PacketSpread).
+     - R25_TEXT
+   * - R26
+     - The integrator's block bench stopped with "timestep too small" at 0.1 ns at ff_lowv and ff_rchigh, and no record showed it.
+     - test blind: the integrator's budgets unread at two crossings
+     - Fixed. The bench's transient start: the unmeasured copies' kH bias inductors (1e13 Ohm at the 0.1 ns first step) go to 1 nH before the transient, and the slew copy holds its DC with 1 GOhm (design notes, integrator). ``make crossings`` runs the integrator's bench; signoff/gietally_integrator.toml runs it at the three corners and five crossings in CI, where its locked row's schematic item (ota_phase_margin/schematic) gates and its budgets are printed.
+     - R26_TEXT
