@@ -24,17 +24,17 @@ where it is one. Parts not built yet say so.
      - The packet followed VDD.
      - row missed: full_scale over 625 kHz at fast, cap low, 1.62 V
      - Fixed. The one-shot ends its pulse where the C_OS ramp crosses VCM (cells/gietally_oneshot.spice), so Q = (I_SINK/I_OS) C_OS VCM. ``make tp``: oneshot bench, tt, at 1.62 and 1.98 V. full_scale at both supply ends: signoff run (rows full_scale, full_scale_corners, full_scale_seeds) and ``make r6``.
-     - T_P 1003.3 ns at 1.62 V, 1000.2 ns at 1.98 V (0.31%, oneshot bench, tt, extracted); f(1 uA) 499.44 kHz at 1.62 V and 501.10 kHz at 1.98 V (0.33%, full_scale, tt); over corners and both supply ends 446.2 to 563.4 kHz; 10 seeds at each of tt, slow and fast 439.3 to 576.2 kHz; 100 seeds at tt 477.8 kHz worst, sigma 8.2 kHz (doc/corners.md).
+     - T_P 1003.3 ns at 1.62 V, 1000.2 ns at 1.98 V (0.31%, oneshot bench, tt, extracted); f(1 uA) 499.33 kHz at 1.62 V and 501.00 kHz at 1.98 V (0.34%, full_scale, tt); over corners and both supply ends 446.2 to 563.2 kHz; 10 seeds at each of tt, slow and fast 439.2 to 576.0 kHz (signoff run); 100 seeds at tt 477.8 kHz worst, sigma 8.2 kHz (doc/corners.md).
    * - R2
      - Nothing bounded IIN or INT when the loop cannot balance.
      - row missed: startup after a TEST spell; over-range counted with no flag
      - Fixed. Back-to-back lvt diode clamp IIN to VCM (integrator); sink steered to its dump while TEST=1 (refsink, TESTB from the test mux). startup bench (signoff run), 0.5 uA on from t = 0: the supply ramp, then TEST=1 for 200 us at ATEST = VDD (row startup); TEST=1 from power-up for 200 us after the ramp at ATEST = 0, in a run of its own (row startup_atest_low). ``make overrange``: 0 to 3 uA ramp at tt, slow, fast. The counter's sticky OVERRANGE (PULSE low under 5 clocks): logic bench cases (bench logic, signoff run) and the accumulation record's over-range burst (bench model, tt, row model_overrange).
-     - startup 19.1 / 22.3 / 19.7 us (tt / slow / fast, limit 50); over-range: largest fall of the rate between 10-us windows 0.086% / 0.036% / 0.121%, rate at 3 uA 723.0 / 642.8 / 813.2 kHz, IIN at most 586 / 623 / 540 mV from VCM. OVERRANGE: 0 wrong readings over the 1 s accumulation record, high in the 11 window readings of the 3 uA burst and in no other (bench model, tt, model view, row model_overrange); the logic bench made a short PULSE low time 1214 times, 4 cycles low 1088 times and 5 cycles low 597 times, with 0 failures (bench logic).
+     - startup 19.1 / 22.3 / 19.7 us from power-up and the release after ATEST = VDD, 16.7 / 17.2 / 12.8 us after ATEST = 0 V (tt / slow / fast, limit 50, signoff run); over-range: largest fall of the rate between 10-us windows 0.086% / 0.036% / 0.121%, rate at 3 uA 723.0 / 642.8 / 813.2 kHz, IIN at most 586 / 623 / 540 mV from VCM. OVERRANGE: 0 wrong readings over the 1 s accumulation record, high in the 11 window readings of the 3 uA burst and in no other (bench model, tt, model view, row model_overrange); the logic bench made a short PULSE low time 1214 times, 4 cycles low 1088 times and 5 cycles low 597 times, with 0 failures (bench logic).
    * - R3
      - The zero-input figure read about 0 pA whenever INT sat on a rail.
      - test blind: zero_input read 0 pA at three times its limit
      - Fixed. zero_input bench: -I_cal then +I_cal (2 nA) after a packet, slopes fitted only where INT is 0.3 V from both rails, I_net = I_cal (s+ + s-)/(s+ - s-), the run fails unless s+ < 0 < s- (benches/measure.py). Tests: tests/test_measure.py, class ZeroInput (known leaks of +300, -300 and +40 pA recovered within 1 pA; INT on a rail fails; wrong slope signs fail).
-     - 4.6 / 3.7 / 7.5 pA at 70 C (tt / slow / fast); 10 seeds at each corner 0.33 to 22.3 pA; 100 seeds at tt 32.4 pA worst (doc/corners.md) (signoff run).
+     - 4.6 / 3.7 / 7.5 pA at 70 C (tt / slow / fast); 10 seeds at each corner 0.31 to 22.2 pA; 100 seeds at tt 32.4 pA worst (doc/corners.md) (signoff run).
    * - R4
      - Counter priorities at the window boundary were undefined.
      - figure wrong: a window's count lost with no OVERRUN
@@ -44,7 +44,7 @@ where it is one. Parts not built yet say so.
      - test_offset could not fail, and hysteresis was biased by ramp lag.
      - test blind: test_thresholds could not fail; hysteresis biased by ramp lag
      - Fixed. hysteresis bench (signoff run): the tester's thresholds = ATEST at DTEST's 50% edge with 15 pF and a 10 mV/us ramp; the internal thresholds on a 1 mV/us ramp through 30 mV around each, read at DET_OUT (the whole circuit has no DC solution while the one-shot re-fires; the detector bench shows such a ramp within 0.6 mV of a DC sweep).
-     - hysteresis 59.9 / 55.2 / 65.7 mV (tt / slow / fast), 54.8 to 66.3 mV over 10 seeds at each corner; test offset 0.93 / 1.15 / 1.40 mV, 0.89 to 1.46 mV over the seeds (limit 5).
+     - hysteresis 59.9 / 55.2 / 65.7 mV (tt / slow / fast), 54.8 to 66.3 mV over 10 seeds at each corner; test offset 0.91 / 1.14 / 1.40 mV, 0.88 to 1.44 mV over the seeds (limit 5; signoff run, the three-ramp bench).
    * - R6
      - One PULSE net drove the steering switches and the pin.
      - figure wrong: the packet 3-4% short at slow, and the tester timing another T_P
@@ -54,12 +54,12 @@ where it is one. Parts not built yet say so.
      - T_P +-5% used up the whole function_typical window.
      - row missed: function_typical at the edge of its window
      - Fixed. C_OS trimmed so that T_P = 1.00 us in the loop with the one-shot extracted; function_typical (steps bench, signoff run).
-     - 250.08 kHz at 0.5 uA (window 237.5 to 262.5); T_P 1000.1 / 996.5 ns in the loop at 1 uA, 1.62 / 1.98 V (``make r6``, tt).
+     - 250.02 kHz at 0.5 uA (window 237.5 to 262.5; steps, signoff run); T_P 1000.1 / 996.5 ns in the loop at 1 uA, 1.62 / 1.98 V (``make r6``, tt).
    * - R8
      - 45 ns for Schmitt and buffers at slow, 0 C did not fit long devices near 1 uA of crowbar.
      - row missed: detector_delay at slow, 0 C
      - Fixed. detector_delay bench at slow (signoff run; ``make delay`` runs it alone). ``make crowbar``: detector bench at tt, slow, fast.
-     - delay 61.2 ns at slow (whole path, limit 100, budget 85); detector alone 58.8 ns at slow (budget 60); crowbar 0.70 / 0.25 / 1.46 uA (tt / slow / fast); 20 nA slope 122.7 / 145.8 / 92.4 ns (extracted detector).
+     - delay 61.5 ns at slow (whole path, limit 100, budget 85; signoff run); detector alone 58.8 ns at slow (budget 60); crowbar 0.70 / 0.25 / 1.46 uA (tt / slow / fast); 20 nA slope 122.7 / 145.8 / 92.4 ns (extracted detector).
    * - R9
      - A standard PMOS input pair had no headroom at VCM 0.60 V at slow and cold.
      - row missed: ota_phase_margin at slow (gain and bandwidth collapse)
@@ -69,12 +69,12 @@ where it is one. Parts not built yet say so.
      - The zero-input budget did not add up, and the model left it out.
      - figure wrong: the model off the transistors at 20 nA
      - Fixed. zero_input_stretch row (signoff run); the model's I_0 from a block bench: the model's integrator deck (model/decks/integrator.sp) at each corner, in bench model; model_agreement compares model and transistors at 20 nA, where I_0 weighs most.
-     - 22.3 pA worst over 10 seeds at each corner, 70 C, and 32.4 pA worst over 100 seeds at tt (make yield), against 200 pA. The model's I_0: 4.73 / 3.95 / 7.20 pA into IIN (tt / slow / fast, the model's integrator deck in bench model, extracted leaves and integrator schematic); with it the model agrees with the transistors within 0.0041 / 0.0036 / 0.0021% at 20 nA, 0.5 uA and 1 uA (row model_agreement, limit 1%).
+     - 22.3 pA worst over 10 seeds at each corner, 70 C, and 32.4 pA worst over 100 seeds at tt (make yield), against 200 pA. The model's I_0: 4.73 / 3.95 / 7.20 pA into IIN (tt / slow / fast, the model's integrator deck in bench model, extracted leaves and integrator schematic); with it the model agrees with the transistors within 0.0042 / 0.0056 / 0.0040% at 20 nA, 0.5 uA and 1 uA (row model_agreement, limit 1%, signoff run).
    * - R11
      - The supply budget left out the counter on the same rail.
      - row missed: supply with the counter on the rail (23-28 uA against 24)
      - Fixed. supply bench (signoff run) for the core; the counter's power at 10 MHz from the flow (bench flow: OpenSTA at typical, 1.80 V, with the activity of a simulation of the routed netlist, PULSE at 500 kHz); the datasheet states the sum.
-     - core 14.0 uA at tt, including the 2 uA of I_REF drawn from VDD (row 24 uA, budget 16 uA); 13.1 / 17.3 uA at slow / fast. The counter: 5.29 uA at 10 MHz (9.51 uW, of which the clock trees 3.72 uW; bench flow, typical, PULSE at 500 kHz), within its 6 uA target, from clock-gated flip-flop groups (design notes); first cut 25.1 uA. Core and counter 19.25 uA at tt; the datasheet states the sum.
+     - core 13.96 uA at tt, including the 2 uA of I_REF drawn from VDD (row 24 uA, budget 16 uA); 13.1 / 17.3 uA at slow / fast. The counter: 5.29 uA at 10 MHz (9.51 uW, of which the clock trees 3.72 uW; bench flow, typical, PULSE at 500 kHz), within its 6 uA target, from clock-gated flip-flop groups (design notes); first cut 25.1 uA. Core and counter 19.25 uA at tt; the datasheet states the sum.
    * - 2.1
      - Second review of the plan, case 1: the phase-margin bench could miss the pulse state, where the OTA's second stage gives up the 1.98 uA that it sources into C_F and its margin is lowest.
      - test blind: the phase margin read in the easier state
@@ -94,22 +94,22 @@ where it is one. Parts not built yet say so.
      - The planned model was linear by construction.
      - test blind: the model's INL read 0 by construction
      - Fixed. The model (model/gietally_afe.sv) carries T_P against the off-time before each packet, T_P's and the packet's change with VCM (which falls with the input through VCM's source resistance) and with the sink node's step, the sink's output resistance and the OTA's gain, each from a block bench of the same corner (bench model); row model_inl_match holds the model's INL at the five currents within 0.02% of f(1 uA) of the transistor loop's, at tt, slow and fast. Each term left out in turn shows its weight (bench model, inl_diff_without_*).
-     - INL difference 0.0048 / 0.0020 / 0.0172% of f(1 uA) (tt / slow / fast, limit 0.02, row model_inl_match): model INL 0.0315 / 0.0392 / 0.0259% against the transistors' 0.0313 / 0.0381 / 0.0169% at the five currents. Without the trip voltage's drop the difference is 0.053 / 0.053 / 0.044%, the largest term (the packet changes by -0.188% from 20 nA to 1.2 uA through it); the sink node's step +0.095%, the sink's edge charge -0.018%, T_P against rate -0.001%, the sink's output resistance and the OTA's DC gain under 0.0004% (bench model, model view beside the transistor loop, extracted leaves, integrator schematic). The model's ramp at tt: 0.0332% over 119 currents (row model_ramp_inl).
+     - INL difference 0.0004 / 0.0007 / 0.0004% of f(1 uA) (tt / slow / fast, limit 0.02, row model_inl_match): model INL 0.0333 / 0.0386 / 0.0267% against the transistors' 0.0329 / 0.0379 / 0.0265% at the five currents (signoff run, chgtol 1e-15; 0.0048 / 0.0020 / 0.0172 at the default tolerance, which read the transistors' INL at fast low). Each term left out in turn (inl_diff_without_*, tt / slow / fast): the trip voltage's drop 0.054 / 0.053 / 0.054%, the largest; the sink node's step 0.028 / 0.023 / 0.034%; the OTA's gain 0.022 / 0.018 / 0.028%; T_P against rate 0.018 / 0.013 / 0.001%; the sink's edge charge 0.005 / 0.004 / 0.006% (bench model, model view beside the transistor loop, extracted leaves, integrator schematic). The model's ramp at tt: 0.0348% over 119 currents (row model_ramp_inl).
    * - R15
      - CI would not fit in 30 minutes.
      - cost: CI over its time
-     - Fixed: under 30 minutes on 8 cores; the CPU time is at the edge of about 180 minutes. The hysteresis bench ramps slowly only within 15 mV of each first reading (about 144 us of transient in place of 470 us), the detector_delay bench likewise (108 us in place of 240 us); the 100-seed yield and the crossings are make targets (doc/corners.md). The model's ramp (119 currents) and the accumulation record (1 s, 10^7 clocks, in Verilator) run once, at tt, in bench model, and in no fault (the model-moving fault runs bench model_fs, without them). ``.ci/run`` timed on a clean clone, idle machine.
+     - Fixed then; its CPU time is now counted in units (R23). The hysteresis bench ramped slowly only within 15 mV of each first reading (about 144 us of transient in place of 470 us), the detector_delay bench likewise (108 us in place of 240 us); the 100-seed yield and the crossings are make targets (doc/corners.md). The model's ramp (119 currents) and the accumulation record (1 s, 10^7 clocks, in Verilator) run once, at tt, in bench model, and in no fault (the model-moving fault runs bench model_fs, without them). ``.ci/run`` timed on a clean clone, idle machine.
      - ``.ci/run`` on a clean clone, idle 8-core machine, empty HOME: 25 min 58 s wall, 179 CPU-minutes (user 177 min 25 s, sys 1 min 21 s); 29 min 2 s and 203 CPU-minutes the run before, with the full_scale bench's 70 us; the model bench, the flow and the model's fault are in it (README)
    * - R16
      - The accumulation criterion contradicted the over-range design.
      - row missed: the accumulation record failed by design
      - Fixed. The accumulation record (tb/gietally_accum_tb.sv, run by bench model at tt): 1 s of a battery-current profile with steps, a 1 kHz ripple and a 3 uA burst, the model's PULSE counted by the counter; judged against the input clipped at the model's own saturation current, computed from the corner's parameters (f_model at 3 uA times Q); the charge lost in the burst printed apart; OVERRANGE read at each window, high in the burst's windows only. Rows model_accum and model_overrange.
-     - Counted 569.667 nC against 569.488 nC clipped at the model's saturation (1.4488 uA at tt): 0.0314%, against the bound of one packet and 0.1% (0.1004%; row model_accum holds 0.1%); 15.51 nC of the 585.00 nC input lost in the burst, by design; 1000 windows, 284916 pulses; OVERRANGE wrong in 0 readings (bench model, tt, model view; the counter's RTL in Verilator).
+     - Counted 569.669 nC against 569.489 nC clipped at the model's saturation: 0.0315%, against the bound of one packet and 0.1% (0.1004%; row model_accum holds 0.1%); 15.51 nC of the 585.00 nC input lost in the burst, by design; 1000 windows, 284853 pulses (signoff run); OVERRANGE wrong in 0 readings (bench model, tt, model view; the counter's RTL in Verilator).
    * - R17
      - The test mux's own row, as first written, could not fail.
      - test blind: the test mux row could not fail
      - Fixed. testmux bench, the test mux's own configuration: ATEST at DTEST's 50% edge (15 pF, 10 mV/us) against DET_IN at DET_OUT's 50% edge, DET_IN loaded by the drawn detector, the larger of rising and falling.
-     - 0.36 to 1.17 mV over the three corners and five crossings (signoff run of the test mux, extracted), against 5 mV; 0.93 / 1.15 / 1.40 mV for the whole circuit's tester reading (signoff run).
+     - 0.36 to 1.17 mV over the three corners and five crossings (signoff run of the test mux, extracted), against 5 mV; 0.91 / 1.14 / 1.40 mV for the whole circuit's tester reading (signoff run).
    * - R18
      - The off-time budget allowed a value that defeats OVERRANGE.
      - figure wrong: OVERRANGE never raised with t_OFF near its top
@@ -119,7 +119,7 @@ where it is one. Parts not built yet say so.
      - The detector's crowbar was not "near a microamp".
      - budget missed: crowbar 2.7 uA at fast against 1.5
      - Fixed at every corner and crossing; 1.58 uA on one fast seed. Both first-inverter devices lvt and narrow, the crowbar at 0.70 uA at tt so as to stay under 1.5 uA at fast, the buffer pfet lengthened against leakage, the feedback as an hvt-gated stack; ``make crowbar``, and the detector's configuration at the crossings; three recorded attempts in doc/design-notes.md.
-     - crowbar 0.70 / 0.25 / 1.46 uA (tt / slow / fast), 0.75 / 0.25 / 1.46 / 0.55 / 0.86 uA at ff_lowv / ss_rclow / ff_rchigh / sf / fs (detector bench, extracted; make crossings); detector 58.8 ns at slow against its 60 ns budget, whole path 61.2 ns (detector_delay, limit 100). Over 10 seeds at fast the crowbar reaches 1.58 uA.
+     - crowbar 0.70 / 0.25 / 1.46 uA (tt / slow / fast), 0.75 / 0.25 / 1.46 / 0.55 / 0.86 uA at ff_lowv / ss_rclow / ff_rchigh / sf / fs (detector bench, extracted; make crossings); detector 58.8 ns at slow against its 60 ns budget, whole path 61.5 ns (detector_delay, limit 100, signoff run). Over 10 seeds at fast the crowbar reaches 1.58 uA.
    * - 3.1
      - Mismatch ran at tt only (first cut).
      - test blind: mismatch at slow and fast not run
@@ -139,9 +139,9 @@ where it is one. Parts not built yet say so.
      - The early-ending packet at slow, 1.98 V was the simulator's: one packet of the full_scale window ended at 0.43 V on the ramp (458.0 kHz against 446.2 at 1.62 V), the latch flipping in one 0.65 ns step with both its inputs inactive.
      - figure wrong: full_scale 2.5% high at slow, 1.98 V
      - Fixed. The numerics run of the design notes (full_scale and linearity at slow 1.98 V, fast 1.62 V and seeds 1-3, charge tolerance 1e-14 to 1e-16 C and largest step 20 to 2 ns, against a reference): chgtol 1e-15 C with the 20 ns step is the cheapest setting within 0.01% of the reference in f and T_P and within 0.0011% of full scale in INL; in [spice] of the whole circuit's and the one-shot's configurations. The startup and hysteresis decks keep 1e-14, where their figures move by under a tenth of their margins (shown at tt, slow and fast). Row packet_spread (full_scale.t_p_spread_pct, at most 0.5%) at every full_scale point, with its measurement's tests (tests/test_measure.py, class PacketSpread).
-     - R25_TEXT
+     - packet_spread at most 0.0007% of T_P over all 66 full_scale runs (corners at both supply ends, 10 seeds at each of tt, slow and fast; signoff run); f(1 uA) at slow 447.3 kHz at 1.98 V against 446.2 kHz at 1.62 V (458.0 kHz before, with a packet ended early). Numerics run (design notes, scratch runs): the default tolerance read f up to 0.035% high and the INL at fast 0.011% of full scale low; chgtol 1e-15 C is within 0.008% in f and T_P, and within 0.0011% of full scale in INL, of a 1e-16 C, 2 ns reference, at 1.5 times the CPU.
    * - R26
      - The integrator's block bench stopped with "timestep too small" at 0.1 ns at ff_lowv and ff_rchigh, and no record showed it.
      - test blind: the integrator's budgets unread at two crossings
      - Fixed. The bench's transient start: the unmeasured copies' kH bias inductors (1e13 Ohm at the 0.1 ns first step) go to 1 nH before the transient, and the slew copy holds its DC with 1 GOhm (design notes, integrator). ``make crossings`` runs the integrator's bench; signoff/gietally_integrator.toml runs it at the three corners and five crossings in CI, where its locked row's schematic item (ota_phase_margin/schematic) gates and its budgets are printed.
-     - R26_TEXT
+     - Integrator bench at the five crossings (make crossings, schematic, doc/corners.md): phase margin 66.3 / 67.1 / 68.6 / 67.9 / 68.2 deg at ff_lowv / ss_rclow / ff_rchigh / sf / fs, slew 1.135 to 1.330 V/us, A0 81.4 to 85.0 dB, supply 7.99 to 8.15 uA, clamp leakage at most 3.7 pA; signoff run of gietally_integrator (CI): the schematic item met at all eight corners, phase margin 66.2 to 69.6 deg. The row itself stays pending until the integrator is drawn.

@@ -47,7 +47,10 @@ integrator and the top's estimated wires between blocks stay schematic). The row
 are the blocks' budgets from their own benches: they are printed at every corner and gate
 nothing. Corners: tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, res/cap high), fast (ff, 1.98 V,
 70 C, res/cap low); mismatch is 10 fixed seeds at each of tt, slow and fast. The crossings and
-the 100-seed yield are in doc/corners.md.
+the 100-seed yield are in doc/corners.md. The whole-circuit benches run with a charge tolerance of
+1e-15 C (the startup and hysteresis decks keep 1e-14 C, where their figures do not move), chosen
+by the numerics run in doc/design-notes.md; packet_spread holds every packet of every full_scale
+run whole.
 
 <!-- results:begin -->
 <!-- written by doc/make_table.py from signoff's spec/values.csv; do not edit by hand -->
@@ -102,7 +105,10 @@ the 100-seed yield are in doc/corners.md.
 
 The drawn leaves, each signed off alone by its configuration (signoff/gietally_<leaf>.toml: DRC
 in the kit's KLayout deck and in Magic's full rules, LVS by netgen, its row on the extracted
-leaf at the three corners and five crossings); doc/layout.png shows them side by side.
+leaf at the three corners and five crossings); doc/layout.png shows them side by side. The
+integrator is not drawn yet: its configuration (signoff/gietally_integrator.toml) runs its block
+bench at the three corners and the five crossings and holds its schematic to its row, which stands
+in signoff/pending until the layout exists.
 
 <!-- leaves:begin -->
 <!-- written by doc/make_table.py from the leaves' report.json; do not edit by hand -->
@@ -138,20 +144,13 @@ counter's bench readers, the flow's report reader, the datasheet's readers):
 `make sim BENCH=linearity CORNER=slow` runs one bench at one corner; `make signoff` runs the
 whole-circuit sign-off; `.ci/run` is what CI runs on a clean clone: `make gds`, `make test`, then
 `signoff run` on every configuration in signoff/ (the whole circuit with the model, the counter's
-benches and its flow, and the four drawn leaves), and the datasheet from that run into
-build/datasheet. `make model CORNER=slow` runs the model's bench at one corner, `make flow` the
+benches and its flow, the four drawn leaves, and the integrator alone), and the datasheet from that
+run into build/datasheet. `make model CORNER=slow` runs the model's bench at one corner, `make flow` the
 counter's flow, `make datasheet BUILD=<a build/signoff>` writes doc/datasheet.md and its plots.
 Longer sweeps are make targets whose results are recorded: `make crossings` and `make yield`
 (doc/corners.md), `make layout-png` (doc/layout.png), and the review runs of doc/design_review.rst.
 
-The last `.ci/run`, on a clean clone with an empty HOME on this idle 8-core machine, took
-25 minutes 58 s of wall time and 179 CPU-minutes (user 177 min 25 s, sys 1 min 21 s), against an
-aim of 30 minutes and about 180 CPU-minutes; on 2 cores it would take about 90 minutes. It was
-green: SIGNOFF PASS for the whole circuit (with the model, the counter's benches, its flow and
-four planted faults, all caught) and for each of the four drawn leaves; signoff/pending lists what
-is still open. The run before it, with the full_scale bench at 70 us, took 29 minutes 2 s and 203
-CPU-minutes; the model bench (the transistor loop at each corner), the flow and the model's fault
-are the new parts.
+CI_TIME_PARAGRAPH
 
 ## Layout of the project
 

@@ -92,12 +92,12 @@ Signoff run, bench model, at each corner's nominal: block benches on the extract
 | I_0, the integrator's current at zero input | pA | 4.7284 | 3.9535 | 7.204 |
 | V_L, the detector's low threshold | mV | 885.62 | 753.12 | 1025.4 |
 | V_H, the detector's high threshold | mV | 944.38 | 807.38 | 1090.1 |
-| the detector's delay at full scale | ns | 37.569 | 58.831 | 26.666 |
-| T_P, the packet's width | ns | 1000.2 | 1121.6 | 888.48 |
-| t_OFF, the one-shot's minimum off-time | ns | 383.68 | 435.15 | 341.33 |
+| the detector's delay at full scale | ns | 37.573 | 58.834 | 26.671 |
+| T_P, the packet's width | ns | 1000.4 | 1121.8 | 888.71 |
+| t_OFF, the one-shot's minimum off-time | ns | 383.69 | 435.19 | 341.36 |
 | I_SINK | uA | 1.9999 | 1.9999 | 1.9999 |
-| Q, the packet | fC | 1999.5 | 2242.6 | 1775.8 |
-| T_P's change with VCM | ns/mV | 1.5861 | 1.7994 | 1.404 |
+| Q, the packet | fC | 1999.9 | 2242.9 | 1776.2 |
+| T_P's change with VCM | ns/mV | 1.606 | 1.8036 | 1.4182 |
 | the sink's output resistance | GOhm | 1.7866 | 2.168 | 1.366 |
 | the OTA's DC gain | dB | 84.693 | 84.695 | 82.874 |
 | the virtual ground's error per ampere of input | kOhm | 9.6099 | 9.2429 | 10.321 |
@@ -116,20 +116,20 @@ spread of its fixed mismatch seeds, its view and the run that made it.
 
 | row | limit | unit | tt | slow | fast | mismatch: range (mean, sigma) | view | run | status |
 |---|---|---|---|---|---|---|---|---|---|
-| linearity | <= 0.5 | % of f(1 uA) | 0.03125 | 0.0381 | 0.01692 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
-| full_scale | >= 375 and <= 625 | kHz | 499.4 to 501.1 | 446.2 to 458 | 560.4 to 563.4 | 439.3 to 576.2 (506, 48) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
-| zero_input | <= 1000 | pA | 4.636 | 3.713 | 7.544 | 0.3291 to 22.25 (11.12, 5.9) | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
-| detector_delay | <= 100 | ns |  | 61.21 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
-| hysteresis | >= 30 and <= 80 | mV | 59.86 | 55.23 | 65.69 | 54.78 to 66.31 (60.37, 4.3) | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
-| test_thresholds | <= 5 | mV | 0.931 | 1.145 | 1.4 | 0.8859 to 1.458 (1.164, 0.21) | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| linearity | <= 0.5 | % of f(1 uA) | 0.03289 | 0.03791 | 0.02652 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
+| full_scale | >= 375 and <= 625 | kHz | 499.3 to 501 | 446.2 to 447.3 | 560.3 to 563.2 | 439.2 to 576 (505.4, 48) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| zero_input | <= 1000 | pA | 4.62 | 3.698 | 7.523 | 0.3149 to 22.23 (11.11, 5.9) | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
+| detector_delay | <= 100 | ns |  | 61.46 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
+| hysteresis | >= 30 and <= 80 | mV | 59.86 | 55.23 | 65.7 | 54.77 to 66.31 (60.37, 4.3) | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| test_thresholds | <= 5 | mV | 0.9055 | 1.142 | 1.397 | 0.8779 to 1.44 (1.159, 0.21) | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
 | ota_phase_margin | >= 55 | deg | 67.64 | 69.02 | 65.71 |  | extracted leaves, integrator schematic | signoff run, bench ota_loop | met |
-| supply_current | <= 24 | uA | 13.97 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
-| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03125 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
-| zero_input_stretch | <= 200 | pA | 4.636 | 3.713 | 7.544 | 0.3291 to 22.25 (11.12, 5.9) | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
-| function_typical | >= 237.5 and <= 262.5 | kHz | 250.1 |  |  |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
-| function_corners | <= 1 | % | 0.06522 | 0.07766 | 0.03487 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
-| startup | <= 50 | us | 19.12 | 22.34 | 19.73 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
-| model_agreement | <= 1 | % | 0.00412 | 0.003563 | 0.002079 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
+| supply_current | <= 24 | uA | 13.96 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
+| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03289 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
+| zero_input_stretch | <= 200 | pA | 4.62 | 3.698 | 7.523 | 0.3149 to 22.23 (11.11, 5.9) | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
+| function_typical | >= 237.5 and <= 262.5 | kHz | 250 |  |  |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
+| function_corners | <= 1 | % | 0.06802 | 0.07848 | 0.05431 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
+| startup | <= 50 | us | 16.71 to 19.12 | 17.17 to 22.34 | 12.84 to 19.73 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
+| model_agreement | <= 1 | % | 0.004186 | 0.005576 | 0.00404 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
 | logic_bench | <= 0 |  | 0 |  |  |  | RTL (Icarus), with the model | signoff run, bench logic | met |
 | logic_reset | <= 0 |  | 0 |  |  |  | RTL (Icarus), with the model | signoff run, bench logic | met |
 | flow_routed | <= 0 |  | 0 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
@@ -138,6 +138,8 @@ spread of its fixed mismatch seeds, its view and the run that made it.
 | flow_setup_fast | >= 0 | ns | 4.842 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
 | flow_hold_fast | >= 0 | ns | 0.2204 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
 | flow_derate | >= 5 | % | 5 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
+| packet_spread | <= 0.5 | % of the median T_P | 0.0001147 to 0.0003453 | 0.0002341 to 0.0002513 | 0.0002507 to 0.0006976 | 3.507e-08 to 0.0007185 (0.0002424, 0.00018) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| packet_spread_seeds | <= 0.5 | % of the median T_P | 0.0001147 to 0.0003453 | 0.0002341 to 0.0002513 | 0.0002507 to 0.0006976 | 3.507e-08 to 0.0007185 (0.0002424, 0.00018) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
 | budget_integrator_supply | <= 9 | uA | 8.071 | 7.991 | 8.15 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_gain | >= 70 | dB | 84.69 | 84.69 | 82.87 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_slew | >= 1 | V/us | 1.221 | 1.117 | 1.338 |  | schematic | signoff run, bench integrator | met (stretch) |
@@ -145,22 +147,22 @@ spread of its fixed mismatch seeds, its view and the run that made it.
 | budget_detector_crowbar | <= 1.5 | uA | 0.6987 | 0.2454 | 1.457 |  | extracted | signoff run, bench detector | met (stretch) |
 | budget_detector_delay | <= 60 | ns | 37.57 | 58.83 | 26.67 |  | extracted | signoff run, bench detector | met (stretch) |
 | budget_oneshot_width | >= 980 and <= 1020 | ns | 1001 |  |  |  | extracted | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_off_time | >= 300 and <= 450 | ns | 388.6 | 438.6 | 347.4 |  | extracted | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_trigger | <= 20 | ns | 0.8062 | 1.491 | 0.5849 |  | extracted | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_supply | <= 2.5 | uA | 2.971 | 2.779 | 3.993 |  | extracted | signoff run, bench oneshot | missed (stretch) |
+| budget_oneshot_off_time | >= 300 and <= 450 | ns | 388.7 | 438.6 | 347.4 |  | extracted | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_trigger | <= 20 | ns | 0.8066 | 1.493 | 0.585 |  | extracted | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_supply | <= 2.5 | uA | 2.97 | 2.779 | 3.99 |  | extracted | signoff run, bench oneshot | missed (stretch) |
 | budget_refsink_rout | >= 1 | GOhm | 1.787 | 2.168 | 1.366 |  | extracted | signoff run, bench refsink | met (stretch) |
 | budget_refsink_leak | <= 40 | pA | 0.6112 | 0.61 | 0.7428 |  | extracted | signoff run, bench refsink | met (stretch) |
 | budget_testmux_ron | <= 20 | kOhm | 1.13 | 4.034 | 0.7489 |  | extracted | signoff run, bench testmux | met (stretch) |
 | budget_testmux_leak | <= 10 | pA | 0.3064 | 0.02081 | 7.245 |  | extracted | signoff run, bench testmux | met (stretch) |
-| budget_testmux_dtest | <= 100 | ns | 5.423 | 7.984 | 4.209 |  | extracted | signoff run, bench testmux | met (stretch) |
-| overrange_never_falls | <= 1 | % | 0.08631 | 0.0364 | 0.121 |  | extracted leaves, integrator schematic | signoff run, bench overrange | met (stretch) |
-| supply_every_corner | <= 24 | uA | 13.97 | 13.08 | 17.29 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
-| detector_delay_every_corner | <= 100 | ns | 37.57 | 61.21 | 25.77 |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met (stretch) |
-| model_inl_match | <= 0.02 | % of f(1 uA) | 0.004751 | 0.00201 | 0.01721 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
-| model_ramp_inl | <= 0.5 | % of f(1 uA) | 0.03319 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
-| model_accum | <= 0.1 | % of the counted charge | 0.03142 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
+| budget_testmux_dtest | <= 100 | ns | 5.422 | 7.984 | 4.211 |  | extracted | signoff run, bench testmux | met (stretch) |
+| overrange_never_falls | <= 1 | % | 0.08728 |  |  |  | extracted leaves, integrator schematic | signoff run, bench overrange | met (stretch) |
+| supply_every_corner | <= 24 | uA | 13.96 | 13.08 | 17.28 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
+| detector_delay_every_corner | <= 100 | ns | 37.71 | 61.46 | 25.79 |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met (stretch) |
+| model_inl_match | <= 0.02 | % of f(1 uA) | 0.0003972 | 0.0007358 | 0.0004329 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
+| model_ramp_inl | <= 0.5 | % of f(1 uA) | 0.03478 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
+| model_accum | <= 0.1 | % of the counted charge | 0.03154 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
 | model_overrange | <= 0 |  | 0 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
-| model_full_scale | >= 375 and <= 625 | kHz | 500.5 | 446.2 | 563.4 |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model_fs | met |
+| model_full_scale | >= 375 and <= 625 | kHz | 500.4 | 446.2 | 563.2 |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model_fs | met |
 
 Mismatch: the lowest to highest of the 10 seeds at each corner where the row has seeds, with
 their mean and standard deviation over all those seeds.
@@ -173,28 +175,28 @@ Signoff run, bench model, at each corner's nominal: the model (view model) besid
 
 | input | tt: model / transistors, kHz | tt: INL model / transistors, % | slow: model / transistors, kHz | slow: INL model / transistors, % | fast: model / transistors, kHz | fast: INL model / transistors, % |
 |---|---|---|---|---|---|---|
-| 0.02 uA | 10.0006 / 10.0008 | +0.0000 / +0.0000 | 8.91542 / 8.91574 | +0.0000 / +0.0000 | 11.2625 / 11.2628 | +0.0000 / +0.0000 |
-| 0.25 uA | 125.008 / 125.007 | -0.0206 / -0.0210 | 111.451 / 111.459 | -0.0251 / -0.0231 | 140.761 / 140.76 | -0.0170 / -0.0129 |
-| 0.5 uA | 250.073 / 250.076 | -0.0315 / -0.0313 | 222.963 / 222.963 | -0.0392 / -0.0381 | 281.574 / 281.575 | -0.0259 / -0.0169 |
-| 1 uA | 500.492 / 500.471 | +0.0044 / -0.0004 | 446.241 / 446.24 | -0.0100 / -0.0082 | 563.368 / 563.363 | -0.0139 / +0.0033 |
-| 1.2 uA | 600.565 / 600.569 | +0.0000 / +0.0000 | 535.545 / 535.534 | +0.0000 / +0.0000 | 676.137 / 676.014 | +0.0000 / +0.0000 |
+| 0.02 uA | 9.99837 / 9.99878 | +0.0000 / +0.0000 | 8.91396 / 8.91445 | +0.0000 / +0.0000 | 11.2598 / 11.2603 | +0.0000 / +0.0000 |
+| 0.25 uA | 124.98 / 124.983 | -0.0213 / -0.0211 | 111.433 / 111.436 | -0.0248 / -0.0243 | 140.726 / 140.729 | -0.0173 / -0.0170 |
+| 0.5 uA | 250.016 / 250.021 | -0.0333 / -0.0329 | 222.924 / 222.93 | -0.0386 / -0.0379 | 281.504 / 281.506 | -0.0267 / -0.0265 |
+| 1 uA | 500.37 / 500.374 | -0.0010 / -0.0014 | 446.166 / 446.17 | -0.0085 / -0.0087 | 563.225 / 563.225 | -0.0160 / -0.0164 |
+| 1.2 uA | 600.451 / 600.458 | +0.0000 / +0.0000 | 535.447 / 535.452 | +0.0000 / +0.0000 | 675.979 / 675.983 | +0.0000 / +0.0000 |
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| largest frequency difference at 20 nA, 0.5 uA, 1 uA, % (model_agreement) | 0.00412 | 0.003563 | 0.002079 |
-| model INL at the five currents, % of f(1 uA) | 0.03153 | 0.03915 | 0.02586 |
-| transistor INL at the five currents, % of f(1 uA) | 0.03125 | 0.0381 | 0.01692 |
-| largest INL difference, % of f(1 uA) (model_inl_match) | 0.004751 | 0.00201 | 0.01721 |
-| term: V_trip follows VCM, which falls with the input through VCM's source resistance, packet's change 20 nA to 1.2 uA, % | -0.1879 | -0.1898 | -0.1876 |
+| largest frequency difference at 20 nA, 0.5 uA, 1 uA, % (model_agreement) | 0.004186 | 0.005576 | 0.00404 |
+| model INL at the five currents, % of f(1 uA) | 0.03326 | 0.03864 | 0.02671 |
+| transistor INL at the five currents, % of f(1 uA) | 0.03289 | 0.03791 | 0.02652 |
+| largest INL difference, % of f(1 uA) (model_inl_match) | 0.0003972 | 0.0007358 | 0.0004329 |
+| term: V_trip follows VCM, which falls with the input through VCM's source resistance, packet's change 20 nA to 1.2 uA, % | -0.1902 | -0.1902 | -0.1893 |
 | term: the sink's node steps with the virtual ground's error during the packet, packet's change 20 nA to 1.2 uA, % | +0.0953 | +0.0766 | +0.1179 |
-| term: the sink's charge at the packet's edges, packet's change 20 nA to 1.2 uA, % | -0.0175 | -0.0197 | -0.0250 |
-| term: T_P against the off-time before the packet (the packet rate), packet's change 20 nA to 1.2 uA, % | -0.0008 | -0.0022 | +0.0023 |
+| term: the sink's charge at the packet's edges, packet's change 20 nA to 1.2 uA, % | -0.0192 | -0.0175 | -0.0216 |
+| term: T_P against the off-time before the packet (the packet rate), packet's change 20 nA to 1.2 uA, % | -0.0007 | -0.0022 | -0.0002 |
 | term: the sink's output resistance, packet's change 20 nA to 1.2 uA, % | +0.0003 | +0.0003 | +0.0004 |
 | term: the OTA's finite DC gain, packet's change 20 nA to 1.2 uA, % | +0.0001 | +0.0001 | +0.0002 |
 
-The model's linearity ramp at tt, 119 currents from 20 nA to 1.2 uA: INL 0.03319% of f(1 uA) against the endpoint line (row model_ramp_inl; the plot under Transfer and gain).
+The model's linearity ramp at tt, 119 currents from 20 nA to 1.2 uA: INL 0.03478% of f(1 uA) against the endpoint line (row model_ramp_inl; the plot under Transfer and gain).
 
-The accumulation record at tt (1 s of a battery-current profile with steps, a 1 kHz ripple and an over-range burst, counted by the counter in Verilator): counted charge within 0.03142% of the input clipped at the model's saturation (bound 0.1004%, row model_accum), 15.51 nC lost to the IIN clamp in the burst by design, 0 wrong OVERRANGE readings (row model_overrange).
+The accumulation record at tt (1 s of a battery-current profile with steps, a 1 kHz ripple and an over-range burst, counted by the counter in Verilator): counted charge within 0.03154% of the input clipped at the model's saturation (bound 0.1004%, row model_accum), 15.51 nC lost to the IIN clamp in the burst by design, 0 wrong OVERRANGE readings (row model_overrange).
 
 ## Detector thresholds
 
@@ -204,7 +206,7 @@ Static thresholds of the detector on its internal input (DET_IN at DET_OUT's edg
 |---|---|---|---|---|---|---|---|
 | tt | 885.4 | 945.3 | 59.86 | 884.6 | 946.2 | 880.6 to 890.4 | 940.1 to 950.3 |
 | slow | 753 | 808.2 | 55.23 | 751.8 | 809.3 | 747.7 to 758.8 | 802.8 to 813.6 |
-| fast | 1025 | 1091 | 65.69 | 1025 | 1092 | 1021 to 1029 | 1086 to 1095 |
+| fast | 1025 | 1091 | 65.7 | 1025 | 1092 | 1021 to 1029 | 1086 to 1095 |
 
 ![detector thresholds and hysteresis](thresholds.png)
 
@@ -215,8 +217,8 @@ T_P in ns on the drawn one-shot's own bench (signoff run of signoff/gietally_one
 | corner | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V | change over the supply range |
 |---|---|---|---|---|---|---|
 | tt | 1003 | 1002 | 1001 | 1001 | 1000 | -0.30% |
-| slow | 1123 | 1122 | 1121 | 1121 | 1120 | -0.24% |
-| fast | 894.9 | 893.3 | 892 | 890.7 | 889.6 | -0.59% |
+| slow | 1123 |  |  |  | 1120 | -0.24% |
+| fast | 894.9 |  |  |  | 889.6 | -0.59% |
 | ff_lowv | 894.9 |  |  |  | 889.6 | -0.59% |
 | ss_rclow | 892.4 |  |  |  | 889.5 | -0.33% |
 | ff_rchigh | 1124 |  |  |  | 1120 | -0.43% |
@@ -256,7 +258,7 @@ counter meets this at the slow and the fast corner of the cells with a 5% derate
 
 ## Supply current
 
-At 1 uA of input, tt: the analog core draws 13.97 uA (row supply_current, signoff run, bench supply, extracted leaves, including the 2 uA of I_REF drawn from VDD), and the counter 5.286 uA at 10 MHz (bench flow: power at typical over 1.80 V, PULSE at 500 kHz), 19.25 uA in all. The specification's row judges the core (limit 24 uA, budget 16 uA, design review R11); the counter's figure is within the counter's target of 6 uA. Its flip-flops sit in groups behind latch-based clock gates, each opened only in the cycles in which the group can change: four flip-flops and two gates take every clock edge.
+At 1 uA of input, tt: the analog core draws 13.96 uA (row supply_current, signoff run, bench supply, extracted leaves, including the 2 uA of I_REF drawn from VDD), and the counter 5.286 uA at 10 MHz (bench flow: power at typical over 1.80 V, PULSE at 500 kHz), 19.25 uA in all. The specification's row judges the core (limit 24 uA, budget 16 uA, design review R11); the counter's figure is within the counter's target of 6 uA. Its flip-flops sit in groups behind latch-based clock gates, each opened only in the cycles in which the group can change: four flip-flops and two gates take every clock edge.
 
 ## Test mode
 
@@ -294,8 +296,10 @@ From signoff/pending, as committed with this datasheet:
 
 | item | what is open |
 |---|---|
-| oneshot_early_end | at slow, 1.98 V some packets end when C_OS's ramp is at 0.42 V, not VCM (scratch run of the full_scale deck, extracted one-shot): f(1 uA) reads 458-469 kHz against 446 kHz at 1.62 V; the cause in the one-shot is not found (design notes, one-shot) |
 | budget_oneshot_supply | the one-shot draws 2.97 / 2.78 / 3.99 uA (tt / slow / fast, oneshot bench, extracted) against its 2.5 uA budget; the core's supply_current row is met (14.0 uA at tt against 24 uA) |
+| gietally_integrator:spec:ota_phase_margin | the integrator is not drawn yet, so its row cannot be judged on an extracted netlist |
+| drawn_integrator | the integrator is not drawn yet (layout/draw_core.py draws the other four leaves); every whole-circuit row runs it as a schematic |
+| gain_trim | the tester-driven gain trim held in pins (TRIM6..TRIM0, a C_OS array, the trim bench and its rows trim_full_scale, trim_code_margin, trim_drift, trim_step, and start-up with the pins open) is not built yet |
 
 ## Where the figures come from
 

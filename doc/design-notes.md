@@ -107,6 +107,31 @@ ff_rchigh, sf, fs).
   deck runs 30 us with its window at 15-30 us (447.316 kHz at slow 1.98 V, 560.260 kHz at fast
   1.62 V, chgtol 1e-15).
 
+### Figures moved by the numerics and the shorter benches
+
+Every whole-circuit row was run again (signoff run in CI, clean clone, extracted leaves, integrator
+schematic). Each figure of the README's table that moved by more than its printed digits, old (the
+run before: chgtol 1e-14, the longer benches) and new (tt / slow / fast; seeds over the three
+corners):
+
+| figure | old | new | why |
+|---|---|---|---|
+| linearity INL, % of f(1 uA) | 0.03125 / 0.0381 / 0.01692 | 0.03289 / 0.03791 / 0.02652 | chgtol: the default read the fast corner's INL low (numerics run above) |
+| full_scale, kHz | 499.4-501.1 / 446.2-458 / 560.4-563.4; seeds 439.3-576.2 | 499.3-501.0 / 446.2-447.3 / 560.3-563.2; seeds 439.2-576.0 | slow 1.98 V: no early packet; the rest: chgtol (0.01-0.03%) |
+| zero_input, pA | 4.636 / 3.713 / 7.544; seeds 0.329-22.25 | 4.620 / 3.698 / 7.523; seeds 0.315-22.23 | the 70 us deck's fit windows (slopes over 20 us) |
+| detector_delay at slow, ns | 61.21 | 61.46 | chgtol |
+| test_thresholds, mV | 0.931 / 1.145 / 1.400; seeds 0.886-1.458 | 0.9055 / 1.142 / 1.397; seeds 0.878-1.440 | the three-ramp hysteresis bench |
+| function_typical, kHz | 250.08 | 250.02 | chgtol |
+| function_corners, % | 0.06522 / 0.07766 / 0.03487 | 0.06802 / 0.07848 / 0.05431 | chgtol |
+| startup, us | 19.12 / 22.34 / 19.73 | 19.12 / 22.34 / 19.73, and 16.71 / 17.17 / 12.84 for the ATEST = 0 V release in its own run | one run a TEST spell |
+| supply_current, uA | 13.97 | 13.96 | chgtol |
+| model_agreement, % | 0.00412 / 0.00356 / 0.00208 | 0.00419 / 0.00558 / 0.00404 | chgtol, shorter 20 nA step |
+| model_inl_match, % of f(1 uA) | 0.00475 / 0.00201 / 0.01721 | 0.00040 / 0.00074 / 0.00043 | chgtol: the transistors' INL at fast now agrees with the model's |
+| model_ramp_inl, % | 0.03319 | 0.03478 | the model's parameters from the block benches at chgtol 1e-15 |
+| model_accum, % | 0.03142 | 0.03154 | the same |
+| model_full_scale, kHz | 500.5 / 446.2 / 563.4 | 500.4 / 446.2 / 563.2 | the same |
+| overrange fall, % (tt) | 0.08631 | 0.08728 | chgtol |
+
 ### Run time of the whole-circuit benches
 
 - **The startup bench's run at fast took 360 CPU-seconds, CI's longest single run**, which bounds
