@@ -113,16 +113,17 @@ Limits applied: steps.ratio_err_pct: function_corners <= 1.
 `make yield` runs full_scale (1.62 and 1.98 V), zero_input (70 C), hysteresis and
 test_thresholds at tt over seeds 1 to 100 (`signoff sim signoff/gietally.toml BENCH --corner tt
 --samples 100`), the whole circuit with the four drawn leaves extracted. The worst seed is the
-one nearest to, or furthest past, a limit. The last run took 36 minutes on 8 cores (276
-CPU-minutes).
+one nearest to, or furthest past, a limit. The last run (chgtol 1e-15; the 30 us full_scale, the
+70 us zero_input and the three-ramp hysteresis benches) took 23.6 minutes on 8 cores (182
+CPU-minutes); the one before, on the longer benches at the default tolerance, 36 minutes.
 
 <!-- yield:begin -->
 <!-- written by doc/make_corners.py from the values.csv of make yield; do not edit by hand -->
 | row | where | limit | seeds | pass | worst seed | its figure | mean | sigma |
 |---|---|---|---|---|---|---|---|---|
-| full_scale | tt vdd=1.62 | >= 375 and <= 625 kHz | 100 | 100 | 68 | 477.8 | 499.5 | 8.24 |
-| full_scale | tt vdd=1.98 | >= 375 and <= 625 kHz | 100 | 100 | 68 | 479.7 | 501.2 | 8.19 |
-| zero_input | tt temp=70 | <= 1000 pA | 100 | 100 | 72 | 32.42 | 11.69 | 7.63 |
-| hysteresis | tt | >= 30 and <= 80 mV | 100 | 100 | 13 | 61.14 | 59.82 | 0.599 |
-| test_thresholds | tt | <= 5 mV | 100 | 100 | 15 | 0.984 | 0.9174 | 0.0288 |
+| full_scale | tt vdd=1.62 | >= 375 and <= 625 kHz | 100 | 100 | 68 | 477.7 | 499.4 | 8.23 |
+| full_scale | tt vdd=1.98 | >= 375 and <= 625 kHz | 100 | 100 | 68 | 479.6 | 501.1 | 8.18 |
+| zero_input | tt temp=70 | <= 1000 pA | 100 | 100 | 72 | 32.41 | 11.68 | 7.63 |
+| hysteresis | tt | >= 30 and <= 80 mV | 100 | 100 | 13 | 61.15 | 59.82 | 0.599 |
+| test_thresholds | tt | <= 5 mV | 100 | 100 | 15 | 0.9735 | 0.9097 | 0.0263 |
 <!-- yield:end -->
