@@ -24,7 +24,7 @@ where it is one. Parts not built yet say so.
      - The packet followed VDD.
      - row missed: full_scale over 625 kHz at fast, cap low, 1.62 V
      - Fixed. The one-shot ends its pulse where the C_OS ramp crosses VCM (cells/gietally_oneshot.spice), so Q = (I_SINK/I_OS) C_OS VCM. ``make tp``: oneshot bench, tt, at 1.62 and 1.98 V. full_scale at both supply ends: signoff run (rows full_scale, full_scale_corners, full_scale_seeds) and ``make r6``.
-     - T_P 1003.3 ns at 1.62 V, 1000.2 ns at 1.98 V (0.31%, oneshot bench, tt, extracted); f(1 uA) 499.33 kHz at 1.62 V and 501.00 kHz at 1.98 V (0.34%, full_scale, tt); over corners and both supply ends 446.2 to 563.2 kHz; 10 seeds at each of tt, slow and fast 439.2 to 576.0 kHz (signoff run); 100 seeds at tt 477.8 kHz worst, sigma 8.2 kHz (doc/corners.md).
+     - T_P 1003.3 ns at 1.62 V, 1000.2 ns at 1.98 V (0.31%, oneshot bench, tt, extracted); f(1 uA) 499.33 kHz at 1.62 V and 501.00 kHz at 1.98 V (0.34%, full_scale, tt); over corners and both supply ends 446.2 to 563.2 kHz; 10 seeds at each of tt, slow and fast 439.2 to 576.0 kHz (signoff run); 100 seeds at tt 477.7 kHz worst, sigma 8.2 kHz (doc/corners.md).
    * - R2
      - Nothing bounded IIN or INT when the loop cannot balance.
      - row missed: startup after a TEST spell; over-range counted with no flag
