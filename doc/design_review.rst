@@ -24,12 +24,12 @@ where it is one. Parts not built yet say so.
      - The packet followed VDD.
      - row missed: full_scale over 625 kHz at fast, cap low, 1.62 V
      - Fixed. The one-shot ends its pulse where the C_OS ramp crosses VCM (cells/gietally_oneshot.spice), so Q = (I_SINK/I_OS) C_OS VCM. ``make tp``: oneshot bench, tt, at 1.62 and 1.98 V. full_scale at both supply ends: signoff run (rows full_scale, full_scale_corners, full_scale_seeds) and ``make r6``.
-     - T_P 1003.3 ns at 1.62 V, 1000.2 ns at 1.98 V (0.31%, oneshot bench, tt, extracted); f(1 uA) 499.33 kHz at 1.62 V and 501.00 kHz at 1.98 V (0.34%, full_scale, tt); over corners and both supply ends 446.2 to 563.2 kHz; 10 seeds at each of tt, slow and fast 439.2 to 576.0 kHz (signoff run); 100 seeds at tt 477.7 kHz worst, sigma 8.2 kHz (doc/corners.md).
+     - T_P 1003.3 ns at 1.62 V, 1000.3 ns at 1.98 V (0.30%, oneshot bench, tt, extracted, ``make tp``); f(1 uA) 499.33 kHz at 1.62 V and 501.00 kHz at 1.98 V (0.34%, full_scale, tt); over corners and both supply ends 446.2 to 563.2 kHz; 10 seeds at each of tt, slow and fast 439.2 to 576.0 kHz (signoff run); 100 seeds at tt 477.7 kHz worst, sigma 8.2 kHz (doc/corners.md).
    * - R2
      - Nothing bounded IIN or INT when the loop cannot balance.
      - row missed: startup after a TEST spell; over-range counted with no flag
      - Fixed. Back-to-back lvt diode clamp IIN to VCM (integrator); sink steered to its dump while TEST=1 (refsink, TESTB from the test mux). startup bench (signoff run), 0.5 uA on from t = 0: the supply ramp, then TEST=1 for 200 us at ATEST = VDD (row startup); TEST=1 from power-up for 200 us after the ramp at ATEST = 0, in a run of its own (row startup_atest_low). ``make overrange``: 0 to 3 uA ramp at tt, slow, fast. The counter's sticky OVERRANGE (PULSE low under 5 clocks): logic bench cases (bench logic, signoff run) and the accumulation record's over-range burst (bench model, tt, row model_overrange).
-     - startup 19.1 / 22.3 / 19.7 us from power-up and the release after ATEST = VDD, 16.7 / 17.2 / 12.8 us after ATEST = 0 V (tt / slow / fast, limit 50, signoff run); over-range: largest fall of the rate between 10-us windows 0.086% / 0.036% / 0.121%, rate at 3 uA 723.0 / 642.8 / 813.2 kHz, IIN at most 586 / 623 / 540 mV from VCM. OVERRANGE: 0 wrong readings over the 1 s accumulation record, high in the 11 window readings of the 3 uA burst and in no other (bench model, tt, model view, row model_overrange); the logic bench made a short PULSE low time 1214 times, 4 cycles low 1088 times and 5 cycles low 597 times, with 0 failures (bench logic).
+     - startup 19.1 / 22.3 / 19.7 us from power-up and the release after ATEST = VDD, 16.7 / 17.2 / 12.8 us after ATEST = 0 V (tt / slow / fast, limit 50, signoff run); over-range (``make overrange``; the row runs at tt in the signoff run): largest fall of the rate between 10-us windows 0.087% / 0.037% / 0.120%, rate at 3 uA 722.9 / 642.7 / 813.1 kHz, IIN at most 586 / 623 / 540 mV from VCM. OVERRANGE: 0 wrong readings over the 1 s accumulation record, high in the 11 window readings of the 3 uA burst and in no other (bench model, tt, model view, row model_overrange); the logic bench made a short PULSE low time 1214 times, 4 cycles low 1088 times and 5 cycles low 597 times, with 0 failures (bench logic).
    * - R3
      - The zero-input figure read about 0 pA whenever INT sat on a rail.
      - test blind: zero_input read 0 pA at three times its limit
@@ -49,12 +49,12 @@ where it is one. Parts not built yet say so.
      - One PULSE net drove the steering switches and the pin.
      - figure wrong: the packet 3-4% short at slow, and the tester timing another T_P
      - Fixed. PULSE_INT drives the sink; PULSE has its own three-stage buffer (one-shot). ``make r6``: full_scale at tt with and without 15 pF more on PULSE, at 1.62 and 1.98 V. supply bench loads PULSE as the counter does.
-     - f(1 uA) 499.44 kHz with and without 15 pF at 1.62 V, 501.10 kHz with and without at 1.98 V: no change at the printed digits (limit 0.2%); supply 14.0 uA at tt (signoff run).
+     - f(1 uA) 499.33 kHz with and without 15 pF at 1.62 V, 501.00 kHz without and 501.01 kHz with at 1.98 V: 0.002% at most (limit 0.2%; ``make r6``); supply 13.96 uA at tt (signoff run).
    * - R7
      - T_P +-5% used up the whole function_typical window.
      - row missed: function_typical at the edge of its window
      - Fixed. C_OS trimmed so that T_P = 1.00 us in the loop with the one-shot extracted; function_typical (steps bench, signoff run).
-     - 250.02 kHz at 0.5 uA (window 237.5 to 262.5; steps, signoff run); T_P 1000.1 / 996.5 ns in the loop at 1 uA, 1.62 / 1.98 V (``make r6``, tt).
+     - 250.02 kHz at 0.5 uA (window 237.5 to 262.5; steps, signoff run); T_P 1001.4 / 998.0 ns in the loop at 1 uA, 1.62 / 1.98 V (the median PULSE_INT width, ``make r6``, tt).
    * - R8
      - 45 ns for Schmitt and buffers at slow, 0 C did not fit long devices near 1 uA of crowbar.
      - row missed: detector_delay at slow, 0 C
