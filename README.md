@@ -56,20 +56,20 @@ run whole.
 <!-- written by doc/make_table.py from signoff's spec/values.csv; do not edit by hand -->
 | row | limit | unit | tt | slow | fast | mismatch, 10 seeds at each corner | view | run | status |
 |---|---|---|---|---|---|---|---|---|---|
-| linearity | <= 0.5 | % of f(1 uA) | 0.03125 | 0.0381 | 0.01692 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
-| full_scale | >= 375 and <= 625 | kHz | 499.4 to 501.1 | 446.2 to 458 | 560.4 to 563.4 | 439.3 to 576.2 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
-| zero_input | <= 1000 | pA | 4.636 | 3.713 | 7.544 | 0.3291 to 22.25 | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
-| detector_delay | <= 100 | ns |  | 61.21 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
-| hysteresis | >= 30 and <= 80 | mV | 59.86 | 55.23 | 65.69 | 54.78 to 66.31 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
-| test_thresholds | <= 5 | mV | 0.931 | 1.145 | 1.4 | 0.8859 to 1.458 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| linearity | <= 0.5 | % of f(1 uA) | 0.03289 | 0.03791 | 0.02652 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
+| full_scale | >= 375 and <= 625 | kHz | 499.3 to 501 | 446.2 to 447.3 | 560.3 to 563.2 | 439.2 to 576 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| zero_input | <= 1000 | pA | 4.62 | 3.698 | 7.523 | 0.3149 to 22.23 | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
+| detector_delay | <= 100 | ns |  | 61.46 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
+| hysteresis | >= 30 and <= 80 | mV | 59.86 | 55.23 | 65.7 | 54.77 to 66.31 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| test_thresholds | <= 5 | mV | 0.9055 | 1.142 | 1.397 | 0.8779 to 1.44 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
 | ota_phase_margin | >= 55 | deg | 67.64 | 69.02 | 65.71 |  | extracted leaves, integrator schematic | signoff run, bench ota_loop | met |
-| supply_current | <= 24 | uA | 13.97 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
-| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03125 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
-| zero_input_stretch | <= 200 | pA | 4.636 | 3.713 | 7.544 | 0.3291 to 22.25 | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
-| function_typical | >= 237.5 and <= 262.5 | kHz | 250.1 |  |  |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
-| function_corners | <= 1 | % | 0.06522 | 0.07766 | 0.03487 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
-| startup | <= 50 | us | 19.12 | 22.34 | 19.73 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
-| model_agreement | <= 1 | % | 0.00412 | 0.003563 | 0.002079 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
+| supply_current | <= 24 | uA | 13.96 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
+| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03289 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
+| zero_input_stretch | <= 200 | pA | 4.62 | 3.698 | 7.523 | 0.3149 to 22.23 | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
+| function_typical | >= 237.5 and <= 262.5 | kHz | 250 |  |  |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
+| function_corners | <= 1 | % | 0.06802 | 0.07848 | 0.05431 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
+| startup | <= 50 | us | 16.71 to 19.12 | 17.17 to 22.34 | 12.84 to 19.73 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
+| model_agreement | <= 1 | % | 0.004186 | 0.005576 | 0.00404 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
 | logic_bench | <= 0 |  | 0 |  |  |  | RTL (Icarus), with the model | signoff run, bench logic | met |
 | logic_reset | <= 0 |  | 0 |  |  |  | RTL (Icarus), with the model | signoff run, bench logic | met |
 | flow_routed | <= 0 |  | 0 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
@@ -78,6 +78,8 @@ run whole.
 | flow_setup_fast | >= 0 | ns | 4.842 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
 | flow_hold_fast | >= 0 | ns | 0.2204 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
 | flow_derate | >= 5 | % | 5 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
+| packet_spread | <= 0.5 | % of the median T_P | 0.0001147 to 0.0003453 | 0.0002341 to 0.0002513 | 0.0002507 to 0.0006976 | 3.507e-08 to 0.0007185 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| packet_spread_seeds | <= 0.5 | % of the median T_P | 0.0001147 to 0.0003453 | 0.0002341 to 0.0002513 | 0.0002507 to 0.0006976 | 3.507e-08 to 0.0007185 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
 | budget_integrator_supply | <= 9 | uA | 8.071 | 7.991 | 8.15 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_gain | >= 70 | dB | 84.69 | 84.69 | 82.87 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_slew | >= 1 | V/us | 1.221 | 1.117 | 1.338 |  | schematic | signoff run, bench integrator | met (stretch) |
@@ -85,22 +87,22 @@ run whole.
 | budget_detector_crowbar | <= 1.5 | uA | 0.6987 | 0.2454 | 1.457 |  | extracted | signoff run, bench detector | met (stretch) |
 | budget_detector_delay | <= 60 | ns | 37.57 | 58.83 | 26.67 |  | extracted | signoff run, bench detector | met (stretch) |
 | budget_oneshot_width | >= 980 and <= 1020 | ns | 1001 |  |  |  | extracted | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_off_time | >= 300 and <= 450 | ns | 388.6 | 438.6 | 347.4 |  | extracted | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_trigger | <= 20 | ns | 0.8062 | 1.491 | 0.5849 |  | extracted | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_supply | <= 2.5 | uA | 2.971 | 2.779 | 3.993 |  | extracted | signoff run, bench oneshot | missed (stretch) |
+| budget_oneshot_off_time | >= 300 and <= 450 | ns | 388.7 | 438.6 | 347.4 |  | extracted | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_trigger | <= 20 | ns | 0.8066 | 1.493 | 0.585 |  | extracted | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_supply | <= 2.5 | uA | 2.97 | 2.779 | 3.99 |  | extracted | signoff run, bench oneshot | missed (stretch) |
 | budget_refsink_rout | >= 1 | GOhm | 1.787 | 2.168 | 1.366 |  | extracted | signoff run, bench refsink | met (stretch) |
 | budget_refsink_leak | <= 40 | pA | 0.6112 | 0.61 | 0.7428 |  | extracted | signoff run, bench refsink | met (stretch) |
 | budget_testmux_ron | <= 20 | kOhm | 1.13 | 4.034 | 0.7489 |  | extracted | signoff run, bench testmux | met (stretch) |
 | budget_testmux_leak | <= 10 | pA | 0.3064 | 0.02081 | 7.245 |  | extracted | signoff run, bench testmux | met (stretch) |
-| budget_testmux_dtest | <= 100 | ns | 5.423 | 7.984 | 4.209 |  | extracted | signoff run, bench testmux | met (stretch) |
-| overrange_never_falls | <= 1 | % | 0.08631 | 0.0364 | 0.121 |  | extracted leaves, integrator schematic | signoff run, bench overrange | met (stretch) |
-| supply_every_corner | <= 24 | uA | 13.97 | 13.08 | 17.29 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
-| detector_delay_every_corner | <= 100 | ns | 37.57 | 61.21 | 25.77 |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met (stretch) |
-| model_inl_match | <= 0.02 | % of f(1 uA) | 0.004751 | 0.00201 | 0.01721 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
-| model_ramp_inl | <= 0.5 | % of f(1 uA) | 0.03319 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
-| model_accum | <= 0.1 | % of the counted charge | 0.03142 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
+| budget_testmux_dtest | <= 100 | ns | 5.422 | 7.984 | 4.211 |  | extracted | signoff run, bench testmux | met (stretch) |
+| overrange_never_falls | <= 1 | % | 0.08728 |  |  |  | extracted leaves, integrator schematic | signoff run, bench overrange | met (stretch) |
+| supply_every_corner | <= 24 | uA | 13.96 | 13.08 | 17.28 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
+| detector_delay_every_corner | <= 100 | ns | 37.71 | 61.46 | 25.79 |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met (stretch) |
+| model_inl_match | <= 0.02 | % of f(1 uA) | 0.0003972 | 0.0007358 | 0.0004329 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
+| model_ramp_inl | <= 0.5 | % of f(1 uA) | 0.03478 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
+| model_accum | <= 0.1 | % of the counted charge | 0.03154 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
 | model_overrange | <= 0 |  | 0 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
-| model_full_scale | >= 375 and <= 625 | kHz | 500.5 | 446.2 | 563.4 |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model_fs | met |
+| model_full_scale | >= 375 and <= 625 | kHz | 500.4 | 446.2 | 563.2 |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model_fs | met |
 <!-- results:end -->
 
 The drawn leaves, each signed off alone by its configuration (signoff/gietally_<leaf>.toml: DRC
@@ -150,7 +152,17 @@ counter's flow, `make datasheet BUILD=<a build/signoff>` writes doc/datasheet.md
 Longer sweeps are make targets whose results are recorded: `make crossings` and `make yield`
 (doc/corners.md), `make layout-png` (doc/layout.png), and the review runs of doc/design_review.rst.
 
-CI_TIME_PARAGRAPH
+CI's cost is counted in units of a yardstick: the CPU time of one `make sim BENCH=steps
+CORNER=tt` on commit d74b438, run alone on the same idle machine (91.6 CPU-seconds on this
+8-core machine: user 90.8 s, sys 0.8 s). The last `.ci/run`, on a clean clone with an empty HOME
+on this idle machine, took 22 minutes 43 s of wall time and 142.0 CPU-minutes (user 140 min 50 s,
+sys 1 min 10 s): 93 units, against at most 95 now and 120 with the gain trim and the drawn
+integrator; its longest single run (F1's steps run at tt) took 256 s, 2.8 units, against at most
+3.5. It was green: SIGNOFF PASS for the whole circuit (with the model, the counter's benches, its
+flow and four planted faults, all caught) and for each of the four drawn leaves, SIGNOFF OPEN for
+the integrator alone (its row waits for its layout); signoff/pending lists what is still open.
+The per-bench units before and after are in doc/design_review.rst (R23). On two cores the same
+CPU time would take about 71 minutes of wall time.
 
 ## Layout of the project
 
