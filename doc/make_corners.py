@@ -26,6 +26,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from datasheet_figures import FiguresError, read_log  # noqa: E402
 
 # the figures that each crossing table shows, in order (the bench prints more)
 FIGURES = {
@@ -112,17 +114,14 @@ def parse_log(path, bench, corner):
 
 
 def rest_of_figures(path, known, more):
-    """The figures of a run's ngspice output ('name = value' lines) that the summary line left out."""
+    """The figures of a run's ngspice output that the summary line left out (read as the
+    datasheet reads a run's log: datasheet_figures.read_log)."""
     if not path.is_file():
         raise CornersError(f"{path.with_suffix('.log')} is cut ({more} more figures) and there is no {path}")
-    rest = {}
-    for line in path.read_text().splitlines():
-        m = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
-        if m and m.group(1) not in known:
-            try:
-                rest[m.group(1)] = float(m.group(2))
-            except ValueError:
-                raise CornersError(f"{path}: {m.group(1)} is '{m.group(2)}', not a number") from None
+    try:
+        rest = {k: v for k, v in read_log(path).items() if k not in known}
+    except FiguresError as e:
+        raise CornersError(str(e)) from None
     if len(rest) < more:
         raise CornersError(f"{path}: {len(rest)} figures beyond the summary, which names {more} more")
     return rest
