@@ -220,6 +220,13 @@ def settle_time(edges, t0, t1, tol=0.01):
     return inside[settled_from] - t0
 
 
+def settle_figures(name, edges, windows, t_format):
+    """settle_time in us for each (t0, t1) window, named NAME_at_T0us (T0 in us, t_format), and
+    the largest as NAME."""
+    out = [(f"{name}_at_{t0 * 1e6:{t_format}}us", settle_time(edges, t0, t1) * 1e6) for t0, t1 in windows]
+    return out + [(name, max(s for _, s in out))]
+
+
 def line_fit(x, y):
     """Least-squares slope and intercept."""
     n = len(x)
@@ -383,22 +390,12 @@ def run(argv, env):
         out.append((name, -mean_over(t, i, inside[0], inside[-1]) * 1e6))
     for spec in a.settle:
         name, body = named(spec)
-        worst = None
-        for win in body.split(","):
-            t0, t1 = (number(x) for x in split(win, 2, "--settle"))
-            s = settle_time(edges, t0, t1) * 1e6
-            out.append((f"{name}_at_{t0 * 1e6:g}us", s))
-            worst = s if worst is None else max(worst, s)
-        out.append((name, worst))
+        windows = [tuple(number(x) for x in split(win, 2, "--settle")) for win in body.split(",")]
+        out += settle_figures(name, edges, windows, "g")
     for spec in a.settle_from:
         name, body = named(spec)
         col, length = split(body, 2, "--settle-from")
-        worst = None
-        for t0, t1 in loop_windows(t, column(cols, col), vdd / 2, number(length)):
-            s = settle_time(edges, t0, t1) * 1e6
-            out.append((f"{name}_at_{t0 * 1e6:.0f}us", s))
-            worst = s if worst is None else max(worst, s)
-        out.append((name, worst))
+        out += settle_figures(name, edges, loop_windows(t, column(cols, col), vdd / 2, number(length)), ".0f")
     for spec in a.zero:
         name, body = named(spec)
         col, p0, p1, m0, m1, ical = split(body, 6, "--zero")
