@@ -155,14 +155,14 @@ Longer sweeps are make targets whose results are recorded: `make crossings` and 
 CI's cost is counted in units of a yardstick: the CPU time of one `make sim BENCH=steps
 CORNER=tt` on commit d74b438, run alone on the same idle machine (91.6 CPU-seconds on this
 8-core machine: user 90.8 s, sys 0.8 s). The last `.ci/run`, on a clean clone with an empty HOME
-on this idle machine, took 22 minutes 43 s of wall time and 142.0 CPU-minutes (user 140 min 50 s,
-sys 1 min 10 s): 93 units, against at most 95 now and 120 with the gain trim and the drawn
-integrator; its longest single run (F1's steps run at tt) took 256 s, 2.8 units, against at most
-3.5. It was green: SIGNOFF PASS for the whole circuit (with the model, the counter's benches, its
+on this idle machine, took 22 minutes 19 s of wall time and 137.1 CPU-minutes (user 135 min 56 s,
+sys 1 min 9 s): 90 units, against at most 95 now and 120 with the gain trim and the drawn
+integrator (the run before it, of the same circuits and benches, 93 units); its longest single run
+(F1's steps run at tt) took 274 s, 3.0 units, against at most 3.5. It was green: SIGNOFF PASS for the whole circuit (with the model, the counter's benches, its
 flow and four planted faults, all caught) and for each of the four drawn leaves, SIGNOFF OPEN for
 the integrator alone (its row waits for its layout); signoff/pending lists what is still open.
 The per-bench units before and after are in doc/design_review.rst (R23). On two cores the same
-CPU time would take about 71 minutes of wall time.
+CPU time would take about 69 minutes of wall time.
 
 ## Layout of the project
 
