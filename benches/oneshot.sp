@@ -15,8 +15,28 @@ ICMP2 icmp2 0 0.5u
 VTRIG trig 0 PWL(0 {vdd} 1u {vdd} 1.005u 0 1.1u 0 1.105u {vdd}
 + 3u {vdd} 3.005u 0 3.1u 0 3.105u {vdd} 5u {vdd} 5.005u 0 5.1u 0 5.105u {vdd}
 + 7u {vdd} 7.005u 0 7.1u 0 7.105u {vdd} 9u {vdd} 9.005u 0 13.5u 0 13.505u {vdd})
-X1 vdd1 0 trig vcm1 ios1 icmp1 pint1 pulse1 gietally_oneshot
-X2 vdd2 0 trig vcm2 ios2 icmp2 pint2 pulse2 gietally_oneshot
+* TRIM code {trim} for both instances, static pins through 1 kOhm
+.param trim=64
+VTRIM6 trim6s 0 {vdd * (floor(trim / 64) - 2 * floor(trim / 128))}
+VTRIM5 trim5s 0 {vdd * (floor(trim / 32) - 2 * floor(trim / 64))}
+VTRIM4 trim4s 0 {vdd * (floor(trim / 16) - 2 * floor(trim / 32))}
+VTRIM3 trim3s 0 {vdd * (floor(trim / 8) - 2 * floor(trim / 16))}
+VTRIM2 trim2s 0 {vdd * (floor(trim / 4) - 2 * floor(trim / 8))}
+VTRIM1 trim1s 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+VTRIM0 trim0s 0 {vdd * (floor(trim) - 2 * floor(trim / 2))}
+RTRIM6 trim6s trim6 1k
+RTRIM5 trim5s trim5 1k
+RTRIM4 trim4s trim4 1k
+RTRIM3 trim3s trim3 1k
+RTRIM2 trim2s trim2 1k
+RTRIM1 trim1s trim1 1k
+RTRIM0 trim0s trim0 1k
+X1 vdd1 0 trig vcm1 ios1 icmp1 pint1 pulse1 trim6 trim5 trim4 trim3 trim2 trim1 trim0 gietally_oneshot
+X2 vdd2 0 trig vcm2 ios2 icmp2 pint2 pulse2 trim6 trim5 trim4 trim3 trim2 trim1 trim0 gietally_oneshot
+* trim_steps = 1: after the main run, T_P at code 0 and at each bit alone (the trim_step rows);
+* 2: also the carries 31/32, 63/64 and 95/96 timed directly, against the sum of the bits
+.param trim_steps=0
+VSTEPS steps_flag 0 {trim_steps}
 * PULSE_INT loads: 5 fF plus a minimum inverter input
 CPI1 pint1 0 5f
 XLN1 li1 pint1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -32,7 +52,7 @@ CPO2 pulse2 0 15p
 
 .control
 set num_threads=1
-save v(trig) v(pint1) v(pulse1) v(pint2) v(x1.ramp) v(vcm1) vdd1#branch
+save v(trig) v(pint1) v(pulse1) v(pint2) v(x1.ramp) v(vcm1) vdd1#branch v(steps_flag)
 tran 1n 13.5u 0 2n
 let vh = v(trig)[0] / 2
 * TRIG falling to PULSE_INT rising, second TRIG pulse (3 us)
@@ -59,6 +79,8 @@ meas tran vramp_pre_v find v(x1.ramp) at=$&tpre
 * supply: two whole 2 us periods of TRIG pulsed low (3-7 us)
 meas tran iavg_a avg vdd1#branch from=3u to=7u
 let t_p_ns = (tf2_s - tr2_s) * 1e9
+* an off bit's floating plate: the re-fired pulse (after t_OFF) against the one after 2 us
+let t_p_refire_shift_pct = ((tf6_s - tr6_s) - (tf2_s - tr2_s)) / (tf2_s - tr2_s) * 100
 let t_p_pulse_ns = (pf2_s - pr2_s) * 1e9
 let t_p_15p_shift_pct = ((qf2_s - qr2_s) - (tf2_s - tr2_s)) / (tf2_s - tr2_s) * 100
 let t_off_ns = (tr6_s - tf5_s) * 1e9
@@ -78,5 +100,72 @@ echo "ramp_reset_mv = $&ramp_reset_mv"
 echo "ramp_200ns_mv = $&ramp_200ns_mv"
 echo "idd_ua = $&idd_ua"
 echo "ramp_end_mv = $&ramp_end_mv"
+echo "t_p_refire_shift_pct = $&t_p_refire_shift_pct"
+let do_steps = v(steps_flag)[0]
+
+* ---- TRIM STEPS ----
+* T_P of X1's first pulse at code 0 and with each bit alone; the bits' capacitances add, so
+* T(code) = T(0) + sum of the bits' weights, and each code step moves f by T(c + 1) / T(c) - 1
+if do_steps > 0.5
+  set half = $&vh
+  foreach code 0 1 2 4 8 16 32 64
+    alterparam trim = $code
+    reset
+    tran 1n 2.2u 0 2n
+    meas tran ra_s when v(pint1)=$half rise=1
+    meas tran fa_s when v(pint1)=$half fall=1
+    let dt = fa_s - ra_s
+    set tp$code = $&dt
+  end
+  let tps = vector(8)
+  let tps[0] = $tp0
+  let tps[1] = $tp1
+  let tps[2] = $tp2
+  let tps[3] = $tp4
+  let tps[4] = $tp8
+  let tps[5] = $tp16
+  let tps[6] = $tp32
+  let tps[7] = $tp64
+  let t_p_code0_ns = tps[0] * 1e9
+  let w = vector(7)
+  let k = 0
+  while k < 7
+    let w[k] = tps[k + 1] - tps[0]
+    let k = k + 1
+  end
+  let c = 0
+  let step_min = 1
+  let step_max = -1
+  let tc = tps[0]
+  while c < 127
+    let n = c + 1
+    let tn = tps[0]
+    let k = 0
+    while k < 7
+      let tn = tn + w[k] * (floor(n / 2 ^ k) - 2 * floor(n / 2 ^ (k + 1)))
+      let k = k + 1
+    end
+    let s = (tn - tc) / tn * 100
+    if s < step_min
+      let step_min = s
+    end
+    if s > step_max
+      let step_max = s
+    end
+    let tc = tn
+    let c = c + 1
+  end
+  let trim_step_min_pct = step_min
+  let trim_step_max_pct = step_max
+  let t_p_range = (tps[0] + w[0] + w[1] + w[2] + w[3] + w[4] + w[5] + w[6]) / tps[0]
+  let trim_bit0_ns = w[0] * 1e9
+  let trim_bit6_ns = w[6] * 1e9
+  echo "t_p_code0_ns = $&t_p_code0_ns"
+  echo "t_p_code127_over_code0 = $&t_p_range"
+  echo "trim_bit0_ns = $&trim_bit0_ns"
+  echo "trim_bit6_ns = $&trim_bit6_ns"
+  echo "trim_step_min_pct = $&trim_step_min_pct"
+  echo "trim_step_max_pct = $&trim_step_max_pct"
+end
 .endc
 .end

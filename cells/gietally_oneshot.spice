@@ -1,10 +1,7 @@
 * gietally_oneshot: the charge packet's timer. TRIG low fires PULSE_INT and PULSE for
 * T_P = C_OS*VCM/I_OS (0.5 uA ramps C_OS to VCM), then holds off t_OFF (~0.38 us) and re-fires
-* while TRIG stays low. Ports: VDD VSS TRIG (low = fire) VCM (0.60 V) IOS ICMP (bias pins, 0.5 uA
-* pulled out of each) PULSE_INT (sink steering, ~5 fF) PULSE (pin driver, up to 15 pF).
-* Budget: T_P 1.00 us +-2% at tt, flat in VDD; comparator error <= 2%; t_OFF 300-450 ns; 2.5 uA
-* of supply (not met: 2.97 uA at tt, oneshot bench, extracted; see the design notes).
-.subckt gietally_oneshot VDD VSS TRIG VCM IOS ICMP PULSE_INT PULSE
+* while TRIG stays low. C_OS = C_BASE + the trim array, set by TRIM6..TRIM0 (code 64 when open).
+.subckt gietally_oneshot VDD VSS TRIG VCM IOS ICMP PULSE_INT PULSE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 *** bias: the two pins, each a diode PMOS; long L for low lambda
 * I_OS diode: 0.5 uA pulled out by the reference sink; its copy sets the ramp. 40/8 (320 um2) in all:
@@ -51,10 +48,167 @@ XMPS ramp ctl rc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMND rc ctl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * reset switch, short and 1 um wide: C_OS to 0.1% in a few ns (spec 200 ns)
 XMNS ramp ctl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* C_OS: T_P = C_OS*VCM/I_OS plus the comparator and logic delay; 19.63 x 19.63 (about 770 fF) sets
-* T_P = 1.00 us in the loop at typical with this leaf extracted (steps, tt: 250.07 kHz at 0.5 uA);
-* the schematic alone runs 1.9% short of the drawn leaf (ramp wiring, comparator lag): 254.8 kHz
-XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=19.63 l=19.63
+* C_BASE, the fixed part of C_OS: one plate, so it spreads with the cap corner as the kit's large MIMs do
+* (-12% / +13%); 17.55 x 17.55 (about 630 fF) puts 500 kHz near code 60 at typical, leaving the upper codes
+* for the fast parts whose small units shrink most
+XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=17.55 l=17.55
+
+*** ---- TRIM ARRAY ----
+* 127 unit MIMs of 1 x 1 um (2.0 / 2.6 / 3.5 fF at cap low / typical / high), bit k = 2^k units on bottom
+* plate bk; each step moves T_P by about one unit over C_OS, 0.3-0.5%
+XCA0_0 ramp b0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA1_0 ramp b1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA1_1 ramp b1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA2_0 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA2_1 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA2_2 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA2_3 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_0 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_1 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_2 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_3 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_4 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_5 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_6 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_7 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_0 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_1 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_2 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_3 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_4 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_5 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_6 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_7 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_8 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_9 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_10 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_11 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_12 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_13 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_14 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_15 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_0 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_1 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_2 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_3 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_4 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_5 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_6 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_7 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_8 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_9 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_10 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_11 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_12 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_13 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_14 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_15 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_16 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_17 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_18 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_19 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_20 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_21 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_22 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_23 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_24 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_25 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_26 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_27 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_28 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_29 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_30 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_31 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_0 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_1 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_2 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_3 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_4 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_5 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_6 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_7 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_8 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_9 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_10 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_11 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_12 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_13 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_14 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_15 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_16 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_17 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_18 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_19 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_20 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_21 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_22 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_23 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_24 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_25 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_26 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_27 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_28 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_29 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_30 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_31 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_32 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_33 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_34 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_35 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_36 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_37 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_38 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_39 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_40 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_41 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_42 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_43 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_44 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_45 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_46 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_47 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_48 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_49 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_50 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_51 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_52 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_53 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_54 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_55 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_56 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_57 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_58 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_59 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_60 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_61 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_62 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_63 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* bit switches, one per bit, minimum width for the least junction on an off bit's floating plate (each carry
+* adds the lower bits' junctions); l = 0.5 cuts the off leakage that would move a floating plate's charge
+* with the packet rate. On: 169 fF of bit 6 at 0.1 uA drops about 2 mV, the same every packet
+XMSW6 b6 TRIM6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSW5 b5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSW4 b4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSW3 b3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSW2 b2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSW1 b1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSW0 b0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+*** ---- TRIM PULLS ----
+* code 64 while the pins are open: current sources of about 26 nA copied from I_CMP, so they stop with the
+* bias and draw nothing once a pin is driven to their own level
+* TRIM6 up: 0.42/4 against the I_CMP diode's two 4/4 (1/19 of 0.5 uA)
+XMPU6 TRIM6 ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the pull-downs' reference: the same copy into an NMOS diode
+XMPDR npd ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNDR npd npd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* TRIM5..TRIM0 down, 1:1 copies of the diode
+XMPD5 TRIM5 npd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD4 TRIM4 npd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD3 TRIM3 npd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD2 TRIM2 npd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD1 TRIM1 npd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD0 TRIM0 npd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** comparator: lvt PMOS pair, ramp against VCM, mirror load, NMOS gain stage
 * tail, two copies of I_CMP (1 uA), four 4/4 fingers as drawn: gm of the pair sets the comparator's lag behind the ramp
