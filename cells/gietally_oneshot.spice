@@ -54,135 +54,137 @@ XMNS ramp ctl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=17.55 l=17.55
 
 *** ---- TRIM ARRAY ----
-* 127 unit MIMs of 1 x 1 um (2.0 / 2.6 / 3.5 fF at cap low / typical / high), bit k = 2^k units on bottom
-* plate bk; each step moves T_P by about one unit over C_OS, 0.3-0.5%
-XCA0_0 ramp b0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA1_0 ramp b1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA1_1 ramp b1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA2_0 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA2_1 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA2_2 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA2_3 ramp b2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA3_0 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA3_1 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA3_2 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA3_3 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA3_4 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA3_5 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA3_6 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA3_7 ramp b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_0 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_1 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_2 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_3 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_4 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_5 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_6 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_7 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_8 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_9 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_10 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_11 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_12 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_13 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_14 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA4_15 ramp b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_0 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_1 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_2 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_3 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_4 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_5 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_6 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_7 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_8 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_9 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_10 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_11 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_12 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_13 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_14 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_15 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_16 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_17 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_18 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_19 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_20 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_21 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_22 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_23 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_24 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_25 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_26 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_27 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_28 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_29 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_30 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA5_31 ramp b5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_0 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_1 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_2 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_3 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_4 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_5 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_6 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_7 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_8 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_9 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_10 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_11 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_12 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_13 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_14 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_15 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_16 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_17 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_18 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_19 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_20 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_21 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_22 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_23 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_24 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_25 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_26 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_27 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_28 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_29 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_30 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_31 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_32 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_33 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_34 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_35 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_36 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_37 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_38 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_39 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_40 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_41 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_42 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_43 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_44 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_45 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_46 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_47 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_48 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_49 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_50 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_51 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_52 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_53 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_54 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_55 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_56 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_57 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_58 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_59 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_60 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_61 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_62 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XCA6_63 ramp b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* 127 unit MIMs of 1 x 1 um (2.0 / 2.6 / 3.5 fF at cap low / typical / high), bit k = 2^k units; each step
+* moves T_P by about one unit over C_OS, 0.2-0.55%. Top plate on the bit's switch (bk), bottom plate on the
+* ramp: an off bit's floating plate then carries only its m4 and the switch's junction (each carry adds the
+* lower bits' share), while the m3 plates' substrate capacitance sits on the ramp, the same at every code
+XCA0_0 b0 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA1_0 b1 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA1_1 b1 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA2_0 b2 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA2_1 b2 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA2_2 b2 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA2_3 b2 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_0 b3 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_1 b3 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_2 b3 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_3 b3 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_4 b3 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_5 b3 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_6 b3 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA3_7 b3 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_0 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_1 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_2 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_3 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_4 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_5 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_6 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_7 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_8 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_9 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_10 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_11 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_12 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_13 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_14 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA4_15 b4 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_0 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_1 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_2 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_3 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_4 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_5 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_6 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_7 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_8 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_9 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_10 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_11 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_12 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_13 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_14 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_15 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_16 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_17 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_18 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_19 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_20 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_21 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_22 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_23 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_24 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_25 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_26 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_27 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_28 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_29 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_30 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA5_31 b5 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_0 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_1 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_2 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_3 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_4 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_5 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_6 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_7 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_8 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_9 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_10 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_11 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_12 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_13 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_14 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_15 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_16 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_17 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_18 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_19 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_20 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_21 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_22 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_23 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_24 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_25 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_26 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_27 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_28 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_29 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_30 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_31 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_32 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_33 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_34 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_35 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_36 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_37 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_38 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_39 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_40 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_41 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_42 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_43 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_44 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_45 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_46 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_47 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_48 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_49 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_50 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_51 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_52 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_53 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_54 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_55 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_56 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_57 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_58 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_59 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_60 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_61 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_62 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCA6_63 b6 ramp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * bit switches, one per bit, minimum width for the least junction on an off bit's floating plate (each carry
 * adds the lower bits' junctions); l = 0.5 cuts the off leakage that would move a floating plate's charge
 * with the packet rate. On: 169 fF of bit 6 at 0.1 uA drops about 2 mV, the same every packet
