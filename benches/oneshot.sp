@@ -34,7 +34,7 @@ RTRIM0 trim0s trim0 1k
 X1 vdd1 0 trig vcm1 ios1 icmp1 pint1 pulse1 trim6 trim5 trim4 trim3 trim2 trim1 trim0 gietally_oneshot
 X2 vdd2 0 trig vcm2 ios2 icmp2 pint2 pulse2 trim6 trim5 trim4 trim3 trim2 trim1 trim0 gietally_oneshot
 * trim_steps = 1: after the main run, T_P at code 0 and at each bit alone (the trim_step rows);
-* 2: also the carries 31/32, 63/64 and 95/96 timed directly, against the sum of the bits
+* 2: also the carries 31/32, 63/64 and 95/96 timed directly, against the sum of the bits (make carries)
 .param trim_steps=0
 VSTEPS steps_flag 0 {trim_steps}
 * PULSE_INT loads: 5 fF plus a minimum inverter input
@@ -102,11 +102,12 @@ echo "idd_ua = $&idd_ua"
 echo "ramp_end_mv = $&ramp_end_mv"
 echo "t_p_refire_shift_pct = $&t_p_refire_shift_pct"
 let do_steps = v(steps_flag)[0]
+set steps = $&do_steps
 
 * ---- TRIM STEPS ----
 * T_P of X1's first pulse at code 0 and with each bit alone; the bits' capacitances add, so
 * T(code) = T(0) + sum of the bits' weights, and each code step moves f by T(c + 1) / T(c) - 1
-if do_steps > 0.5
+if $steps > 0.5
   set half = $&vh
   foreach code 0 1 2 4 8 16 32 64
     alterparam trim = $code
@@ -166,6 +167,38 @@ if do_steps > 0.5
   echo "trim_bit6_ns = $&trim_bit6_ns"
   echo "trim_step_min_pct = $&trim_step_min_pct"
   echo "trim_step_max_pct = $&trim_step_max_pct"
+end
+
+* ---- CARRIES TIMED DIRECTLY ----
+* the major carries against the sum of the bits' weights: the superposition that trim_step rests on
+if $steps > 1.5
+  let sum31 = tps[0] + w[0] + w[1] + w[2] + w[3] + w[4]
+  let sum32 = tps[0] + w[5]
+  let sum63 = sum31 + w[5]
+  let sum64 = tps[0] + w[6]
+  let sum95 = sum31 + w[6]
+  let sum96 = tps[0] + w[5] + w[6]
+  let sum_step_31_pct = (sum32 - sum31) / sum32 * 100
+  let sum_step_63_pct = (sum64 - sum63) / sum64 * 100
+  let sum_step_95_pct = (sum96 - sum95) / sum96 * 100
+  echo "carry_31_32_from_bits_pct = $&sum_step_31_pct"
+  echo "carry_63_64_from_bits_pct = $&sum_step_63_pct"
+  echo "carry_95_96_from_bits_pct = $&sum_step_95_pct"
+  foreach code 31 32 63 64 95 96
+    alterparam trim = $code
+    reset
+    tran 1n 2.2u 0 2n
+    meas tran ra_s when v(pint1)=$half rise=1
+    meas tran fa_s when v(pint1)=$half fall=1
+    let dt = fa_s - ra_s
+    set tc$code = $&dt
+  end
+  let step_31_pct = ($tc32 - $tc31) / $tc32 * 100
+  let step_63_pct = ($tc64 - $tc63) / $tc64 * 100
+  let step_95_pct = ($tc96 - $tc95) / $tc96 * 100
+  echo "carry_31_32_pct = $&step_31_pct"
+  echo "carry_63_64_pct = $&step_63_pct"
+  echo "carry_95_96_pct = $&step_95_pct"
 end
 .endc
 .end
