@@ -694,6 +694,7 @@ def header_lines(env, views):
         f"corner {env.corner}: process {env.process or '?'}, {env.vdd:g} V, {env.temp or '?'} C; {stamp}",
         f"run folder {env.dir.relative_to(ROOT) if env.dir.is_relative_to(ROOT) else env.dir}",
         f"views: {views}",
+        "trim code 64 (the block decks tie TRIM6..TRIM0 at 64, the harness's default)",
         "NAME value (SI units); the names are those of model/gietally_afe.sv",
     ]
 

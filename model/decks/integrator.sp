@@ -44,7 +44,7 @@ XDET VDD 0 DET_IN DET_OUT gietally_detector
 * the reference sink steered to its dump, its bias pins on the idle one-shot
 VPI PULSE_INT 0 0
 XREF VDD 0 IREF IIN VCM PULSE_INT TESTB IOS ICMP IB gietally_refsink
-XOS VDD 0 VDD VCM IOS ICMP OS_PULSE_INT OS_PULSE gietally_oneshot
+XOS VDD 0 VDD VCM IOS ICMP OS_PULSE_INT OS_PULSE VDD 0 0 0 0 0 0 gietally_oneshot
 CDTEST DTEST 0 15p
 .control
 set num_threads=1

@@ -40,7 +40,8 @@ VIIN IIN IINB 0
 VTRIG TRIG 0 pwl(@TRIG_PWL@)
 VTB TESTB 0 {vdd}
 XREF VDD 0 IREF IIN VCM PULSE_INT TESTB IOS ICMP IB gietally_refsink
-XOS VDD 0 TRIG VCM IOS ICMP PULSE_INT PULSE gietally_oneshot
+* TRIM6..TRIM0 tied at code 64, the harness's default: the model's T_P and packet are those of code 64
+XOS VDD 0 TRIG VCM IOS ICMP PULSE_INT PULSE VDD 0 0 0 0 0 0 gietally_oneshot
 XINT VDD 0 VCM VCM INT_FREE IB gietally_integrator
 * PULSE load as the counter presents it (the harness's): a minimum inverter and 10 fF of wire
 XLDN PULSE_Y PULSE 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -81,7 +81,8 @@ of -1: VCM (through V_trip), C_OS, and the mirror ratio I_SINK / I_OS. A 1% high
 C_OS or a 1% larger ratio each lowers f by about 1%; the supply and I_REF cancel. The input current
 returns through VCM's source impedance, so V_trip falls with the input (1 mV at 1 uA through
 1 kOhm, 0.17% of Q): that is the largest term that bends the transfer, and the model carries it.
-The model's parameters at each corner, from the block benches of the model bench:
+The model's parameters at each corner, from the block benches of the model bench, at trim code 64
+(the block decks tie the TRIM pins at 64, the code the whole-circuit benches hold):
 
 {{model_params}}
 
