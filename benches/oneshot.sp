@@ -160,10 +160,20 @@ if $steps > 0.5
   let trim_step_max_pct = step_max
   let t_p_range = (tps[0] + w[0] + w[1] + w[2] + w[3] + w[4] + w[5] + w[6]) / tps[0]
   let trim_bit0_ns = w[0] * 1e9
+  let trim_bit1_ns = w[1] * 1e9
+  let trim_bit2_ns = w[2] * 1e9
+  let trim_bit3_ns = w[3] * 1e9
+  let trim_bit4_ns = w[4] * 1e9
+  let trim_bit5_ns = w[5] * 1e9
   let trim_bit6_ns = w[6] * 1e9
   echo "t_p_code0_ns = $&t_p_code0_ns"
   echo "t_p_code127_over_code0 = $&t_p_range"
   echo "trim_bit0_ns = $&trim_bit0_ns"
+  echo "trim_bit1_ns = $&trim_bit1_ns"
+  echo "trim_bit2_ns = $&trim_bit2_ns"
+  echo "trim_bit3_ns = $&trim_bit3_ns"
+  echo "trim_bit4_ns = $&trim_bit4_ns"
+  echo "trim_bit5_ns = $&trim_bit5_ns"
   echo "trim_bit6_ns = $&trim_bit6_ns"
   echo "trim_step_min_pct = $&trim_step_min_pct"
   echo "trim_step_max_pct = $&trim_step_max_pct"
