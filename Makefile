@@ -7,14 +7,14 @@ CORNER ?= tt
 # the Python that has the klayout module (set on this machine; python3 elsewhere)
 PYTHON_EXE ?= python3
 
-.PHONY: help sim demo test signoff tp overrange r6 crowbar delay table crossings yield gds layout-png flow model model-params datasheet clean
+.PHONY: help sim demo test signoff tp overrange r6 crowbar delay carries table crossings yield gds layout-png flow model model-params datasheet clean
 
 help:
 	@echo "make demo                         the converter at typical: f at 20 nA, 0.5 uA, 1.2 uA"
 	@echo "make test                         the project's own tests (measurement code)"
 	@echo "make sim BENCH=steps CORNER=tt    one bench at one corner"
 	@echo "make signoff                      signoff run, whole"
-	@echo "make tp | overrange | r6 | crowbar | delay   the review runs (doc/design_review.rst)"
+	@echo "make tp | overrange | r6 | crowbar | delay | carries   the review runs (doc/design_review.rst)"
 	@echo "make table                        README's results table from the last signoff run"
 	@echo "make gds                          the drawn leaves, build/gds/CELL.gds (layout/draw_core.py)"
 	@echo "make layout-png                   doc/layout.png, the drawn leaves side by side"
@@ -54,6 +54,11 @@ crowbar: gds
 	for c in tt slow fast; do signoff sim $(CONFIG) detector --corner $$c; done
 delay: gds
 	signoff sim $(CONFIG) detector_delay --corner slow
+
+# R20: the trim's major carries (31/32, 63/64, 95/96) timed directly on the drawn one-shot at tt,
+# against the sum of the bits' weights that the trim_step rows rest on
+carries: gds
+	signoff sim signoff/gietally_oneshot.toml oneshot --corner tt --at trim_steps=2 --out build/carries
 
 # Crossings of process, passives, supply and temperature (signoff/crossings/corners.toml): each
 # leaf's block bench and the steps bench once at each, and the slow corner, crossing (a).

@@ -4,7 +4,8 @@
 A run folder of signoff holds the bench's log: run.log for a deck, post.log for a
 deck's post script, command.log for a command. Each figure is a line `name = number`; a line of that form whose value is not
 a number is garbled and stops the reader, as does a missing folder or a log with no figure.
-Folder names are CORNER, CORNER_sample_N, CORNER_vdd_V, CORNER_temp_T and their combinations.
+Folder names are CORNER, CORNER_sample_N, CORNER_vdd_V, CORNER_temp_T, CORNER_spell_S,
+CORNER_trim_steps_S and their combinations.
 """
 
 import re
@@ -57,12 +58,16 @@ def run_figures(folder):
     return figures
 
 
+PARAMETERS = "vdd|temp|spell|trim_steps"
+
+
 def parse_folder(name):
-    """CORNER[_vdd_V][_temp_T][_sample_N] -> (corner, {vdd, temp}, sample or None)."""
-    m = re.fullmatch(r"([a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*?)((?:_(?:vdd|temp)_[-0-9.]+)*)(?:_sample_(\d+))?", name)
+    """CORNER[_PARAMETER_V ...][_sample_N] -> (corner, {parameter: value}, sample or None); the
+    parameters are those of PARAMETERS."""
+    m = re.fullmatch(rf"([a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*?)((?:_(?:{PARAMETERS})_[-0-9.]+)*)(?:_sample_(\d+))?", name)
     if not m:
         raise FiguresError(f"run folder name not understood: {name}")
-    at = {k: float(v) for k, v in re.findall(r"_(vdd|temp)_([-0-9.]+)", m.group(2))}
+    at = {k: float(v) for k, v in re.findall(rf"_({PARAMETERS})_([-0-9.]+)", m.group(2))}
     return m.group(1), at, int(m.group(3)) if m.group(3) else None
 
 

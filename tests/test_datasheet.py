@@ -31,6 +31,8 @@ class Reader(unittest.TestCase):
         self.assertEqual(parse_folder("fast_vdd_1.62_sample_10"), ("fast", {"vdd": 1.62}, 10))
         self.assertEqual(parse_folder("tt_temp_70"), ("tt", {"temp": 70.0}, None))
         self.assertEqual(parse_folder("ss_rclow"), ("ss_rclow", {}, None))
+        self.assertEqual(parse_folder("ff_lowv_trim_steps_1.0"), ("ff_lowv", {"trim_steps": 1.0}, None))
+        self.assertEqual(parse_folder("slow_spell_3.0_sample_2"), ("slow", {"spell": 3.0}, 2))
         with self.assertRaises(FiguresError):
             parse_folder("Tt sample")
 
