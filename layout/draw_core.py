@@ -696,9 +696,222 @@ def draw_refsink(layout):
     return c
 
 
+# ---- gietally_oneshot's trim array ---------------------------------------------------------------------------
+# C_OS's 127 trim units, top row first: a digit is a unit of that bit (bit k has 2^k), D a spare site drawn as a
+# dummy. Bits 6 and 5 fill whole rows mirrored about the middle row, so that both centroids sit at the block's
+# centre; bit 4 takes the top row, bits 3..0 the bottom one, each bit one run. A ring of dummy units surrounds it.
+TRIM_ARRAY = (
+    "4444444444444444",
+    "6666666666666666",
+    "6666666666666666",
+    "5555555555555555",
+    "5555555555555555",
+    "6666666666666666",
+    "6666666666666666",
+    "02222D1133333333",
+)
+TRIM_EXIT = {"0": 0, "2": 4, "1": 8, "3": 12}   # the bottom row's runs leave down the gap left of this site
+TRIM_SIDE = (-1, 1, -1, 1, -1, 1, -1, -1)       # each row's lane, bottom row first: below (-1) or above (+1)
+TRIM_PITCH = 1840        # capm.2a's 0.84 between units leaves room for two m4 lanes between pad rows
+TRIM_LANE = 615          # a lane's centre from its row's pads: 0.3 um clear of both pad rows (m4.2)
+TRIM_MARGIN = 430        # plate past a dummy: capm.5, a via3 and its m3 enclosure
+PULL_DX = 6200           # a switch's drain to its pull-down's diffusion: the pull's drain next to the switch's head
+
+
+def draw_trim(c, right, bottom, rail_y0):
+    """The trim array, its bit switches and the TRIM pulls, drawn left of x = right (the plate's right edge),
+    between the VSS rail (top at y = bottom) and the VDD rail (bottom at rail_y0).
+
+    One m3 plate, the ramp, carries every unit and dummy. Each unit's top plate is a via3 pad with a stub to its
+    row's m4 lane; a lane holds only its row's bit, so every unit carries the same m4 and each bit has one exit,
+    off the plate to a via stack on its switch's drain. Bits 6, 5 and 4 leave on the left to a column of
+    switches (bit 6's two row pairs are joined on the right by a spine in the ring's gap); the bottom row's runs
+    each leave downwards through the ring to a switch under the array. Dummies tie their top plate to the plate
+    outwards; the right column's pads join the ramp's m4 strap. Over the plate runs nothing but the array's own
+    nets; at each switch the source strip (VSS) lies between its TRIM head and its bk drain, and the TRIM lines
+    leave away from the array (TRIM3..0 down across the VSS rail, TRIM6..4 left). The pulls sit next to their
+    switches; XMPU6 and the npd reference (XMPDR, XMNDR) at the top left under the VDD rail. Returns a dict of
+    the points the one-shot joins: x_ramp (the ramp strap), left (the cell's new left edge), x_v (VSS column),
+    x_pf (the pull-ups' left edge) and icmp (the pull-ups' gate line, x and top)."""
+    P, M = TRIM_PITCH, TRIM_MARGIN
+    rows = TRIM_ARRAY[::-1]                                  # bottom row first
+    NC, NR = len(rows[0]), len(rows)
+    assert all(len(r) == NC for r in rows) and len(TRIM_SIDE) == NR
+    assert all(sum(r.count(str(k)) for r in rows) == 2 ** k for k in range(7)), "bit k has 2^k units"
+    for k in "65":                                           # common centroid: the bit's mean site is the centre
+        sites = [(i, j) for j, r in enumerate(rows) for i, ch in enumerate(r) if ch == k]
+        assert 2 * sum(i for i, _ in sites) == (NC - 1) * len(sites), f"bit {k}: x centroid"
+        assert 2 * sum(j for _, j in sites) == (NR - 1) * len(sites), f"bit {k}: y centroid"
+    AX = right - M - 500 - NC * P                            # centre of site (0, 0)
+    PX0 = AX - P - 500 - M                                   # the plate's left edge
+    y_d = bottom + 740                                       # bottom switch row: diffusion, gate bar under it
+    y_stack = y_d + 210                                      # bk stacks at the drains' middle
+    DROP = 1200 + 365                                        # capm.2b_a: an exit's m3 pad 1.2 um off the plate
+    PY0 = y_stack + DROP                                     # the plate's bottom edge
+    AY = PY0 + M + 500 + P
+    PY1 = AY + NR * P + 500 + M
+    cx = lambda i: AX + i * P
+    cy = lambda j: AY + j * P
+
+    def m4(x0, y0, x1, y1):
+        box(c, "m4", x0, y0, x1, y1)
+
+    def v3(x, y):
+        box(c, "via3", x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)
+
+    def site(i, j):                                          # capm, its via3 and pad
+        box(c, "capm", cx(i) - 500, cy(j) - 500, cx(i) + 500, cy(j) + 500)
+        v3(cx(i), cy(j))
+        m4(cx(i) - 165, cy(j) - 165, cx(i) + 165, cy(j) + 165)
+
+    def dummy(i, j, dx, dy):                                 # top plate to the plate, via3 0.14 off its capm
+        site(i, j)
+        d = 500 + 140 + VIA3 // 2
+        x, y = cx(i) + dx * d, cy(j) + dy * d
+        v3(x, y)
+        e = VIA3 // 2 + M4_VIA3
+        m4(min(cx(i) - 165, x - e), min(cy(j) - 165, y - e), max(cx(i) + 165, x + e), max(cy(j) + 165, y + e))
+        return x
+
+    box(c, "m3", PX0, PY0, right, PY1)                       # the plate: the ramp
+    for j in range(-1, NR + 1):                              # the ring, its ties outwards
+        dummy(-1, j, -1, 0)
+        x_ramp = dummy(NC, j, 1, 0)
+    for i in range(NC):
+        dummy(i, -1, 0, -1), dummy(i, NR, 0, 1)
+    m4(x_ramp - 165, cy(-1) - 165, x_ramp + 165, cy(NR) + 165)   # the ramp's strap over the right margin
+
+    # units: pad and stub to the row's lane; runs (bit, row, first site, last site)
+    lane_y = lambda j: cy(j) + TRIM_SIDE[j] * TRIM_LANE
+    lane = lambda j, x0, x1: m4(x0, lane_y(j) - 150, x1, lane_y(j) + 150)
+    runs = []
+    for j, r in enumerate(rows):
+        for i, ch in enumerate(r):
+            if ch == "D":
+                dummy(i, j, 0, -TRIM_SIDE[j])                # the spare, tied on the side away from its lane
+                continue
+            site(i, j)
+            m4(cx(i) - 165, min(cy(j) - 165, lane_y(j) - 150), cx(i) + 165, max(cy(j) + 165, lane_y(j) + 150))
+            if runs and runs[-1][:2] == (ch, j) and runs[-1][3] == i - 1:
+                runs[-1] = (ch, j, runs[-1][2], i)
+            else:
+                runs.append((ch, j, i, i))
+    assert [(b, j) for b, j, i0, i1 in runs if j] == [(rows[j][0], j) for j in range(1, NR)], "rows 1 up: one bit a row"
+    assert "".join(rows[j][0] for j in range(1, NR)) == "6655664", "the routing below follows this row order"
+    assert all(TRIM_SIDE[j] == 1 and TRIM_SIDE[j + 1] == -1 for j in (1, 3, 5)), "row pairs face in one gap"
+
+    # lanes of rows 1 up: bits 6 and 5 pair-joined at the left (one exit each), bit 6's pairs by the spine
+    x_lj, x_sp = cx(0) - P // 2, cx(NC) - P // 2             # the gaps beside the ring's columns
+    x_stack = PX0 - DROP + 365 - 165                         # left switches' drains: their m3 pads 1.2 um off
+    exits = {}
+    for j in range(1, NR):
+        b = rows[j][0]
+        x0 = x_lj - 150 if j <= 4 else (x_stack if j == NR - 1 else cx(0) - 165)
+        lane(j, x0, x_sp + 150 if b == "6" else cx(NC - 1) + 165)
+    for j in (1, 3):
+        yc = (lane_y(j) + lane_y(j + 1)) // 2
+        m4(x_lj - 150, lane_y(j) - 150, x_lj + 150, lane_y(j + 1) + 150)
+        m4(x_stack, yc - 150, x_lj, yc + 150)
+        exits[rows[j][0]] = (x_stack, yc)
+    exits["4"] = (x_stack, lane_y(NR - 1))
+    m4(x_sp - 150, lane_y(1) - 150, x_sp + 150, lane_y(6) + 150)    # bit 6's spine
+    for b, j, i0, i1 in runs:                                # the bottom row: each run down a gap of the ring
+        if j:
+            continue
+        g = TRIM_EXIT[b]
+        assert i0 <= g <= i1 + 1, f"bit {b} leaves beside its own run"
+        xe = cx(g) - P // 2
+        lane(0, min(xe - 150, cx(i0) - 165), max(xe + 150, cx(i1) + 165))
+        m4(xe - 150, y_stack, xe + 150, lane_y(0))
+        exits[b] = (xe, y_stack)
+    assert sorted(exits) == list("0123456")
+
+    # ---- bit switches (0.42/0.5) and pull-downs (0.42/4): pull | switch head, source, drain on the exit ----
+    def pair(b, y0, pull=True):
+        xe, ye = exits[b]
+        via(c, xe, ye, "m1", "m4")
+        sw = mos(c, "n", xe - SD - nm(0.5) - SD // 2, y0, 0.42, 0.5, head="left", bar="bottom")
+        xp = xe - PULL_DX
+        pd = mos(c, "n", xp, y0, 0.42, 4.0, head="left", bar="bottom") if pull else None
+        hx, hy = sw.heads["left"]
+        xd = xp + nm(4.0) + SD + SD // 2                     # the pull's drain strip, or where it would be
+        box(c, "m1", xd - WIRE // 2, hy - WIRE // 2, hx + WIRE // 2, hy + WIRE // 2)   # TRIM: pull to gate
+        return sw, pd, xd, hy
+
+    y_npd = bottom // 2                                      # npd under the bottom row, m2 over the rail
+    x_np = exits["6"][0] - PULL_DX - HEAD_OFF - LICON // 2   # npd's m3 line through the left pulls' heads
+    x_t6 = x_np - 1100                                       # TRIM6, down from its pull-up (m3 pads are 0.73 wide)
+    x_v = x_t6 - 900                                         # VSS column (p-tap)
+    left = x_v - IMP_ENC
+    heads = []
+    for b in "0123":                                         # sources onto the rail, TRIM3..0 down in m3
+        sw, pd, xd, hy = pair(b, y_d)
+        for d in (sw, pd):
+            box(c, "m1", d.sd[0] - WIRE // 2, bottom - 100, d.sd[0] + WIRE // 2, d.y1)
+        box(c, "m1", xd - WIRE // 2, hy, xd + WIRE // 2, pd.y1)
+        hx = sw.heads["left"][0]
+        via(c, hx, hy, "m1", "m3")
+        box(c, "m3", hx - 150, 0, hx + 150, hy)
+        label(c, "m3", f"TRIM{b}", hx, 150)
+        px, py = pd.heads["left"]
+        via(c, px, py, "m1", "m2")
+        box(c, "m2", px - WIRE // 2, y_npd, px + WIRE // 2, py)
+        heads.append(px)
+    box(c, "m2", x_np - WIRE // 2, y_npd - WIRE // 2, max(heads) + WIRE // 2, y_npd + WIRE // 2)
+    box(c, "m2", x_np - WIRE // 2, y_npd, x_np + WIRE // 2, 700)
+    via(c, x_np, 700, "m2", "m3")
+    for b in "654":                                          # sources to the VSS column in m2, TRIM out left in m2
+        xe, ye = exits[b]
+        sw, pd, xd, hy = pair(b, ye - 210, pull=(b != "6"))
+        box(c, "m1", xd - WIRE // 2, hy, xd + WIRE // 2, ye + 730)
+        via(c, xd, ye + 600, "m1", "m2")
+        box(c, "m2", left, ye + 600 - WIRE // 2, xd, ye + 600 + WIRE // 2)
+        label(c, "m2", f"TRIM{b}", left + 100, ye + 600)
+        for x in [sw.sd[0], x_v + TAP // 2] + ([pd.sd[0]] if pd else []):
+            via(c, x, ye, "m1", "m2")
+        box(c, "m2", x_v + TAP // 2, ye - WIRE // 2, sw.sd[0], ye + WIRE // 2)
+        if pd:
+            assert pd.heads["left"][0] == x_np
+            via(c, x_np, pd.heads["left"][1], "m1", "m3")
+        else:
+            via(c, x_t6, ye + 600, "m2", "m3")
+            y_t6 = ye + 600
+
+    # ---- top left: XMPU6 over XMPDR (0.42/4, gates ICMP, heads right) in the rail's n-well, XMNDR under them ----
+    xp = exits["6"][0] - PULL_DX
+    pu = mos(c, "p", xp, rail_y0 - 800, 0.42, 4.0, head="right", bar="bottom")     # XMPU6: TRIM6 | VDD
+    pr = mos(c, "p", xp, rail_y0 - 2050, 0.42, 4.0, head="right", bar="bottom")    # XMPDR: npd | VDD
+    nr = mos(c, "n", xp, rail_y0 - 3300, 0.42, 4.0, head="left", bar="bottom")     # XMNDR: npd | VSS, diode
+    box(c, "nwell", xp - NW_DIFF - 20, pr.y0 - NW_DIFF - 20, xp + nm(4.0) + 2 * SD + NW_DIFF + 20, rail_y0)
+    box(c, "m1", pr.sd[1] - WIRE // 2, pr.y0, pr.sd[1] + WIRE // 2, rail_y0 + TAP)  # VDD up to the rail
+    hx, hy = nr.heads["left"]
+    assert hx == x_np
+    box(c, "m1", hx - WIRE // 2, hy - WIRE // 2, nr.sd[0] + WIRE // 2, hy + WIRE // 2)
+    box(c, "m1", nr.sd[0] - WIRE // 2, hy - WIRE // 2, nr.sd[0] + WIRE // 2, pr.y1)  # npd: diode, up to XMPDR
+    via(c, x_np, hy, "m1", "m3")
+    box(c, "m3", x_np - 150, 700, x_np + 150, hy)           # npd down to the pulls
+    ys = nr.y0 + 210                                         # XMNDR's source to the VSS column
+    via(c, nr.sd[1], ys, "m1", "m2"), via(c, x_v + TAP // 2, ys, "m1", "m2")
+    box(c, "m2", x_v + TAP // 2, ys - WIRE // 2, nr.sd[1], ys + WIRE // 2)
+    tap(c, "p", x_v, bottom + 300, x_v + TAP, ys - 300)
+    box(c, "m1", x_v, 0, x_v + TAP, ys + 200)
+    yt = pu.y0 + 210                                         # TRIM6: XMPU6's drain, left, down to its line
+    via(c, pu.sd[0], yt, "m1", "m2"), via(c, x_t6, yt, "m2", "m3")
+    box(c, "m2", x_t6, yt - WIRE // 2, pu.sd[0], yt + WIRE // 2)
+    box(c, "m3", x_t6 - 150, y_t6, x_t6 + 150, yt)
+    ix = pu.heads["right"][0]
+    assert ix == pr.heads["right"][0] and ix + 165 + 1200 <= PX0, "the ICMP stacks 1.2 um off the plate"
+    via(c, ix, pu.heads["right"][1], "m1", "m3"), via(c, ix, pr.heads["right"][1], "m1", "m3")
+    y_icmp = rail_y0 - 400
+    box(c, "m3", ix - 150, pr.heads["right"][1], ix + 150, y_icmp + 150)
+    return dict(x_ramp=x_ramp, left=left, x_v=x_v, x_pf=xp, icmp=(ix, y_icmp))
+
+
 # ---- gietally_oneshot ---------------------------------------------------------------------------------------
 def draw_oneshot(layout):
-    """The one-shot. C_OS on the left, full height, its top plate's tab landing on the ramp node. Right of it, in
+    """The one-shot. At the far left the trim array, its switches and pulls (draw_trim), its plate (the ramp)
+    joined to C_OS's tab by an m4 line over C_OS. C_OS next, full height, its top plate's tab landing on the ramp
+    node. Right of it, in
     one n-well under two VDD rails, a band of bias rows: the I_CMP block (diode XMCD1-2 and tail XMT1-4, 4/4
     fingers, T T C over C T T) and the I_OS mirror (diode XMOD1-8 and ramp copy XMPR1-8, 5/8 fingers) as a
     cross-coupled quad, each row one diffusion dummy | four A | head | four B | dummy, the second row B | A, the
@@ -709,10 +922,9 @@ def draw_oneshot(layout):
     PULSE_INT chain) and the PULSE driver at the far end. Bias lanes: I_OS and the ramp copy's drain (rs) in m2
     above the top rail, I_CMP in m3 in the band's middle; no wire but a device's own crosses a mirror gate."""
     c = layout.create_cell("gietally_oneshot")
-    # C_OS, the packet's capacitor: one pair of numbers (um), as XCOS in the schematic. T_P = C_OS * VCM / I_OS
-    # plus the comparator and logic delay; 19.63 x 19.63 (about 770 fF) sets T_P = 1.00 us in the loop at tt with
-    # this leaf extracted. Its right and lower edges stay in place, so a smaller C_OS shrinks towards the ramp's tab.
-    COS_W = COS_L = 19.63
+    # C_BASE, C_OS's fixed part: one pair of numbers (um), as XCOS in the schematic; the trim array adds code x one
+    # unit. Its right and lower edges stay in place, so a smaller C_BASE shrinks towards the ramp's tab.
+    COS_W = COS_L = 17.55
     COFF_W = COFF_L = 7.165   # C_OFF, the off-timer's, as XCOFF in the schematic (about 105 fF)
     G = 350                   # between device footprints (poly.2, m1.2, difftap.3 with margin)
 
@@ -794,6 +1006,7 @@ def draw_oneshot(layout):
     XC1, YC0 = 20150, 1125
     cos_top, cos_bot = mim_cap_strap(c, XC1 - nm(COS_W), YC0, COS_W, COS_L, "right", RAMPT, 4)  # strap at the tab
     plate_to_vss(cos_bot)
+    trim = draw_trim(c, XC1 - 19000, tap_y1, tr_y0)              # the array's plate 1.45 um off C_BASE at 17.55
 
     # ---- ramp switches: XMPS over XMNS (ramp strips in line), XMND sharing XMNS's head, XMPC (lvt) over XMND ----
     xr = 21800                     # the ramp strip's m3 island keeps capm.11's 1.34 um from C_OS
@@ -810,7 +1023,7 @@ def draw_oneshot(layout):
     hl("m1", PB + 720, mps.sd[1], mpc.sd[0])
     ramp_x = mns.sd[0]
     stack = via(c, ramp_x, RAMPT, "m1", "m4")                  # C_OS's top plate lands on the ramp strip
-    hl("m4", RAMPT, cos_top[0], stack[2], 300)
+    hl("m4", RAMPT, trim["x_ramp"], stack[2], 300)            # the trim array's plate, over C_OS (VSS under it)
     v1(mns.heads["right"][0], CTL)
 
     # ---- input pair, lvt: B A | A B, the ramp's head shared in the middle, VCM's at the ends ----
@@ -1008,6 +1221,10 @@ def draw_oneshot(layout):
     via(c, it.sd[3], U1 + 2000, "m1", "m3"), vl("m3", it.sd[3], MB, U1 + 2000, 300)
     x_drop = u2[0].sd[1] - 800
     hl("m3", MB, ib.sd[0], x_drop, 300)
+    # and left to the trim pull-ups: up the band's empty left end, over the top of C_OS and of the array
+    ix, iy = trim["icmp"]
+    x_up = xr
+    hl("m3", MB, x_up, ib.sd[0], 300), vl("m3", x_up, MB, iy + 150, 300), hl("m3", iy, ix, x_up, 300)
     assert u2[0].x0 < mcl.heads["left"][0] < x_drop
     hx, hy = mcl.heads["left"]                                  # XMCL's head sits on ctl's track: lift the stack
     vl("m1", hx, hy, PBC + 660), vl("m3", hx, PBC + 500, MB, 300)
@@ -1019,10 +1236,11 @@ def draw_oneshot(layout):
 
     # ---- rails, wells ----
     x1 = max(band_x1, strip_x1) + 500
-    tap(c, "p", 0, tap_y0, x1, tap_y1)
+    tap(c, "p", trim["x_v"], tap_y0, x1, tap_y1)
     nw0 = xr - 400
     tap(c, "n", nw0, mr_y0, x1, mr_y1)
-    tap(c, "n", nw0, tr_y0, x1, tr_y1)
+    tap(c, "n", trim["x_pf"], tr_y0, x1, tr_y1)                  # the top rail on to the trim pull-ups
+    box(c, "nwell", trim["x_pf"] - NW_DIFF - 20, tr_y0 - 300, nw0, tr_y1 + NW_DIFF + 20)   # nwell.1 over the rail
     box(c, "nwell", nw0 - NW_DIFF - 20, PB - 600, x1 + NW_DIFF + 20, tr_y1 + NW_DIFF + 20)
 
     # ---- ports, each on its metal ----
@@ -1036,6 +1254,7 @@ def draw_oneshot(layout):
     label(c, "m1", "PULSE", (po3n.sd[1] + po3n.sd[3]) // 2, Y_MID)
 
     finish(c)
+    c.transform(db.Trans(-trim["left"], 0))                       # the cell's left edge to x = 0
     return c
 
 
