@@ -698,8 +698,8 @@ def draw_refsink(layout):
 
 # ---- gietally_oneshot's trim array ---------------------------------------------------------------------------
 # C_OS's 127 trim units, top row first: a digit is a unit of that bit (bit k has 2^k), D a spare site drawn as a
-# dummy. Bits 6 and 5 fill whole rows mirrored about the middle row, so that both centroids sit at the block's
-# centre; bit 4 takes the top row, bits 3..0 the bottom one, each bit one run. A ring of dummy units surrounds it.
+# dummy. Bits 6 and 5 fill whole rows mirrored about the middle, so both centroids sit at the block's centre;
+# bit 4 takes the top row, bits 3..0 the bottom one, each bit one run. A ring of dummy units surrounds the block.
 TRIM_ARRAY = (
     "4444444444444444",
     "6666666666666666",
@@ -711,10 +711,15 @@ TRIM_ARRAY = (
     "02222D1133333333",
 )
 TRIM_EXIT = {"0": 0, "2": 4, "1": 8, "3": 12}   # the bottom row's runs leave down the gap left of this site
-TRIM_SIDE = (-1, 1, -1, 1, -1, 1, -1, -1)       # each row's lane, bottom row first: below (-1) or above (+1)
+# Every fF on a bk node that is not in proportion to its units moves the carries (step 2^k - 1 to 2^k): a wire
+# over the plate adds to its bit's weight, one to VSS (and the switch's junction) takes from it. Bits 0..3 carry
+# a dead-end m4 over the plate (nm, set on the extracted leaf) so that no carry exceeds the unit step by much.
+TRIM_BALANCE = {"0": 2300, "1": 650, "2": 1500, "3": 1250}
+TRIM_SIDE = (-1, 1, -1, 1, -1, 1, -1, 1)        # each row's lane, bottom row first: below (-1) or above (+1); the
+                                                # top row's faces the ring, not bit 6's lane (1.3 fF at 1.5 um)
 TRIM_PITCH = 1840        # capm.2a's 0.84 between units leaves room for two m4 lanes between pad rows
 TRIM_LANE = 615          # a lane's centre from its row's pads: 0.3 um clear of both pad rows (m4.2)
-TRIM_MARGIN = 430        # plate past a dummy: capm.5, a via3 and its m3 enclosure
+TRIM_MARGIN = 430        # plate past a dummy's capm: capm.5, the dummy's via3 and its m3 enclosure
 PULL_DX = 6200           # a switch's drain to its pull-down's diffusion: the pull's drain next to the switch's head
 
 
@@ -723,16 +728,16 @@ def draw_trim(c, right, bottom, rail_y0):
     between the VSS rail (top at y = bottom) and the VDD rail (bottom at rail_y0).
 
     One m3 plate, the ramp, carries every unit and dummy. Each unit's top plate is a via3 pad with a stub to its
-    row's m4 lane; a lane holds only its row's bit, so every unit carries the same m4 and each bit has one exit,
-    off the plate to a via stack on its switch's drain. Bits 6, 5 and 4 leave on the left to a column of
-    switches (bit 6's two row pairs are joined on the right by a spine in the ring's gap); the bottom row's runs
-    each leave downwards through the ring to a switch under the array. Dummies tie their top plate to the plate
-    outwards; the right column's pads join the ramp's m4 strap. Over the plate runs nothing but the array's own
-    nets; at each switch the source strip (VSS) lies between its TRIM head and its bk drain, and the TRIM lines
-    leave away from the array (TRIM3..0 down across the VSS rail, TRIM6..4 left). The pulls sit next to their
-    switches; XMPU6 and the npd reference (XMPDR, XMNDR) at the top left under the VDD rail. Returns a dict of
-    the points the one-shot joins: x_ramp (the ramp strap), left (the cell's new left edge), x_v (VSS column),
-    x_pf (the pull-ups' left edge) and icmp (the pull-ups' gate line, x and top)."""
+    row's m4 lane, which holds only that row's bit: every unit carries the same m4, and each bit leaves the plate
+    once, to a via stack on its switch's drain. Bits 6, 5 and 4 leave on the left to a column of switches (bit
+    6's two row pairs joined on the right by a spine in the ring's gap); the bottom row's runs leave downwards
+    through the ring to switches under the array. Dummies tie their top plate to the plate outwards; the right
+    column's ties form the ramp's strap. Nothing but the array's own nets runs over the plate; at each switch the
+    source strip (VSS) lies between the TRIM head and the bk drain, and the TRIM lines leave away from the array
+    (TRIM3..0 down across the VSS rail, TRIM6..4 to the left edge). Each pull-down sits beside its switch;
+    XMPU6 and the npd reference (XMPDR, XMNDR) at the top left, under the VDD rail. Returns the points the
+    one-shot joins: x_ramp (the ramp strap), left (the cell's left edge), x_v (the VSS column), x_pf (the
+    pull-ups' left edge) and icmp (the top of their gate line)."""
     P, M = TRIM_PITCH, TRIM_MARGIN
     rows = TRIM_ARRAY[::-1]                                  # bottom row first
     NC, NR = len(rows[0]), len(rows)
@@ -746,7 +751,7 @@ def draw_trim(c, right, bottom, rail_y0):
     PX0 = AX - P - 500 - M                                   # the plate's left edge
     y_d = bottom + 740                                       # bottom switch row: diffusion, gate bar under it
     y_stack = y_d + 210                                      # bk stacks at the drains' middle
-    DROP = 1200 + 365                                        # capm.2b_a: an exit's m3 pad 1.2 um off the plate
+    DROP = 1200 + 365                                        # a stack's m3 pad (0.73 x 0.33) off the plate
     PY0 = y_stack + DROP                                     # the plate's bottom edge
     AY = PY0 + M + 500 + P
     PY1 = AY + NR * P + 500 + M
@@ -802,18 +807,22 @@ def draw_trim(c, right, bottom, rail_y0):
 
     # lanes of rows 1 up: bits 6 and 5 pair-joined at the left (one exit each), bit 6's pairs by the spine
     x_lj, x_sp = cx(0) - P // 2, cx(NC) - P // 2             # the gaps beside the ring's columns
-    x_stack = PX0 - DROP + 365 - 165                         # left switches' drains: their m3 pads 1.2 um off
+    x_stack = PX0 - DROP + 365 - 165                         # left switches' drains: m3 pads 1.43 um off the
+                                                             # ring's capm (Magic's capm.11 1.34, capm.2b_a 1.2 + 0.14)
     exits = {}
     for j in range(1, NR):
         b = rows[j][0]
-        x0 = x_lj - 150 if j <= 4 else (x_stack if j == NR - 1 else cx(0) - 165)
+        x0 = x_lj - 150 if j <= 4 else (PX0 - 600 if j == NR - 1 else cx(0) - 165)
         lane(j, x0, x_sp + 150 if b == "6" else cx(NC - 1) + 165)
     for j in (1, 3):
         yc = (lane_y(j) + lane_y(j + 1)) // 2
         m4(x_lj - 150, lane_y(j) - 150, x_lj + 150, lane_y(j + 1) + 150)
         m4(x_stack, yc - 150, x_lj, yc + 150)
         exits[rows[j][0]] = (x_stack, yc)
-    exits["4"] = (x_stack, lane_y(NR - 1))
+    y4 = cy(NR - 1) - TRIM_LANE                              # bit 4 leaves over the top row's gap, its switch
+    m4(PX0 - 600, min(y4, lane_y(NR - 1)) - 150, PX0 - 300, max(y4, lane_y(NR - 1)) + 150)   # a row lower
+    m4(x_stack, y4 - 150, PX0 - 300, y4 + 150)
+    exits["4"] = (x_stack, y4)
     m4(x_sp - 150, lane_y(1) - 150, x_sp + 150, lane_y(6) + 150)    # bit 6's spine
     for b, j, i0, i1 in runs:                                # the bottom row: each run down a gap of the ring
         if j:
@@ -823,6 +832,8 @@ def draw_trim(c, right, bottom, rail_y0):
         xe = cx(g) - P // 2
         lane(0, min(xe - 150, cx(i0) - 165), max(xe + 150, cx(i1) + 165))
         m4(xe - 150, y_stack, xe + 150, lane_y(0))
+        yb = cy(-1) + P - TRIM_LANE - 600                    # the gap's free lane, under the run's
+        m4(xe - 150, yb - 150, xe + 150 + TRIM_BALANCE[b], yb + 150)
         exits[b] = (xe, y_stack)
     assert sorted(exits) == list("0123456")
 
@@ -838,28 +849,26 @@ def draw_trim(c, right, bottom, rail_y0):
         box(c, "m1", xd - WIRE // 2, hy - WIRE // 2, hx + WIRE // 2, hy + WIRE // 2)   # TRIM: pull to gate
         return sw, pd, xd, hy
 
-    y_npd = bottom // 2                                      # npd under the bottom row, m2 over the rail
+    y_npd = bottom // 2                                      # npd under the bottom row, m3 over the rail
     x_np = exits["6"][0] - PULL_DX - HEAD_OFF - LICON // 2   # npd's m3 line through the left pulls' heads
     x_t6 = x_np - 1100                                       # TRIM6, down from its pull-up (m3 pads are 0.73 wide)
     x_v = x_t6 - 900                                         # VSS column (p-tap)
     left = x_v - IMP_ENC
     heads = []
-    for b in "0123":                                         # sources onto the rail, TRIM3..0 down in m3
+    for b in "0123":                                         # sources onto the rail, TRIM3..0 down in m2
         sw, pd, xd, hy = pair(b, y_d)
         for d in (sw, pd):
             box(c, "m1", d.sd[0] - WIRE // 2, bottom - 100, d.sd[0] + WIRE // 2, d.y1)
         box(c, "m1", xd - WIRE // 2, hy, xd + WIRE // 2, pd.y1)
         hx = sw.heads["left"][0]
-        via(c, hx, hy, "m1", "m3")
-        box(c, "m3", hx - 150, 0, hx + 150, hy)
-        label(c, "m3", f"TRIM{b}", hx, 150)
+        via(c, hx, hy, "m1", "m2")
+        box(c, "m2", hx - WIRE // 2, 0, hx + WIRE // 2, hy)
+        label(c, "m2", f"TRIM{b}", hx, 150)
         px, py = pd.heads["left"]
-        via(c, px, py, "m1", "m2")
+        via(c, px, py, "m1", "m2"), via(c, px, y_npd, "m2", "m3")     # m3 pads clear of the bk stacks
         box(c, "m2", px - WIRE // 2, y_npd, px + WIRE // 2, py)
         heads.append(px)
-    box(c, "m2", x_np - WIRE // 2, y_npd - WIRE // 2, max(heads) + WIRE // 2, y_npd + WIRE // 2)
-    box(c, "m2", x_np - WIRE // 2, y_npd, x_np + WIRE // 2, 700)
-    via(c, x_np, 700, "m2", "m3")
+    box(c, "m3", x_np - 150, y_npd - 150, max(heads) + 150, y_npd + 150)
     for b in "654":                                          # sources to the VSS column in m2, TRIM out left in m2
         xe, ye = exits[b]
         sw, pd, xd, hy = pair(b, ye - 210, pull=(b != "6"))
@@ -889,7 +898,7 @@ def draw_trim(c, right, bottom, rail_y0):
     box(c, "m1", hx - WIRE // 2, hy - WIRE // 2, nr.sd[0] + WIRE // 2, hy + WIRE // 2)
     box(c, "m1", nr.sd[0] - WIRE // 2, hy - WIRE // 2, nr.sd[0] + WIRE // 2, pr.y1)  # npd: diode, up to XMPDR
     via(c, x_np, hy, "m1", "m3")
-    box(c, "m3", x_np - 150, 700, x_np + 150, hy)           # npd down to the pulls
+    box(c, "m3", x_np - 150, y_npd, x_np + 150, hy)         # npd down to the pulls
     ys = nr.y0 + 210                                         # XMNDR's source to the VSS column
     via(c, nr.sd[1], ys, "m1", "m2"), via(c, x_v + TAP // 2, ys, "m1", "m2")
     box(c, "m2", x_v + TAP // 2, ys - WIRE // 2, nr.sd[1], ys + WIRE // 2)
@@ -902,16 +911,17 @@ def draw_trim(c, right, bottom, rail_y0):
     ix = pu.heads["right"][0]
     assert ix == pr.heads["right"][0] and ix + 165 + 1200 <= PX0, "the ICMP stacks 1.2 um off the plate"
     via(c, ix, pu.heads["right"][1], "m1", "m3"), via(c, ix, pr.heads["right"][1], "m1", "m3")
-    y_icmp = rail_y0 - 400
-    box(c, "m3", ix - 150, pr.heads["right"][1], ix + 150, y_icmp + 150)
+    y_icmp = rail_y0 + 560                                  # ICMP in m2 over the VDD rail, 2.7 um off the plate
+    box(c, "m3", ix - 150, pr.heads["right"][1], ix + 150, y_icmp)
+    via(c, ix, y_icmp, "m2", "m3")
     return dict(x_ramp=x_ramp, left=left, x_v=x_v, x_pf=xp, icmp=(ix, y_icmp))
 
 
 # ---- gietally_oneshot ---------------------------------------------------------------------------------------
 def draw_oneshot(layout):
     """The one-shot. At the far left the trim array, its switches and pulls (draw_trim), its plate (the ramp)
-    joined to C_OS's tab by an m4 line over C_OS. C_OS next, full height, its top plate's tab landing on the ramp
-    node. Right of it, in
+    strapped to C_OS's top plate at C_OS's left edge. C_OS next, full height, its top plate's tab landing on the
+    ramp node. Right of it, in
     one n-well under two VDD rails, a band of bias rows: the I_CMP block (diode XMCD1-2 and tail XMT1-4, 4/4
     fingers, T T C over C T T) and the I_OS mirror (diode XMOD1-8 and ramp copy XMPR1-8, 5/8 fingers) as a
     cross-coupled quad, each row one diffusion dummy | four A | head | four B | dummy, the second row B | A, the
@@ -1023,7 +1033,15 @@ def draw_oneshot(layout):
     hl("m1", PB + 720, mps.sd[1], mpc.sd[0])
     ramp_x = mns.sd[0]
     stack = via(c, ramp_x, RAMPT, "m1", "m4")                  # C_OS's top plate lands on the ramp strip
-    hl("m4", RAMPT, trim["x_ramp"], stack[2], 300)            # the trim array's plate, over C_OS (VSS under it)
+    hl("m4", RAMPT, cos_top[0], stack[2], 300)
+    # the trim array's plate joins C_OS's top plate at its left edge, a strap like the tab's: an m4 line over
+    # C_OS would add 3 fF of ramp to VSS (its bottom plate)
+    xl, e = XC1 - nm(COS_W), 2 * CAPM_VIA3 + VIA3
+    half = (4 * VIA3 + 3 * VIA3_SP) // 2 + CAPM_VIA3
+    cut_array(c, "via3", xl, RAMPT - half, xl + e, RAMPT + half, VIA3, VIA3_SP, CAPM_VIA3)
+    d = CAPM_VIA3 - M4_VIA3
+    box(c, "m4", xl + d, RAMPT - half + d, xl + e - d, RAMPT + half - d)
+    hl("m4", RAMPT, trim["x_ramp"], xl + d, 300)
     v1(mns.heads["right"][0], CTL)
 
     # ---- input pair, lvt: B A | A B, the ramp's head shared in the middle, VCM's at the ends ----
@@ -1221,10 +1239,11 @@ def draw_oneshot(layout):
     via(c, it.sd[3], U1 + 2000, "m1", "m3"), vl("m3", it.sd[3], MB, U1 + 2000, 300)
     x_drop = u2[0].sd[1] - 800
     hl("m3", MB, ib.sd[0], x_drop, 300)
-    # and left to the trim pull-ups: up the band's empty left end, over the top of C_OS and of the array
+    # and on to the trim pull-ups: up the band's empty left end, then in m2 over the top rail, 2.7 um off the plate
     ix, iy = trim["icmp"]
     x_up = xr
-    hl("m3", MB, x_up, ib.sd[0], 300), vl("m3", x_up, MB, iy + 150, 300), hl("m3", iy, ix, x_up, 300)
+    hl("m3", MB, x_up, ib.sd[0], 300), vl("m3", x_up, MB, iy, 300), via(c, x_up, iy, "m2", "m3")
+    hl("m2", iy, ix, x_up)
     assert u2[0].x0 < mcl.heads["left"][0] < x_drop
     hx, hy = mcl.heads["left"]                                  # XMCL's head sits on ctl's track: lift the stack
     vl("m1", hx, hy, PBC + 660), vl("m3", hx, PBC + 500, MB, 300)

@@ -372,6 +372,24 @@ corners):
 - The kit's KLayout deck skips most front-end rules; Magic's full deck checks poly contact to
   p-diffusion (0.235 um), lvt spacing to other transistors (0.36 / 0.415 um) and that every
   n-well has a metal-connected tap, so the drawing functions hold those from the start.
+- **The first drawn trim array's largest step was 0.557% at tt (carry 15 to 16), about 0.59% at
+  slow** (oneshot bench, extracted, trim_steps=1, slow estimated from the netlist; the schematic
+  reads 0.530% and 0.572%). Cause: Magic couples parallel m4 lanes about 45 aF/um at 1.5 um. Bit
+  4's lane, under the top row, ran beside bit 6's (1.34 fF); with bit 6 off, its plate floats with
+  the ramp, so that coupling weighed on bit 4 alone, while bits 0-3 came out light (their exits'
+  and switches' VSS, 0.3-0.7 fF each). Fix: bit 4's lane in the gap above the top row (0.88 fF to bit 6), and a dead-end m4
+  over the plate on bits 0-3's exits (TRIM_BALANCE), sized on the extracted netlist by each
+  code's ramp capacitance with the off bits floating: largest step 0.433% at tt, 0.495% at slow.
+- **ICMP read 1.28 fF to the ramp** once it ran in m3 1.6 um above the array's plate (m3 to m3 side
+  coupling). Fix: m2 over the top VDD rail: 0.22 fF. The ramp's m4 line over C_OS (3 fF to its VSS
+  plate) gave way to a strap on C_OS's left edge: the array's plate reaches the ramp through C_OS's
+  top plate, which Magic and LVS take as one node.
+- **Still open: at slow the block bench's trim loop stops at code 64.** The drawn array adds about
+  45 fF to the ramp at code 64 (the plate's 12 fF to the substrate, 0.31 fF of m4 over the plate per
+  unit that Magic counts and the capm shields in silicon, the off bits' wiring): T_P at code 64 is
+  1069.9 ns at tt and 1229.6 ns at slow, 1.8 V (schematic 1000.9 and 1160.7 ns), and the loop's
+  2.2 us run ends before the slow code-64 pulse (figures at slow from a copy run for 2.6 us). A
+  C_BASE near 16.9 um would put 1.00 us back near code 60 at tt on the drawn leaf.
 
 ## Counter on sky130_fd_sc_hd (flow/run.sh; figures from the flow bench, power at typical)
 
