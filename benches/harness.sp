@@ -23,9 +23,12 @@ CSRC IIN VCM 10p
 RTEST TEST_SRC TEST 1k
 RATEST ATEST_SRC ATEST 1k
 * TRIM6..TRIM0: the tester holds code {trim} through 1 kOhm, each pin rising with the supply. With
-* trim_driven = 0 the deck drives the pins itself or leaves them open (the one-shot's pulls: code 64)
+* trim_driven = 0 the deck drives the pins itself or leaves them open (the one-shot's pulls: code 64):
+* the harness's resistors become 1e15 Ohm, under 2 fA against the pulls' 26 nA. Not an .if block: with
+* the kit's models in the deck, ngspice's .if evaluates every model card's parameters, and the unused
+* parasitic capacitor cards' undefined ones (cp1f, rrdl, ...) end the run with a fatal error
 .param trim=64 trim_driven=1
-.if (trim_driven == 1)
+.param r_trim_harness={trim_driven == 1 ? 1k : 1e15}
 VTRIM6 TRIM6_SRC 0 pwl(0 0 {trise} {vdd * (floor(trim / 64) - 2 * floor(trim / 128))})
 VTRIM5 TRIM5_SRC 0 pwl(0 0 {trise} {vdd * (floor(trim / 32) - 2 * floor(trim / 64))})
 VTRIM4 TRIM4_SRC 0 pwl(0 0 {trise} {vdd * (floor(trim / 16) - 2 * floor(trim / 32))})
@@ -33,14 +36,13 @@ VTRIM3 TRIM3_SRC 0 pwl(0 0 {trise} {vdd * (floor(trim / 8) - 2 * floor(trim / 16
 VTRIM2 TRIM2_SRC 0 pwl(0 0 {trise} {vdd * (floor(trim / 4) - 2 * floor(trim / 8))})
 VTRIM1 TRIM1_SRC 0 pwl(0 0 {trise} {vdd * (floor(trim / 2) - 2 * floor(trim / 4))})
 VTRIM0 TRIM0_SRC 0 pwl(0 0 {trise} {vdd * (floor(trim) - 2 * floor(trim / 2))})
-RTRIM6 TRIM6_SRC TRIM6 1k
-RTRIM5 TRIM5_SRC TRIM5 1k
-RTRIM4 TRIM4_SRC TRIM4 1k
-RTRIM3 TRIM3_SRC TRIM3 1k
-RTRIM2 TRIM2_SRC TRIM2 1k
-RTRIM1 TRIM1_SRC TRIM1 1k
-RTRIM0 TRIM0_SRC TRIM0 1k
-.endif
+RTRIM6 TRIM6_SRC TRIM6 {r_trim_harness}
+RTRIM5 TRIM5_SRC TRIM5 {r_trim_harness}
+RTRIM4 TRIM4_SRC TRIM4 {r_trim_harness}
+RTRIM3 TRIM3_SRC TRIM3 {r_trim_harness}
+RTRIM2 TRIM2_SRC TRIM2 {r_trim_harness}
+RTRIM1 TRIM1_SRC TRIM1 {r_trim_harness}
+RTRIM0 TRIM0_SRC TRIM0 {r_trim_harness}
 * the core: gietally_top wires the five leaves, which signoff supplies
 .include $ROOT/cells/gietally_top.spice
 X1 VDD 0 VCM IIN IREF TEST ATEST DTEST PULSE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 gietally_top
