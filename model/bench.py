@@ -207,11 +207,12 @@ class Env:
                 raise BenchError(f"no file {path}")
 
 
-def run_deck(env, name, title, body_lines, params=None, log=print):
-    """One ngspice run in SIGNOFF_DIR/name: title, the corner's header, the netlist, .params, the body."""
+def run_deck(env, name, title, body_lines, params=None, log=print, who="model bench"):
+    """One ngspice run in SIGNOFF_DIR/name: title, the corner's header, the netlist, .params, the body.
+    who names the command bench in the title and the log line (benches/trim.py calls it too)."""
     folder = env.dir / name
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"* {title} (model bench, corner {env.corner})", f'.include "{env.header}"', f'.include "{env.netlist}"']
+    lines = [f"* {title} ({who}, corner {env.corner})", f'.include "{env.header}"', f'.include "{env.netlist}"']
     if params:
         lines.append(".param " + " ".join(f"{k}={v:.9g}" for k, v in params.items()))
     lines += body_lines + [".end"]
@@ -225,7 +226,7 @@ def run_deck(env, name, title, body_lines, params=None, log=print):
     if done.returncode != 0 or errors:
         why = errors[0] if errors else f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed in {name}: {why}; see {folder / 'run.log'}")
-    log(f"model bench: {name} ran in {time.time() - start:.1f} s")
+    log(f"{who}: {name} ran in {time.time() - start:.1f} s")
     return text, folder
 
 
