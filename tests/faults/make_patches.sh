@@ -23,16 +23,16 @@ make_patch() {  # out, cell file, sed expression, header text [, further file an
   rm -rf "$tmp"
 }
 make_patch tests/faults/f1_cos_quarter.patch cells/gietally_oneshot.spice \
-  's/^\(XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1\) w=19.63 l=19.63/\1 w=9.815 l=9.815/' \
-  'Deliberate test bug (fault F1): C_OS at a quarter of its area (its side halved), a slip in w and l
-made alike in the schematic'"'"'s XCOS and in the layout script'"'"'s COS_W/COS_L, so that the drawn
-and extracted one-shot carries it too. The packet falls to under a third (the comparator'"'"'s and
-logic'"'"'s delay stay): the rate at 0.5 uA rises from 250 to about 850 kHz, and the model'"'"'s
-full scale, whose T_P comes from the one-shot'"'"'s bench, rises past 625 kHz, so the rows
-function_typical and model_full_scale must fail. signoff applies it to a copy of the project and
-redraws the leaves (make gds).' \
+  's/^\(XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1\) w=17.55 l=17.55/\1 w=8.775 l=8.775/' \
+  'Deliberate test bug (fault F1): C_BASE, the fixed plate of C_OS, at a quarter of its area (its side
+halved), a slip in w and l made alike in the schematic'"'"'s XCOS and in the layout script'"'"'s
+COS_W/COS_L, so that the drawn and extracted one-shot carries it too. At code 64 the packet falls to
+about 40% (the trim array'"'"'s units and the comparator'"'"'s and logic'"'"'s delay stay): the rate at
+0.5 uA rises from 250 to about 600 kHz, and the model'"'"'s full scale, whose T_P comes from the
+one-shot'"'"'s bench, rises past 625 kHz, so the rows function_typical and model_full_scale must fail.
+signoff applies it to a copy of the project and redraws the leaves (make gds).' \
   layout/draw_core.py \
-  's/^\(    COS_W = COS_L = \)19.63$/\19.815/'
+  's/^\(    COS_W = COS_L = \)17.55$/\18.775/'
 make_patch tests/faults/f2_cc_tenth.patch cells/gietally_integrator.spice \
   's/^\(XCC nz INT sky130_fd_pr__cap_mim_m3_1\) w=19.85 l=19.85/\1 w=6.28 l=6.28/' \
   'Deliberate test bug (fault F2): the Miller capacitor C_C drawn at a tenth of its area.
