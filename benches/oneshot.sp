@@ -112,7 +112,7 @@ if $steps > 0.5
   foreach code 0 1 2 4 8 16 32 64
     alterparam trim = $code
     reset
-    tran 1n 2.2u 0 2n
+    tran 1n 2.6u 0 2n
     meas tran ra_s when v(pint1)=$half rise=1
     meas tran fa_s when v(pint1)=$half fall=1
     let dt = fa_s - ra_s
@@ -197,7 +197,7 @@ if $steps > 1.5
   foreach code 31 32 63 64 95 96
     alterparam trim = $code
     reset
-    tran 1n 2.2u 0 2n
+    tran 1n 2.6u 0 2n
     meas tran ra_s when v(pint1)=$half rise=1
     meas tran fa_s when v(pint1)=$half fall=1
     let dt = fa_s - ra_s
