@@ -49,9 +49,10 @@ XMND rc ctl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * reset switch, short and 1 um wide: C_OS to 0.1% in a few ns (spec 200 ns)
 XMNS ramp ctl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * C_BASE, the fixed part of C_OS: one plate, so it spreads with the cap corner as the kit's large MIMs do
-* (-12% / +13%); 17.55 x 17.55 (about 630 fF) puts 500 kHz near code 60 at typical, leaving the upper codes
+* (-12% / +13%); 16.9 x 16.9 (about 585 fF) puts 500 kHz near code 60 at typical on the drawn leaf (its array
+* adds about 45 fF of plate and wiring to the ramp), leaving the upper codes
 * for the fast parts whose small units shrink most
-XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=17.55 l=17.55
+XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
 
 *** ---- TRIM ARRAY ----
 * 127 unit MIMs of 1 x 1 um (2.0 / 2.6 / 3.5 fF at cap low / typical / high), bit k = 2^k units; each step

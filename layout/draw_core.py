@@ -934,7 +934,7 @@ def draw_oneshot(layout):
     c = layout.create_cell("gietally_oneshot")
     # C_BASE, C_OS's fixed part: one pair of numbers (um), as XCOS in the schematic; the trim array adds code x one
     # unit. Its right and lower edges stay in place, so a smaller C_BASE shrinks towards the ramp's tab.
-    COS_W = COS_L = 17.55
+    COS_W = COS_L = 16.9
     COFF_W = COFF_L = 7.165   # C_OFF, the off-timer's, as XCOFF in the schematic (about 105 fF)
     G = 350                   # between device footprints (poly.2, m1.2, difftap.3 with margin)
 
@@ -1016,7 +1016,7 @@ def draw_oneshot(layout):
     XC1, YC0 = 20150, 1125
     cos_top, cos_bot = mim_cap_strap(c, XC1 - nm(COS_W), YC0, COS_W, COS_L, "right", RAMPT, 4)  # strap at the tab
     plate_to_vss(cos_bot)
-    trim = draw_trim(c, XC1 - 19000, tap_y1, tr_y0)              # the array's plate 1.45 um off C_BASE at 17.55
+    trim = draw_trim(c, XC1 - 19000, tap_y1, tr_y0)              # the array's plate 2.1 um off C_BASE at 16.9
 
     # ---- ramp switches: XMPS over XMNS (ramp strips in line), XMND sharing XMNS's head, XMPC (lvt) over XMND ----
     xr = 21800                     # the ramp strip's m3 island keeps capm.11's 1.34 um from C_OS
