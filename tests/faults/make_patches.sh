@@ -23,7 +23,7 @@ make_patch() {  # out, cell file, sed expression, header text [, further file an
   rm -rf "$tmp"
 }
 make_patch tests/faults/f1_cos_quarter.patch cells/gietally_oneshot.spice \
-  's/^\(XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1\) w=17.55 l=17.55/\1 w=8.775 l=8.775/' \
+  's/^\(XCOS ramp VSS sky130_fd_pr__cap_mim_m3_1\) w=16.9 l=16.9/\1 w=8.45 l=8.45/' \
   'Deliberate test bug (fault F1): C_BASE, the fixed plate of C_OS, at a quarter of its area (its side
 halved), a slip in w and l made alike in the schematic'"'"'s XCOS and in the layout script'"'"'s
 COS_W/COS_L, so that the drawn and extracted one-shot carries it too. At code 64 the packet falls to
@@ -32,7 +32,7 @@ about 40% (the trim array'"'"'s units and the comparator'"'"'s and logic'"'"'s d
 one-shot'"'"'s bench, rises past 625 kHz, so the rows function_typical and model_full_scale must fail.
 signoff applies it to a copy of the project and redraws the leaves (make gds).' \
   layout/draw_core.py \
-  's/^\(    COS_W = COS_L = \)17.55$/\18.775/'
+  's/^\(    COS_W = COS_L = \)16.9$/\18.45/'
 make_patch tests/faults/f2_cc_tenth.patch cells/gietally_integrator.spice \
   's/^\(XCC nz INT sky130_fd_pr__cap_mim_m3_1\) w=19.85 l=19.85/\1 w=6.28 l=6.28/' \
   'Deliberate test bug (fault F2): the Miller capacitor C_C drawn at a tenth of its area.
