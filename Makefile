@@ -7,7 +7,7 @@ CORNER ?= tt
 # the Python that has the klayout module (set on this machine; python3 elsewhere)
 PYTHON_EXE ?= python3
 
-.PHONY: help sim demo test signoff tp overrange r6 crowbar delay carries table crossings yield gds layout-png flow model model-params datasheet clean
+.PHONY: help sim demo test signoff tp overrange r6 crowbar delay carries table crossings yield yield-core yield-trim gds layout-png flow model model-params datasheet clean
 
 help:
 	@echo "make demo                         the converter at typical: f at 20 nA, 0.5 uA, 1.2 uA"
@@ -19,7 +19,7 @@ help:
 	@echo "make gds                          the drawn leaves, build/gds/CELL.gds (layout/draw_core.py)"
 	@echo "make layout-png                   doc/layout.png, the drawn leaves side by side"
 	@echo "make crossings                    block benches and steps at the crossings (doc/corners.md)"
-	@echo "make yield                        100 fixed seeds at tt (doc/corners.md)"
+	@echo "make yield                        100 fixed seeds at tt, and the trim at 100 / 20 / 20 (doc/corners.md)"
 	@echo "make flow                         the counter through the OpenROAD flow, build/flow (flow/run.sh)"
 	@echo "make model CORNER=tt              the model bench: block benches, model, transistor loop"
 	@echo "make model-params                 model/params_tt.txt, the model's parameters at tt (bench model)"
@@ -86,13 +86,26 @@ crossings: gds
 # signoff sim exit non-zero; it is counted, not a stop: doc/make_corners.py fails where a row has
 # no seeds at all, and counts those that pass.
 YIELD_SEEDS ?= 100
-yield: gds
+yield: yield-core yield-trim
+yield-core: gds
 	rm -rf build/yield && mkdir -p build/yield
 	for b in full_scale zero_input hysteresis; do \
 	  signoff sim $(CONFIG) $$b --corner tt --samples $(YIELD_SEEDS) > build/yield/$$b.log 2>&1; \
 	  cp build/signoff/gietally.sim.$$b/spec/values.csv build/yield/$$b.csv || exit 1; \
 	done
 	python3 doc/make_corners.py yield build/yield/full_scale.csv build/yield/zero_input.csv build/yield/hysteresis.csv doc/corners.md
+
+# the tester's trim (bench trim) over 100 fixed seeds at tt and 20 at each of slow and fast: rows
+# trim_full_scale_seeds and trim_code_margin_seeds; counted as make yield counts
+YIELD_TRIM_SEEDS ?= 100
+YIELD_TRIM_CORNER_SEEDS ?= 20
+yield-trim: gds
+	rm -rf build/yield_trim && mkdir -p build/yield_trim
+	signoff sim $(CONFIG) trim --corner tt --samples $(YIELD_TRIM_SEEDS) --out build/yield_trim/tt > build/yield_trim/tt.log 2>&1; \
+	  cp build/yield_trim/tt/spec/values.csv build/yield_trim/tt.csv || exit 1
+	signoff sim $(CONFIG) trim --corner slow,fast --samples $(YIELD_TRIM_CORNER_SEEDS) --out build/yield_trim/sf > build/yield_trim/sf.log 2>&1; \
+	  cp build/yield_trim/sf/spec/values.csv build/yield_trim/sf.csv || exit 1
+	python3 doc/make_corners.py yield-trim build/yield_trim/tt.csv build/yield_trim/sf.csv doc/corners.md
 
 # the real-number model: its command bench at one corner (block benches, the parameter file, the
 # model in Icarus, the transistor loop and, at tt, the model's linearity ramp)

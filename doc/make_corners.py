@@ -10,6 +10,9 @@
       Each VALUES.csv is the spec/values.csv that `signoff sim ... --samples N` left. For each
       row and condition (corner, at-values): how many seeds meet the row's limits, the worst
       seed and its figure, mean and sigma.
+  python3 doc/make_corners.py yield-trim VALUES.csv [VALUES.csv ...] doc/corners.md
+      The same table for the trim bench's seed rows (trim_full_scale_seeds,
+      trim_code_margin_seeds), written between the yield_trim markers.
 
 Limits come from the rows of signoff/*.toml and the files that they include, read where a row
 holds at every corner (a row bound to fewer corners, such as function_typical at tt, is not
@@ -40,6 +43,7 @@ FIGURES = {
     "steps": ["f_20n_khz", "f_500n_khz", "f_1200n_khz", "ratio_err_pct", "t_p_ns"],
 }
 YIELD_ROWS = ["full_scale", "zero_input", "hysteresis", "test_thresholds"]
+YIELD_TRIM_ROWS = ["trim_full_scale_seeds", "trim_code_margin_seeds"]
 # the corners in the order of the specification's crossings; any other corner follows, by name
 CORNER_ORDER = ["tt", "slow", "fast", "ff_lowv", "ss_rclow", "ff_rchigh", "sf", "fs"]
 
@@ -186,8 +190,9 @@ def worst(samples, lo, hi):
     return min(samples, key=margin)
 
 
-def yield_table(paths):
-    spec = {r["name"]: r for r in rows_of("signoff/gietally.limits.toml")}
+def yield_table(paths, wanted=YIELD_ROWS):
+    """The yield of each row in wanted (its limits from signoff/gietally.toml and what it includes)."""
+    spec = {r["name"]: r for r in rows_of("signoff/gietally.toml")}
     groups = {}
     for p in paths:
         p = Path(p)
@@ -199,7 +204,7 @@ def yield_table(paths):
                 raise CornersError(f"{p}: not a values.csv (row, where, value)")
             for rec in reader:
                 where = rec["where"].split()
-                if "sample" not in where or rec["row"] not in YIELD_ROWS:
+                if "sample" not in where or rec["row"] not in wanted:
                     continue
                 i = where.index("sample")
                 try:
@@ -209,12 +214,12 @@ def yield_table(paths):
                     raise CornersError(f"{p}: cannot read {rec}") from None
                 cond = " ".join(where[:i] + where[i + 2:])
                 groups.setdefault((rec["row"], cond), []).append((seed, value))
-    missing = [r for r in YIELD_ROWS if not any(name == r for name, _ in groups)]
+    missing = [r for r in wanted if not any(name == r for name, _ in groups)]
     if missing:
         raise CornersError("no mismatch samples of " + ", ".join(missing))
     out = ["| row | where | limit | seeds | pass | worst seed | its figure | mean | sigma |",
            "|---|---|---|---|---|---|---|---|---|"]
-    for row in YIELD_ROWS:
+    for row in wanted:
         for (name, cond), samples in sorted(groups.items()):
             if name != row:
                 continue
@@ -250,15 +255,18 @@ def write_between(path, key, body, source):
 
 
 def main(argv):
-    if len(argv) < 3 or argv[0] not in ("crossings", "yield"):
+    if len(argv) < 3 or argv[0] not in ("crossings", "yield", "yield-trim"):
         raise SystemExit(__doc__)
     try:
         if argv[0] == "crossings":
             if len(argv) != 3:
                 raise SystemExit(__doc__)
             write_between(argv[2], "crossings", crossings_table(argv[1]), "the logs of make crossings")
-        else:
+        elif argv[0] == "yield":
             write_between(argv[-1], "yield", yield_table(argv[1:-1]), "the values.csv of make yield")
+        else:
+            write_between(argv[-1], "yield_trim", yield_table(argv[1:-1], YIELD_TRIM_ROWS),
+                          "the values.csv of make yield-trim")
     except CornersError as e:
         raise SystemExit(f"make_corners: {e}")
 

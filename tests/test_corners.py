@@ -14,7 +14,8 @@ CASES = os.path.join(HERE, "cases")
 SCRIPT = os.path.join(ROOT, "doc", "make_corners.py")
 
 
-def run(args, doc_text="x\n<!-- crossings:begin -->\n<!-- crossings:end -->\n<!-- yield:begin -->\n<!-- yield:end -->\ny\n"):
+def run(args, doc_text="x\n<!-- crossings:begin -->\n<!-- crossings:end -->\n<!-- yield:begin -->\n<!-- yield:end -->\n"
+                    "<!-- yield_trim:begin -->\n<!-- yield_trim:end -->\ny\n"):
     """Runs the generator on a scratch copy of a page with both markers; returns (result, page)."""
     folder = tempfile.mkdtemp()
     try:
@@ -118,6 +119,30 @@ class Yield(unittest.TestCase):
     def test_table_without_samples_fails(self):
         res, _ = run(["yield", os.path.join(CASES, "short_row_table.txt")])
         self.assertNotEqual(res.returncode, 0)
+
+
+class YieldTrim(unittest.TestCase):
+    def test_known_answers(self):
+        res, page = run(["yield-trim", os.path.join(CASES, "yield_trim_values.csv")])
+        self.assertEqual(res.returncode, 0, res.stderr)
+        lines = [line for line in page.splitlines() if line.startswith("| trim_")]
+        # the nominal tt line is no seed; tt: 0.10, 0.62, 0.20 % against at most 0.5: one misses,
+        # 0.62 (seed 2) is the worst; slow: 0.30 worst of 0.30, 0.05
+        self.assertEqual([c.strip() for c in lines[0].strip("|").split("|")][1:7],
+                         ["slow", "<= 0.5 % of 500 kHz", "2", "2", "1", "0.3"])
+        self.assertEqual([c.strip() for c in lines[1].strip("|").split("|")][1:7],
+                         ["tt", "<= 0.5 % of 500 kHz", "3", "2", "2", "0.62"])
+        # margins at least 4: tt seed 2 (3 codes) misses and is the worst; slow's worst is 9
+        margin = [[c.strip() for c in x.strip("|").split("|")] for x in lines if x.startswith("| trim_code")]
+        self.assertEqual(margin[0][1:7], ["slow", ">= 4 codes", "2", "2", "2", "9"])
+        self.assertEqual(margin[1][1:7], ["tt", ">= 4 codes", "3", "2", "2", "3"])
+        # the core yield's markers are left as they were
+        self.assertIn("<!-- yield:begin -->\n<!-- yield:end -->", page)
+
+    def test_core_rows_alone_fail(self):
+        res, _ = run(["yield-trim", os.path.join(CASES, "yield_values.csv")])
+        self.assertNotEqual(res.returncode, 0)
+        self.assertIn("trim_full_scale_seeds", res.stderr)
 
 
 if __name__ == "__main__":

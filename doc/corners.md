@@ -127,3 +127,12 @@ CPU-minutes); the one before, on the longer benches at the default tolerance, 36
 | hysteresis | tt | >= 30 and <= 80 mV | 100 | 100 | 13 | 61.15 | 59.82 | 0.599 |
 | test_thresholds | tt | <= 5 mV | 100 | 100 | 15 | 0.9735 | 0.9097 | 0.0263 |
 <!-- yield:end -->
+
+## The trim over 100 fixed seeds at tt and 20 at slow and fast
+
+`make yield-trim` (part of `make yield`) runs the tester's trim (bench trim: the part's bit weights
+in test mode, f at code 64, the code from the weights, f at that code) at tt over seeds 1 to 100
+and at slow and fast over seeds 1 to 20, the whole circuit with the drawn leaves extracted.
+
+<!-- yield_trim:begin -->
+<!-- yield_trim:end -->
