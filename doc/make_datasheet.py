@@ -139,6 +139,70 @@ def areas(build, counter_area):
     return "\n".join(lines)
 
 
+TRIM_BITS = 7
+
+
+def trim_runs(spec):
+    """The trim bench's runs at each corner: (nominal figures, [figures of each seed])."""
+    runs = bench_runs(spec, "trim")
+    return {c: (nominal(runs, c), [f for cc, a, s, f in runs if cc == c and s is not None]) for c in CORNERS}
+
+
+def trim_curve(figs, where):
+    """f in kHz against every code, from one part's bit weights and its f at code 64, as the tester
+    computes it: T(c) = T(0) + the weights of c's bits, f(c) = f(64) T(64) / T(c)."""
+    t0 = figure(figs, "t_p_code0_ns", where)
+    t64 = figure(figs, "t_p_code64_ns", where)
+    w = [figure(figs, f"w{k}_ns", where) for k in range(TRIM_BITS)]
+    f64 = figure(figs, "f_untrimmed_khz", where)
+    return [f64 * t64 / (t0 + sum(w[k] for k in range(TRIM_BITS) if c >> k & 1)) for c in range(1 << TRIM_BITS)]
+
+
+def trim_step_table(build):
+    """The one-shot's own configuration at every corner: T_P at code 0, the span and the steps."""
+    runs = [r for r in bench_runs(build / "gietally_oneshot" / "spec", "oneshot") if r[1] == {"trim_steps": 1.0}
+            and r[2] is None]
+    if not runs:
+        raise DatasheetError("no run of the one-shot's bench with trim_steps = 1")
+    lines = ["| corner | T_P at code 0, ns | T_P(127) / T_P(0) | smallest step, % of f | largest step, % of f |",
+             "|---|---|---|---|---|"]
+    for c, _, _, f in runs:
+        lines.append(f"| {c} | {fmt(figure(f, 't_p_code0_ns', c))} | {fmt(figure(f, 't_p_code127_over_code0', c))} | "
+                     f"{fmt(figure(f, 'trim_step_min_pct', c), 3)} | {fmt(figure(f, 'trim_step_max_pct', c), 3)} |")
+    return ("Each code step's change of f, from T_P at code 0 and with each bit alone on the drawn one-shot "
+            "(signoff run of signoff/gietally_oneshot.toml, bench oneshot with trim_steps = 1, extracted; rows "
+            "trim_step_min and trim_step_max, 0.05% to 0.6%), at the three corners and the five crossings:\n\n"
+            + "\n".join(lines))
+
+
+def trim_part(build, spec):
+    runs = trim_runs(spec)
+    lines = ["| corner | f at code 64, kHz | code | margin | f trimmed, kHz | error, % | seeds: code | seeds: "
+             "smallest margin | seeds: error, % |", "|---|---|---|---|---|---|---|---|---|"]
+    for c in CORNERS:
+        f, seeds = runs[c]
+        codes = [figure(s, "code", c) for s in seeds]
+        margins = [figure(s, "code_margin", c) for s in seeds]
+        errs = [figure(s, "err_pct", c) for s in seeds]
+        lines.append(f"| {c} | {fmt(figure(f, 'f_untrimmed_khz', c))} | {fmt(figure(f, 'code', c))} | "
+                     f"{fmt(figure(f, 'code_margin', c))} | {fmt(figure(f, 'f_trimmed_khz', c), 5)} | "
+                     f"{fmt(figure(f, 'err_pct', c), 3)} | {cell(codes)} | {fmt(min(margins)) if margins else ''} | "
+                     f"{cell(errs)} |")
+    tt = runs["tt"][0]
+    drift = ["| condition | f, kHz | error, % |", "|---|---|---|"]
+    for key, what in (("1v62", "1.62 V, 27 C"), ("1v98", "1.98 V, 27 C"), ("0c", "1.80 V, 0 C"), ("70c", "1.80 V, 70 C")):
+        drift.append(f"| {what} | {fmt(figure(tt, f'f_{key}_khz', 'trim tt'), 5)} | "
+                     f"{fmt(figure(tt, f'drift_{key}_pct', 'trim tt'), 3)} |")
+    seeds = len(runs["tt"][1])
+    return ("The tester's trim of each part (signoff run, bench trim, extracted leaves, the integrator schematic): "
+            "the bit weights timed at PULSE in test mode, f at 1 uA at code 64, the code from that part's weights, "
+            f"f at that code; nominal at each corner at its own supply and {seeds} seeds at each (rows "
+            "trim_full_scale, at most 0.5%, and trim_code_margin, at least 4):\n\n" + "\n".join(lines) +
+            f"\n\nA part trimmed at tt, 1.80 V, 27 C (code {fmt(figure(tt, 'code', 'trim tt'))}), then run at the "
+            f"ends of supply and temperature (bench trim at tt, row trim_drift, at most 1.0%): largest error "
+            f"{fmt(figure(tt, 'drift_pct', 'trim tt'), 3)}%.\n\n" + "\n".join(drift) + "\n\n" + trim_step_table(build))
+
+
 def fill(template, parts):
     out = template
     for key, text in parts.items():
@@ -391,7 +455,7 @@ def extra_parts(build, spec, rows):
     return {"counter": counter, "supply": supply_part(rows, flow),
             "area": areas(build, fmt(figure(flow, "area_um2", "flow"))),
             "model_params": model_params_part(figs), "model": model_part(figs),
-            "sources": sources_part(build),
+            "sources": sources_part(build), "trim": trim_part(build, spec),
             "open_items": open_items(HERE.parent / "signoff" / "pending")}
 
 

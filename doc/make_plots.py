@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots (generator of doc/transfer.png, full_scale.png, thresholds.png
-and pulse_width.png) from the output of signoff's runs in a build folder.
+"""Draws the datasheet's plots (generator of doc/transfer.png, full_scale.png, thresholds.png,
+pulse_width.png and trim.png) from the output of signoff's runs in a build folder.
 
     python3 doc/make_plots.py BUILD [OUTDIR]        BUILD: a project's build/signoff
 
@@ -20,7 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 from datasheet_figures import FiguresError, bench_runs  # noqa: E402
-from make_datasheet import CORNERS, DatasheetError, model_curves, rows_of, t_p_table  # noqa: E402
+from make_datasheet import CORNERS, DatasheetError, model_curves, rows_of, t_p_table, trim_curve, trim_runs  # noqa: E402
 
 COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 
@@ -117,6 +117,27 @@ def transfer(spec, out):
     plt.close(fig)
 
 
+def trim(spec, out):
+    runs = trim_runs(spec)
+    fig, ax = plt.subplots(figsize=(7, 4.5), dpi=100)
+    for corner in CORNERS:
+        f = runs[corner][0]
+        curve = trim_curve(f, f"trim {corner}")
+        ax.plot(range(len(curve)), curve, "-", color=COLOURS[corner], label=corner)
+        code = int(f["code"])
+        ax.plot(code, f["f_trimmed_khz"], "o", color=COLOURS[corner], ms=7)
+    ax.axhline(500, color="grey", ls=":", lw=1)
+    ax.set_xlabel("trim code (TRIM6..TRIM0)")
+    ax.set_ylabel("f at 1 uA, kHz")
+    ax.set_xlim(0, 127)
+    ax.legend(fontsize=8)
+    ax.set_title("f against code from each part's bit weights (lines) and the trimmed part (dots), nominal\n"
+                 "signoff run, bench trim, extracted leaves", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out / "trim.png")
+    plt.close(fig)
+
+
 def main(build, out):
     build, out = Path(build), Path(out)
     spec = build / "gietally" / "spec"
@@ -124,6 +145,7 @@ def main(build, out):
     thresholds(spec, out)
     pulse_width(build, out)
     transfer(spec, out)
+    trim(spec, out)
 
 
 if __name__ == "__main__":

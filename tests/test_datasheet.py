@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 from datasheet_figures import FiguresError, bench_runs, parse_folder, read_log, spread  # noqa: E402
-from make_datasheet import DatasheetError, fill, loop_points, model_curves, nominal, open_items  # noqa: E402
+from make_datasheet import DatasheetError, fill, loop_points, model_curves, nominal, open_items, trim_curve  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -167,6 +167,27 @@ class OpenItems(unittest.TestCase):
                 open_items(p)
             with self.assertRaises(DatasheetError):
                 open_items(Path(d) / "missing")
+
+
+class TrimCurve(unittest.TestCase):
+    # a part with T(0) = 800 ns, bit k worth 2^k * 3 ns (T(64) = 992 ns), 504 kHz at code 64
+    FIGS = {"t_p_code0_ns": 800.0, "t_p_code64_ns": 992.0, "f_untrimmed_khz": 504.0,
+            **{f"w{k}_ns": 3.0 * 2 ** k for k in range(7)}}
+
+    def test_known_points(self):
+        curve = trim_curve(self.FIGS, "case")
+        self.assertEqual(len(curve), 128)
+        self.assertAlmostEqual(curve[64], 504.0)
+        self.assertAlmostEqual(curve[0], 504.0 * 992 / 800)
+        self.assertAlmostEqual(curve[127], 504.0 * 992 / (800 + 3 * 127))
+        # a higher code is a longer T_P, a lower f
+        self.assertTrue(all(a > b for a, b in zip(curve, curve[1:])))
+
+    def test_missing_weight_fails(self):
+        figs = dict(self.FIGS)
+        del figs["w3_ns"]
+        with self.assertRaises(DatasheetError):
+            trim_curve(figs, "case")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ Q = 2 pC, 1 uA of input gives 500 kHz. The packet is ratiometric:
     Q = I_SINK * T_P,   T_P = C_OS * V_trip / I_OS + t_d,   so   Q = (I_SINK / I_OS) * C_OS * V_trip + I_SINK * t_d
 
 a mirror ratio (I_SINK / I_OS = 4, both copies of I_REF in one common-centroid column), a MIM
-capacitor C_OS (cap_mim_m3_1, 19.63 um x 19.63 um), and the one-shot's trip voltage V_trip, which
+capacitor C_OS (cap_mim_m3_1: one 16.9 um x 16.9 um plate, C_BASE, and the trim code's share of 127
+1 um units), and the one-shot's trip voltage V_trip, which
 is VCM as the one-shot sees it during the packet; t_d is the comparator's and the logic's delay
 (a few ns). Neither I_REF nor VDD enters Q.
 
@@ -35,7 +36,7 @@ the three.
 
 ## Pins
 
-Analog core, `gietally_top VDD VSS VCM IIN IREF TEST ATEST DTEST PULSE`:
+Analog core, `gietally_top VDD VSS VCM IIN IREF TEST ATEST DTEST PULSE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0`:
 
 | pin | direction | level | load or source the host presents |
 |---|---|---|---|
@@ -47,6 +48,7 @@ Analog core, `gietally_top VDD VSS VCM IIN IREF TEST ATEST DTEST PULSE`:
 | ATEST | input | 0 to VDD | drives the detector's input in test mode; hold it at a rail otherwise |
 | DTEST | output | CMOS | the detector's output in test mode, held low otherwise; drives a 15 pF tester load |
 | PULSE | output | CMOS, T_P wide | one pulse per packet, to the counter's PULSE input (about 12 fF); its own buffer takes 15 pF more with no change to the packet |
+| TRIM6..TRIM0 | input | static CMOS | the gain trim code, held by the tester and then by the host (below); weak pulls hold code 64 (TRIM6 up, the others down) while they are undriven |
 
 Counter, `gietally_counter` (rtl/gietally_counter.sv):
 
@@ -144,6 +146,34 @@ counter meets this at the slow and the fast corner of the cells with a 5% derate
 ## Supply current
 
 {{supply}}
+
+## Gain trim
+
+The code on TRIM6..TRIM0 adds units to C_OS: Q = (I_SINK / I_OS) (C_BASE + C_ARRAY(code)) V_trip, so
+a higher code lengthens T_P and lowers f. Bit k switches 2^k unit capacitors (1 um x 1 um) to VSS by
+its own NMOS; an off bit's units float. Each step moves f by 0.2% to 0.5%, and a part's step is its
+own: the small units spread more with the MIM corner than C_BASE does, so the code comes from that
+part's own bit weights, never from a typical step.
+
+Pins: static CMOS inputs. Each has a pull of about 26 nA, a current source copied from I_REF, so it
+stops with the bias and draws nothing once the pin is driven to its own level: TRIM6 is pulled up
+and TRIM5..TRIM0 down, so that a part powered with the pins open runs at code 64 (row
+trim_pulls_code, the startup bench with the pins open) and starts within the startup row (row
+startup_trim_open). A pin driven against its pull draws its 26 nA.
+
+The tester's procedure:
+
+1. Bit weights: TEST = 1, ATEST at VDD, input off. For code 0 and each bit alone (1, 2, 4, ..., 64):
+   set the code with the one-shot at rest, wait 2 us, pull ATEST low for 150 ns and time the one
+   PULSE that follows: T(code). w_k = T(2^k) - T(0).
+2. Untrimmed rate: TEST = 0, 1 uA into IIN, code 64: count PULSE, f_64.
+3. Code: the one of the 128 whose T(c) = T(0) + the weights of c's bits is nearest
+   T(64) f_64 / 500 kHz.
+4. Apply the code and count again; the host then holds the code from its own memory.
+
+![f against code](trim.png)
+
+{{trim}}
 
 ## Test mode
 
