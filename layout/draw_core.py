@@ -708,15 +708,28 @@ TRIM_ARRAY = (
     "5555555555555555",
     "6666666666666666",
     "6666666666666666",
-    "02222D1133333333",
+    "02222D3333333311",
 )
-TRIM_EXIT = {"0": 0, "2": 4, "1": 8, "3": 12}   # the bottom row's runs leave down the gap left of this site
+# The bottom row's runs leave down the gap left of this site, each between its own units or beside the ring or
+# the spare, and 5 sites (9.2 um) or more apart: Magic couples facing edges up to 8 um apart, so the exits and
+# switches under the array see none of each other (3 or 4 sites apart, 30-40 aF a pair)
+TRIM_EXIT = {"0": 0, "2": 5, "3": 11, "1": 16}
 # Every fF on a bk node that is not in proportion to its units moves the carries (step 2^k - 1 to 2^k): a wire
 # over the plate adds to its bit's weight, one to VSS (and the switch's junction) takes from it. Bits 0..3 carry
-# a dead-end m4 over the plate (nm, set on the extracted leaf) so that no carry exceeds the unit step by much.
-TRIM_BALANCE = {"0": 2300, "1": 650, "2": 1500, "3": 1250}
+# a dead-end m4 over the plate (nm, set on the extracted leaf) so that no carry exceeds the unit step by much;
+# it runs right from the exit within the bit's own run, the rest to the left.
+TRIM_BALANCE = {"0": 2015, "1": 2340, "2": 725, "3": 2775}
 TRIM_SIDE = (-1, 1, -1, 1, -1, 1, -1, 1)        # each row's lane, bottom row first: below (-1) or above (+1); the
                                                 # top row's faces the ring, not bit 6's lane (1.3 fF at 1.5 um)
+# No two bits' wires face each other without the ramp between them. A capacitance between two bit nodes counts
+# in each bit's weight alone but not in the pair's (with both on it holds no charge), so the sum of the bits'
+# weights over-predicts every code with several bits on: 2.0 fF from bit 5 to bit 6 put the carries 0.06-0.08%
+# of f off their prediction. The gaps between rows without a lane, where two bits' pads face at 1.5 um (about
+# 55 aF a pair in Magic), hold an m4 line on the ramp; so do the gaps between the bottom row's runs, and a line
+# between bit 5's right column and bit 6's spine. Where bit 5 faces bit 6 the line sits this much (nm) nearer
+# bit 5's pads (0.3 um the least), which moves ramp capacitance from bit 6 to bit 5 (set on the extracted leaf:
+# the carries 31/32 and 63/64 near a unit step)
+TRIM_SHIELD_SHIFT = 300
 TRIM_PITCH = 1840        # capm.2a's 0.84 between units leaves room for two m4 lanes between pad rows
 TRIM_LANE = 615          # a lane's centre from its row's pads: 0.3 um clear of both pad rows (m4.2)
 TRIM_MARGIN = 430        # plate past a dummy's capm: capm.5, the dummy's via3 and its m3 enclosure
@@ -732,7 +745,11 @@ def draw_trim(c, right, bottom, rail_y0):
     once, to a via stack on its switch's drain. Bits 6, 5 and 4 leave on the left to a column of switches (bit
     6's two row pairs joined on the right by a spine in the ring's gap); the bottom row's runs leave downwards
     through the ring to switches under the array. Dummies tie their top plate to the plate outwards; the right
-    column's ties form the ramp's strap. Nothing but the array's own nets runs over the plate; at each switch the
+    column's ties form the ramp's strap. No two bits' wires face each other without a guard between them: m4
+    lines on the ramp (via3 to the plate) in the row gaps that hold no lane, between the bottom row's runs and
+    beside bit 5's right column, and VSS fences (m1 to m4) between the left switches; the bottom row's exits
+    and switches sit 9.2 um apart, beyond Magic's 8 um coupling halo. Nothing but the array's own nets and
+    those guards runs over the plate; at each switch the
     source strip (VSS) lies between the TRIM head and the bk drain, and the TRIM lines leave away from the array
     (TRIM3..0 down across the VSS rail, TRIM6..4 to the left edge). Each pull-down sits beside its switch;
     XMPU6 and the npd reference (XMPDR, XMNDR) at the top left, under the VDD rail. Returns the points the
@@ -761,8 +778,10 @@ def draw_trim(c, right, bottom, rail_y0):
     def m4(x0, y0, x1, y1):
         box(c, "m4", x0, y0, x1, y1)
 
-    def v3(x, y):
+    def v3(x, y, pad=False):                                 # with pad, m4.3's 0.065 around it (a 0.3 line)
         box(c, "via3", x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)
+        if pad:
+            m4(x - 165, y - 165, x + 165, y + 165)
 
     def site(i, j):                                          # capm, its via3 and pad
         box(c, "capm", cx(i) - 500, cy(j) - 500, cx(i) + 500, cy(j) + 500)
@@ -805,8 +824,12 @@ def draw_trim(c, right, bottom, rail_y0):
     assert "".join(rows[j][0] for j in range(1, NR)) == "6655664", "the routing below follows this row order"
     assert all(TRIM_SIDE[j] == 1 and TRIM_SIDE[j + 1] == -1 for j in (1, 3, 5)), "row pairs face in one gap"
 
-    # lanes of rows 1 up: bits 6 and 5 pair-joined at the left (one exit each), bit 6's pairs by the spine
-    x_lj, x_sp = cx(0) - P // 2, cx(NC) - P // 2             # the gaps beside the ring's columns
+    # lanes of rows 1 up: bits 6 and 5 pair-joined at the left (one exit each), bit 6's pairs by the spine. The
+    # spine keeps 1.2 um off bit 5's right column, room for the ramp's line between them (0.3 + 0.3 + 0.3)
+    x_lj = cx(0) - P // 2                                    # the gap beside the ring's left column
+    x_sh = cx(NC - 1) + 165 + 300 + 150                      # the ramp's line beside bit 5's right column
+    x_sp = x_sh + 600                                        # bit 6's spine, 0.31 um from the ring's pads
+    assert x_sp + 150 + 300 <= cx(NC) - 165, "m4.2 to the ring's right column"
     x_stack = PX0 - DROP + 365 - 165                         # left switches' drains: m3 pads 1.43 um off the
                                                              # ring's capm (Magic's capm.11 1.34, capm.2b_a 1.2 + 0.14)
     exits = {}
@@ -824,16 +847,49 @@ def draw_trim(c, right, bottom, rail_y0):
     m4(x_stack, y4 - 150, PX0 - 300, y4 + 150)
     exits["4"] = (x_stack, y4)
     m4(x_sp - 150, lane_y(1) - 150, x_sp + 150, lane_y(6) + 150)    # bit 6's spine
+
+    # the ramp's lines: in each gap between rows that holds no lane (pads of two bits face there), from a via3
+    # at the ring's left column to the ramp's strap, or to the line beside bit 5 where the spine crosses the gap
+    gap_y = lambda j: (cy(j) + cy(j + 1)) // 2               # between rows j and j + 1: 0.42 um off both capm
+    shield_gaps = [j for j in range(NR - 1) if TRIM_SIDE[j] == -1 and TRIM_SIDE[j + 1] == 1]
+    assert [j for j in shield_gaps if lane_y(1) < gap_y(j) < lane_y(6)] == [2, 4], "bit 5's rows between them"
+    assert P // 2 - 165 - 150 - TRIM_SHIELD_SHIFT >= 300, "m4.2 to bit 5's pads"
+    shift = {j: TRIM_SHIELD_SHIFT * (1 if rows[j + 1][0] == "5" else -1)       # towards bit 5's row
+             for j in shield_gaps if "5" in rows[j][0] + rows[j + 1][0]}
+    line_y = lambda j: gap_y(j) + shift.get(j, 0)
+    for j in shield_gaps:
+        crossed = lane_y(1) < gap_y(j) < lane_y(6)
+        xv = x_lj if j in shift else cx(-1)                  # its via3 0.32 um off the capm in x
+        m4(xv - 150, line_y(j) - 150, (x_sh + 150) if crossed else x_ramp, line_y(j) + 150)
+        v3(xv, line_y(j), pad=True)
+    m4(x_sh - 150, line_y(2) - 150, x_sh + 150, line_y(4) + 150)     # beside bit 5's right column
+    # and between the bottom row's runs (the spare's too), down to a via3 in the ring's row
+    gaps = sorted(TRIM_EXIT.values())
+    assert all(b - a >= 5 for a, b in zip(gaps, gaps[1:])), "the bottom row's exits 9.2 um apart"
+    bounds = [i for i in range(1, NC) if rows[0][i] != rows[0][i - 1] and i not in gaps]
+    for i in bounds:
+        xg = cx(i) - P // 2
+        m4(xg - 150, cy(-1) - 150, xg + 150, gap_y(0))
+        v3(xg, cy(-1), pad=True)
+
     for b, j, i0, i1 in runs:                                # the bottom row: each run down a gap of the ring
         if j:
             continue
         g = TRIM_EXIT[b]
         assert i0 <= g <= i1 + 1, f"bit {b} leaves beside its own run"
+        beside = {("R" + rows[0] + "R")[g], ("R" + rows[0] + "R")[g + 1]}   # the sites left and right of the gap
+        assert beside <= {b, "D", "R"}, f"bit {b}'s exit: no other bit beside it"
+        assert g not in bounds, f"bit {b}'s exit clear of the ramp's lines"
         xe = cx(g) - P // 2
         lane(0, min(xe - 150, cx(i0) - 165), max(xe + 150, cx(i1) + 165))
         m4(xe - 150, y_stack, xe + 150, lane_y(0))
         yb = cy(-1) + P - TRIM_LANE - 600                    # the gap's free lane, under the run's
-        m4(xe - 150, yb - 150, xe + 150 + TRIM_BALANCE[b], yb + 150)
+        x_end = min([cx(i) - P // 2 for i in bounds if cx(i) - P // 2 > xe] + [cx(NC) - P // 2]) - 150 - 300
+        x_beg = max([cx(i) - P // 2 + 150 + 300 for i in bounds if cx(i) - P // 2 < xe] + [PX0 + 300])
+        right = max(0, min(TRIM_BALANCE[b], x_end - xe - 150))
+        left = TRIM_BALANCE[b] - right
+        assert xe - 150 - left >= x_beg, f"bit {b}'s balance fits its run"
+        m4(xe - 150 - left, yb - 150, xe + 150 + right, yb + 150)
         exits[b] = (xe, y_stack)
     assert sorted(exits) == list("0123456")
 
@@ -854,6 +910,17 @@ def draw_trim(c, right, bottom, rail_y0):
     x_t6 = x_np - 1100                                       # TRIM6, down from its pull-up (m3 pads are 0.73 wide)
     x_v = x_t6 - 900                                         # VSS column (p-tap)
     left = x_v - IMP_ENC
+    def fence(xs, ys, yf):
+        """A VSS line in m1 to m4 between two of the left switches and their exits, from the switch's source strip
+        (extended up to it) to the plate's edge: their stacks and exits faced each other across 3.7 um (68 aF from
+        bit 5 to bit 6). It runs in a gap between the ring's ties, nearer bit 6's or bit 4's exit than bit 5's
+        (bits 6 and 4 take the VSS, bit 5 came out light); its m4 on over the ring's column to 0.3 um from the
+        ramp's line at x_lj, its m3 capm.11's 1.34 um from the ring's capm."""
+        box(c, "m1", xs - WIRE // 2, ys, xs + WIRE // 2, yf)
+        via(c, xs, yf, "m1", "m2"), via(c, xs, yf, "m2", "m4")
+        for metal, x1 in (("m1", PX0 - 300), ("m2", PX0 - 300), ("m3", PX0 - 910), ("m4", x_lj - 465)):
+            wire(c, metal, xs, yf, x1, yf, 300)
+
     heads = []
     for b in "0123":                                         # sources onto the rail, TRIM3..0 down in m2
         sw, pd, xd, hy = pair(b, y_d)
@@ -885,6 +952,8 @@ def draw_trim(c, right, bottom, rail_y0):
         else:
             via(c, x_t6, ye + 600, "m2", "m3")
             y_t6 = ye + 600
+        if b != "4":                                         # a VSS fence over this switch, below the next one's
+            fence(sw.sd[0], ye, cy(2) + 465 + 150 if b == "6" else cy(NR - 2) - 465 - 150)
 
     # ---- top left: XMPU6 over XMPDR (0.42/4, gates ICMP, heads right) in the rail's n-well, XMNDR under them ----
     xp = exits["6"][0] - PULL_DX
