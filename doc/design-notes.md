@@ -169,6 +169,49 @@ corners):
   and 3.5 mV). The 1e-15 CPU of the default startup run is that of a run of
   both spells less the spell=2 run.
 
+### The trim bench (benches/trim.py)
+
+- **Windows.** The bench reads f over the whole PULSE periods in 11-17 us, with 1 uA stepped on at
+  8 us. The windows come from full_scale tables at tt, slow and fast at their own supplies: the first
+  period after the step is 0.03% long at tt (0.013% at fast, 0.0035% at slow); from the edge after
+  11 us every period is the same to 0.001%, and any single settled period reads as the 15-30 us
+  window to 0.0001% (tt: 500.66761 against 500.66736 kHz, schematic). 11-17 us holds at least one
+  whole period down to 420 kHz and two at tt; where it holds two or more, the bench requires them to
+  agree to 0.02%.
+- **Test mode.** Test mode starts at 17 us with the input off and ATEST at VDD. Each code is set
+  only once the pulse before it is over, and the one-shot is fired by ATEST 2 us later. T_P moves by
+  0.02% between 0.9 and 1.0 us of off-time and is flat to 0.001% beyond 2 us; the first pulse after
+  each change matches a second one to 0.002 ns, so none is skipped.
+- **One part, two runs.** Runs A and B share the header, netlist and device lines in the same
+  order and differ only in the stimulus; the bench checks this. For seed 1, run B forced to code 64
+  reads run A's f to 8e-8 (schematic).
+- **The harness's TRIM drive ended every whole-circuit run with a fatal error** when it was an `.if`
+  block on trim_driven: with the kit's models in the deck, ngspice's `.if` evaluates every model card,
+  and unused parasitic capacitor cards name parameters that are never defined (cp1f, rrdl, ...).
+  Fix: the TRIM pins' resistors follow trim_driven, 1 kOhm or 1 POhm (a femtoamp against the pulls'
+  26 nA).
+- **Free-running code steps in test mode timed T_P up to 0.1% off** (slow, fast; the first way the
+  bench stepped the code with PWL drivers while the one-shot re-fired). Cause: a bit opened mid-ramp
+  leaves its floating plate charged, and T_P creeps for several packets. Fix: set the code with the
+  one-shot at rest and fire one gated pulse 2 us later.
+
+### full_scale and supply at 23 us
+
+- **CI's cost grew with the trim** (the trim bench at 33 points, the one-shot's bits at its eight
+  corners, and every whole-circuit run about 8% slower with the array's 180 MIM instances in the
+  extracted one-shot: steps at tt alone 137 CPU-s against 127 on the design before the array).
+  Fix on the way: full_scale and supply in 23 us runs with 1 uA stepped on at 8 us (supply had its
+  input on from t = 0 and a 70 us run, 40-70 us window), both read over the whole periods in
+  11-23 us. The figures are the same in every printed digit at tt, slow and fast, both supply ends
+  (signoff sim of both decks, nominal, extracted leaves, the same commit):
+
+  | bench, figure | tt | slow | fast |
+  |---|---|---|---|
+  | full_scale f_1u_khz, 1.62 / 1.98 V (both windows) | 490.55 / 492.16 | 426.61 / 427.66 | 563.85 / 566.84 |
+  | supply idd_ua (both windows) | 14.071 | 13.182 | 17.414 |
+
+  packet_spread stays under 0.001% over the five or six packets of the shorter window.
+
 ## Integrator (figures from the integrator bench)
 
 - A phase read with `db()` over the whole AC vector failed ("argument out of range"): magnitudes
@@ -267,6 +310,39 @@ corners):
   eight corners). Cause: the 312-429 ns trim was made on the schematic before its I_CMP copy took
   the drawn fingers' model bin (0.25 uA instead of 0.31 uA), and coff carries 5.7 fF of wire.
   Fix: C_OFF 7.165 um, trimmed on the extracted leaf: 311-439 ns over corners and crossings.
+
+### Gain trim: C_OS as C_BASE and a 127-unit array (TRIM6..TRIM0)
+
+- **Element.** The trim is on C_OS, Q = (I_SINK / I_OS) (C_BASE + C_ARRAY(code)) VCM, so the packet
+  stays a ratio of like devices and drifts with nothing the untrimmed packet does not (trim_drift).
+  C_BASE stays one plate (16.9 um); the array is 127 units of 1 x 1 um (the kit's MIM: 1.98 / 2.65 /
+  3.46 fF at cap low / typical / high, against -12% / +13% for C_BASE), bit k = 2^k units. The
+  units' top plates sit on the bit's node and their bottom plates on one m3 plate, the ramp: an off
+  bit's floating node then carries only its m4 and its switch's junction, and the plate's substrate
+  capacitance is on the ramp at every code.
+- **Span.** The range is set by the fast parts, whose small units shrink most: at fast f(64) reads
+  564-567 kHz and up to about 580 kHz over seeds (full_scale and trim benches, extracted), which needs
+  T(c) / T(64) about 1.16 within code 123. With C_BASE 16.9 um the drawn leaf gives T(127) / T(0)
+  1.46-1.62 over the corners (oneshot bench), code 59 at tt, 106 at fast and 27 at slow (trim bench,
+  nominal). The price is the step at cap high: each unit is a larger share of C_OS there, and each
+  carry adds the lower bits' switch junctions, so the largest step is at slow (0.52%, limit 0.6%).
+- **Switches.** One NMOS a bit, 0.42 / 0.5: the least junction on an off bit's floating node (each
+  carry 2^k - 1 to 2^k gains the lower bits' junctions) and, with L = 0.5, an off leakage of 2.3 pA at
+  fast, 70 C with 0.45 V across (a DC run of the device with the kit's ff models): 2.3 aC over a 1 us
+  packet, 0.0005% of C_OS VCM (0.48 pC) for each off bit, 0.003% for the six off at code 64, under
+  the 0.01% that the plan allows. The floating plate carries the same charge every packet: the
+  re-fired pulse after t_OFF and the pulse after a 2 us rest differ by -0.004% to +0.026% at tt and
+  fast, codes 0, 64 and 127 alike (t_p_refire_shift_pct, oneshot bench), which is the bench's own
+  resolution; no trend with the number of floating bits.
+- **Pulls.** Current sources from the I_CMP diode, 0.42/4 copies of its two 4/4 fingers, about
+  26 nA: TRIM6 up, TRIM5..0 down through an NMOS diode fed by one more copy. They stop with the
+  bias, need no always-on resistor, and draw nothing once a pin is driven to their own level. Power-up
+  with the pins open reads code 64 at the end of the run and settles within the startup row
+  (startup bench, spell 3, rows trim_pulls_code and startup_trim_open).
+- **What the trim rests on.** The tester adds the bits' weights, so the bits must add: the carries
+  31/32, 63/64 and 95/96 timed directly agree with the bits within 0.02% of f (`make carries` and the
+  layout notes). A bit opened mid-ramp leaves its floating plate charged and T_P creeps for several
+  packets (0.1% at slow): the tester sets each code with the one-shot at rest (trim bench).
 
 - **Still open: the one-shot's supply is over its 2.5 uA budget** (2.97 / 2.78 / 3.99 uA at
   tt / slow / fast, oneshot bench at 500 kHz, extracted; 2.87 / 2.73 / 3.69 uA on the first
@@ -384,12 +460,29 @@ corners):
   coupling). Fix: m2 over the top VDD rail: 0.22 fF. The ramp's m4 line over C_OS (3 fF to its VSS
   plate) gave way to a strap on C_OS's left edge: the array's plate reaches the ramp through C_OS's
   top plate, which Magic and LVS take as one node.
-- **Still open: at slow the block bench's trim loop stops at code 64.** The drawn array adds about
-  45 fF to the ramp at code 64 (the plate's 12 fF to the substrate, 0.31 fF of m4 over the plate per
-  unit that Magic counts and the capm shields in silicon, the off bits' wiring): T_P at code 64 is
-  1069.9 ns at tt and 1229.6 ns at slow, 1.8 V (schematic 1000.9 and 1160.7 ns), and the loop's
-  2.2 us run ends before the slow code-64 pulse (figures at slow from a copy run for 2.6 us). A
-  C_BASE near 16.9 um would put 1.00 us back near code 60 at tt on the drawn leaf.
+- **At slow the block bench's trim loop stopped at code 64, and 500 kHz at tt needed code 45.** The
+  drawn array adds about 45 fF to the ramp at code 64 (the plate's 12 fF to the substrate, 0.31 fF of
+  m4 over the plate per unit that Magic counts and the capm shields in silicon, the off bits'
+  wiring): T_P at code 64 was 1069.9 ns at tt and 1229.6 ns at slow, 1.8 V (schematic 1000.9 and
+  1160.7 ns), and the loop's 2.2 us runs ended before the slow code-64 pulse. Fix: C_BASE 17.55 to
+  16.9 um (schematic and script), and the loop's runs 2.6 us: code 59 at tt (trim bench, extracted).
+- **The drawn trim's bits did not add: carries timed directly ran 0.06-0.09% of f above the sum of
+  the bits' weights** (oneshot bench, extracted, trim_steps=2; code 90 at fast timed 997.96 ns
+  against 1001.60 ns from the bits), and the trimmed part at fast missed by 0.60% (trim bench,
+  fast, nominal; 0.53-0.79% over its 10 seeds, signoff run of the spec before the fix). Cause:
+  capacitance between bit nodes, 2.0 fF from bit 5 to bit 6 and 0.06-0.88 fF for other pairs. Most
+  of it came from pads of two bits facing across the row gaps without a lane, about 55 aF a pair in
+  Magic; the rest from bit 6's spine beside bit 5's column, bottom-row exits 5.5-7.4 um apart
+  (inside Magic's 8 um range) and the left switches 3.7 um apart. Such a capacitance counts in each
+  bit's weight alone but not when both bits are on, so the sum over-predicts every code with
+  several bits on. Fix: ramp m4 lines (via3 to the plate) in those gaps, between the bottom row's
+  runs and beside bit 5; VSS fences in m1-m4 between the left switches; bottom-row exits 9.2 um
+  apart. Largest pair now 8.5 aF (b5-b6). The lines in bit 5's gaps sit 0.3 um nearer bit 5 and the
+  balance stubs were reset, so all bits weigh 3.63-3.65 ns a unit at tt. Carries 31/32 and 95/96
+  now agree within 0.008 points; 63/64 within 0.020-0.022: T_P grows slightly less than linearly
+  with C_OS (bit 5 is 0.29 ns lighter with bit 6 on), about 0.014 on the schematic already and more
+  with the extracted comparator's lag. The trimmed part at fast now misses 500 kHz by 0.025% (trim
+  bench, fast, nominal, extracted).
 
 ## Counter on sky130_fd_sc_hd (flow/run.sh; figures from the flow bench, power at typical)
 
