@@ -5,7 +5,9 @@ charge-balancing current-to-frequency converter with a gated counter. Every pack
 that the sense node receives is paid back by one reference packet of 2 pC, so the pulse rate
 is f = I_IN / Q: 1 uA full scale gives 500 kHz, with 0.5% of full scale INL, from 1.62 to
 1.98 V and 0 to 70 C. The packet is ratiometric, Q = (I_SINK / I_OS) * C_OS * VCM: a mirror
-ratio, a MIM capacitor and the common-mode voltage, with no term from VDD or I_REF.
+ratio, a MIM capacitor and the common-mode voltage, with no term from VDD or I_REF. A tester trims
+each part's gain to 500 kHz through the pins TRIM6..TRIM0, which add 1 um MIM units to C_OS; weak
+pulls hold code 64 while the pins are open.
 
 The analog core is hand-written ngspice SPICE in five blocks on the kit's transistors,
 capacitors and resistors. Four of them, the detector, one-shot, reference sink and test mux, are
@@ -138,8 +140,9 @@ four leaves into build/gds first, as every target that simulates does):
 
     make demo
 
-Run the project's own tests (the measurement code of the benches, the model and its bench, the
-counter's bench readers, the flow's report reader, the datasheet's readers):
+Run the project's own tests (the measurement code of the benches, the trim bench's code search,
+the model and its bench, the counter's bench readers, the flow's report reader, the datasheet's
+readers):
 
     make test
 
@@ -150,7 +153,9 @@ benches and its flow, the four drawn leaves, and the integrator alone), and the 
 run into build/datasheet. `make model CORNER=slow` runs the model's bench at one corner, `make flow` the
 counter's flow, `make datasheet BUILD=<a build/signoff>` writes doc/datasheet.md and its plots.
 Longer sweeps are make targets whose results are recorded: `make crossings` and `make yield`
-(doc/corners.md), `make layout-png` (doc/layout.png), and the review runs of doc/design_review.rst.
+(doc/corners.md; `make yield-trim` alone runs its trim part, 100 seeds at tt and 20 at each of slow
+and fast), `make layout-png` (doc/layout.png), and the review runs of doc/design_review.rst
+(`make carries`: the trim's major carries timed directly on the drawn one-shot).
 
 CI's cost is counted in units of a yardstick: the CPU time of one `make sim BENCH=steps
 CORNER=tt` on commit d74b438, run alone on the same idle machine (91.6 CPU-seconds on this
@@ -171,8 +176,9 @@ CPU time would take about 69 minutes of wall time.
 - `layout/draw_core.py`: the klayout.db script that draws the detector, one-shot, reference sink
   and test mux by written coordinates, with its few drawing functions.
 - `benches/`: plain ngspice decks, one a row group, the shared source harness
-  (`harness.sp`), and `measure.py`, the measurement code that turns their waveforms into
-  figures.
+  (`harness.sp`), `measure.py`, the measurement code that turns their waveforms into
+  figures, and `trim.py`, the tester's gain trim as a command bench (the part's bit weights in
+  test mode, f at code 64, the code, f at that code).
 - `model/`: the real-number model of the core (`gietally_afe.sv`), its bench (`bench.py`: block
   benches at signoff's corner, the parameter file, the model against the transistor loop), its own
   decks, and `params_tt.txt`, the parameters at tt that the counter's bench reads (generated).
