@@ -49,11 +49,11 @@ overrange: gds
 r6: gds
 	signoff sim $(CONFIG) full_scale --corner tt --samples 0 --at cpulse=1e-18,15p
 
-# R8: crowbar at every corner (detector bench), delay at slow, 0 C
+# R8: crowbar at every corner (detector bench), delay at slow, 0 C (the row) and at tt and fast
 crowbar: gds
 	for c in tt slow fast; do signoff sim $(CONFIG) detector --corner $$c; done
 delay: gds
-	signoff sim $(CONFIG) detector_delay --corner slow
+	for c in slow tt fast; do signoff sim $(CONFIG) detector_delay --corner $$c --out build/delay_$$c; done
 
 # R20: the trim's major carries (31/32, 63/64, 95/96) timed directly on the drawn one-shot at tt,
 # against the sum of the bits' weights that the trim_step rows rest on

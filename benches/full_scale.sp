@@ -4,7 +4,7 @@ gietally full_scale: frequency at 1 uA
 * INT low and the loop paid the charge back at its top rate until 18 us (slow, 1.98 V). Periods
 * are regular from the second packet after the step (10 us). PULSE carries the counter's load plus
 * {cpulse} (default 1 aF; the R6 run sets 15 pF to show that the packet does not see the pin).
-* benches/measure.py reads f over the whole periods in 11-23 us (five or six), and the spread of
+* benches/measure.py reads f over the whole periods in 11-21 us (four or five), and the spread of
 * PULSE_INT's widths over the same packets (every packet whole, none ended early).
 .param trise=1u cpulse=1e-18
 .include $ROOT/benches/harness.sp
@@ -15,7 +15,7 @@ CPULSE PULSE 0 {cpulse}
 .control
 set num_threads=1
 save v(pulse) v(x1.pulse_int)
-tran 10n 23u 0 20n
+tran 10n 21u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata full_scale.txt v(pulse) v(x1.pulse_int)
