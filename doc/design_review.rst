@@ -130,6 +130,21 @@ where it is one. Parts not built yet say so.
      - test blind: the crossings not run
      - Fixed. ``make crossings``: each leaf's block bench and steps at slow and five crossings (doc/corners.md); the leaves' configurations run their rows at the crossings in CI.
      - every row met at every crossing; the one-shot's supply budget (2.5 uA, printed) is missed at each (2.77 to 3.99 uA).
+   * - R20
+     - The trim's step limit contradicted its range.
+     - row missed: trim_step over 0.35% everywhere the range is met
+     - Fixed. Each step 0.05% to 0.6% of f (rows trim_step_min, trim_step_max in signoff/gietally_oneshot.toml, the corners and the five crossings): the one-shot bench times T_P at code 0 and with each bit alone after its main run (``.param trim_steps=1``, off_time's run) and sums the bits for every one of the 127 steps. The bits must add: the drawn array's bit nodes are guarded from each other (every pair under 10 aF, layout notes), and ``make carries`` times the carries 31/32, 63/64 and 95/96 directly.
+     - steps 0.211% (ff_lowv) to 0.524% (slow) over the three corners and the five crossings, T(127) / T(0) 1.51 to 1.67 (signoff run of the one-shot, extracted); carries at tt timed directly against the bits: 0.3462 / 0.3396%, 0.4198 / 0.3995%, 0.2739 / 0.2699% (oneshot bench, tt, 1.8 V, trim_steps=2, extracted); before the guards 0.348 / 0.291% and 0.432 / 0.352% (the first two), and the trimmed part at fast 0.60% off.
+   * - R21
+     - The unit capacitors and C_BASE do not track over the cap corners.
+     - row missed: trim_full_scale at fast with a typical step
+     - Fixed. The range is sized at cap low (C_BASE 16.9 um, code 59 at tt); the tester times each part's own bit weights at PULSE in test mode and computes the code from them (bench trim, benches/trim.py; tests/test_trim.py: known codes from known weights, both signs of error, weights that are not monotonic, drift in both orders, missing and garbled tables). Rows trim_full_scale and trim_code_margin at tt, slow and fast, nominal and 10 seeds each; ``make yield-trim``: 100 seeds at tt, 20 at slow and fast.
+     - error after trim 0.16 / 0.12 / 0.025% nominal (tt / slow / fast, limit 0.5), seeds 0.003-0.19 / 0.076-0.23 / 0.006-0.19%; code 59 / 27 / 106, smallest margin over the seeds 52 / 20 / 16 (limit 4); f at code 64 before trim 491.6 / 426.6 / 566.8 kHz, seeds 477.8-500.0 / 414.3-434.3 / 551.6-576.1 kHz (signoff run, bench trim, extracted leaves). A part trimmed at tt runs within 0.29% of 500 kHz at 1.62 and 1.98 V and at 0 and 70 C (row trim_drift, limit 1.0): 499.77, 501.44, 500.80 and 500.78 kHz.
+   * - R22
+     - The TRIM pins had no defined state at power-up.
+     - row missed: OVERRANGE at every power-up with the pins open, at fast
+     - Fixed. Pulls of about 26 nA in the one-shot, copied from I_CMP (TRIM6 up, the others down): code 64 while the pins are open; they stop with the bias and draw nothing once a pin is driven to their level. The startup row's power-up runs with the pins open (startup bench, spell 1), and row trim_pulls_code reads the code from the pins at the end of that run.
+     - code 64 at tt, slow and fast (row trim_pulls_code); settling from power-up with the pins open 19.47 / 23.52 / 19.50 us (tt / slow / fast, limit 50; startup row, signoff run, extracted leaves).
    * - R23
      - The planned CI goal could not be reached with every seed kept: 146 units of a yardstick (one ``make sim BENCH=steps CORNER=tt`` on d74b438) on an idle 8-core machine, its longest run (startup at fast) 5.1.
      - cost: CI over its time on a 2-core machine
