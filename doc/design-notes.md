@@ -195,22 +195,38 @@ corners):
   leaves its floating plate charged, and T_P creeps for several packets. Fix: set the code with the
   one-shot at rest and fire one gated pulse 2 us later.
 
-### full_scale and supply at 23 us
+### CI's cost with the trim
 
-- **CI's cost grew with the trim** (the trim bench at 33 points, the one-shot's bits at its eight
-  corners, and every whole-circuit run about 8% slower with the array's 180 MIM instances in the
-  extracted one-shot: steps at tt alone 137 CPU-s against 127 on the design before the array).
-  Fix on the way: full_scale and supply in 23 us runs with 1 uA stepped on at 8 us (supply had its
-  input on from t = 0 and a 70 us run, 40-70 us window), both read over the whole periods in
-  11-23 us. The figures are the same in every printed digit at tt, slow and fast, both supply ends
-  (signoff sim of both decks, nominal, extracted leaves, the same commit):
+- **CI came to 125 units with the trim** (`.ci/run` on a clean clone, idle, 193.5 CPU-min against a
+  92.6 CPU-s yardstick timed alone the same hour), over the 120 allowed. Where it went (each run's
+  folder from its first file to its last, under CI's load): the trim bench 26.3 units (33 points),
+  full_scale 23.5, startup 13.4 (nine runs: the open-pin power-up had a run of its own at each
+  corner), the one-shot's configuration 10.1 (its bits' eight short runs at each corner, and every
+  run about 50% longer with the array's two instances), hysteresis 7.3, model 7.0, zero_input 6.6.
+  Whole-circuit runs are about 8% longer with the array in the extracted one-shot (steps at tt
+  alone: 137 CPU-s against 127 on the design before the array). Fixes:
+  - full_scale and supply in 21 and 23 us runs with 1 uA stepped on at 8 us (supply had its input
+    on from t = 0 and a 70 us run, 40-70 us window), both read over the whole periods from 11 us.
+    The figures are the same in every printed digit at tt, slow and fast, both supply ends (signoff
+    sim of both decks, nominal, extracted leaves, the same commit):
 
-  | bench, figure | tt | slow | fast |
-  |---|---|---|---|
-  | full_scale f_1u_khz, 1.62 / 1.98 V (both windows) | 490.55 / 492.16 | 426.61 / 427.66 | 563.85 / 566.84 |
-  | supply idd_ua (both windows) | 14.071 | 13.182 | 17.414 |
+    | bench, figure | tt | slow | fast |
+    |---|---|---|---|
+    | full_scale f_1u_khz, 1.62 / 1.98 V (15-30, 11-23 and 11-21 us) | 490.55 / 492.16 | 426.61 / 427.66 | 563.85 / 566.84 |
+    | supply idd_ua (40-70 and 11-23 us) | 14.071 | 13.182 | 17.414 |
 
-  packet_spread stays under 0.001% over the five or six packets of the shorter window.
+    packet_spread stays under 0.001% over the four or five packets of the shorter window.
+  - The startup row's power-up runs with the TRIM pins open (a part powered before its host drives
+    them), in place of a third run a corner for the open pins: 19.4655 / 23.5217 / 19.4953 us at
+    tt / slow / fast, where the open-pin run of its own read 19.4624 / 23.5196 / 19.4917 us and the
+    code 64 at every corner (signoff run, the first CI of the trim).
+  - Two printed stretch rows leave CI for their make targets, which run them at tt, slow and fast:
+    detector_delay_every_corner (`make delay`) and overrange_never_falls (`make overrange`).
+  - Tried and not kept: the array's 52 dummy squares redrawn as 11 capm strips, to cut the
+    extracted one-shot's devices. It saved nothing: the decks load the kit's continuous MIM model,
+    one capacitor, and a ramp-to-ramp capacitor adds no equation (1236 equations with 53, 12 or no
+    dummies; steps at tt 121-124 s in every case). The squares stay: every outer unit sees the same
+    neighbour as the inner ones.
 
 ## Integrator (figures from the integrator bench)
 
