@@ -5,6 +5,10 @@ doc/make_corners.py from what the runs printed (never typed in by hand).
 
 ## Crossings
 
+The table below was last made on the one-shot with a single C_OS plate (commit 3f8ea5b) and not
+again with the trim array; the one-shot's own configuration runs its rows, the trim's steps among
+them, at every crossing in CI (the datasheet's trim section).
+
 `make crossings` runs the integrator's and each drawn leaf's block bench and the steps bench once at the slow corner
 (crossing (a): ss, 1.62 V, 0 C, res and cap high) and at the crossings of
 signoff/crossings/corners.toml: ff_lowv (ff, 1.62 V, 70 C, res and cap low), ss_rclow (ss, 1.62 V,
@@ -115,7 +119,9 @@ test_thresholds at tt over seeds 1 to 100 (`signoff sim signoff/gietally.toml BE
 --samples 100`), the whole circuit with the four drawn leaves extracted. The worst seed is the
 one nearest to, or furthest past, a limit. The last run (chgtol 1e-15; the 30 us full_scale, the
 70 us zero_input and the three-ramp hysteresis benches) took 23.6 minutes on 8 cores (182
-CPU-minutes); the one before, on the longer benches at the default tolerance, 36 minutes.
+CPU-minutes); the one before, on the longer benches at the default tolerance, 36 minutes. This table
+is that run's, on the one-shot with a single C_OS plate (commit 3f8ea5b); it was not run again with
+the trim array (full_scale at code 64 now reads 2% lower at tt: the trim tables below).
 
 <!-- yield:begin -->
 <!-- written by doc/make_corners.py from the values.csv of make yield; do not edit by hand -->
