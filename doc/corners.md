@@ -141,4 +141,13 @@ in test mode, f at code 64, the code from the weights, f at that code) at tt ove
 and at slow and fast over seeds 1 to 20, the whole circuit with the drawn leaves extracted.
 
 <!-- yield_trim:begin -->
+<!-- written by doc/make_corners.py from the values.csv of make yield-trim; do not edit by hand -->
+| row | where | limit | seeds | pass | worst seed | its figure | mean | sigma |
+|---|---|---|---|---|---|---|---|---|
+| trim_full_scale_seeds | fast | <= 0.5 % of 500 kHz | 20 | 20 | 11 | 0.2152 | 0.08888 | 0.0669 |
+| trim_full_scale_seeds | slow | <= 0.5 % of 500 kHz | 20 | 20 | 9 | 0.2273 | 0.1304 | 0.0652 |
+| trim_full_scale_seeds | tt | <= 0.5 % of 500 kHz | 100 | 100 | 70 | 0.1967 | 0.08896 | 0.0557 |
+| trim_code_margin_seeds | fast | >= 4 codes | 20 | 20 | 13 | 11 | 20.2 | 4.96 |
+| trim_code_margin_seeds | slow | >= 4 codes | 20 | 20 | 9 | 20 | 27.35 | 3.39 |
+| trim_code_margin_seeds | tt | >= 4 codes | 100 | 100 | 9 | 52 | 58.84 | 2.87 |
 <!-- yield_trim:end -->
