@@ -138,7 +138,10 @@ the trim array (full_scale at code 64 now reads 2% lower at tt: the trim tables 
 
 `make yield-trim` (part of `make yield`) runs the tester's trim (bench trim: the part's bit weights
 in test mode, f at code 64, the code from the weights, f at that code) at tt over seeds 1 to 100
-and at slow and fast over seeds 1 to 20, the whole circuit with the drawn leaves extracted.
+and at slow and fast over seeds 1 to 20, the whole circuit with the drawn leaves extracted. The
+last run (the circuit of commit a0bfcbc, C_BASE 16.9 um and the guarded array) took 26 minutes on 8 cores
+and 178 CPU-minutes (143 points, nominal ones included). Every seed meets both rows; the worst
+error after trim is 0.23% (limit 0.5), the smallest margin 11 codes (limit 4), at fast seed 13.
 
 <!-- yield_trim:begin -->
 <!-- written by doc/make_corners.py from the values.csv of make yield-trim; do not edit by hand -->
