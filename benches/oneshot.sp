@@ -34,7 +34,7 @@ RTRIM0 trim0s trim0 1k
 X1 vdd1 0 trig vcm1 ios1 icmp1 pint1 pulse1 trim6 trim5 trim4 trim3 trim2 trim1 trim0 gietally_oneshot
 X2 vdd2 0 trig vcm2 ios2 icmp2 pint2 pulse2 trim6 trim5 trim4 trim3 trim2 trim1 trim0 gietally_oneshot
 * trim_steps = 1: after the main run, T_P at code 0 and at each bit alone (the trim_step rows);
-* 2: also the carries 31/32, 63/64 and 95/96 timed directly, against the sum of the bits (make carries)
+* 2: also at codes 31, 63, 95 and 96, the carries timed directly (make carries)
 .param trim_steps=0
 VSTEPS steps_flag 0 {trim_steps}
 * PULSE_INT loads: 5 fF plus a minimum inverter input
@@ -105,8 +105,8 @@ let do_steps = v(steps_flag)[0]
 set steps = $&do_steps
 
 * ---- TRIM STEPS ----
-* T_P of X1's first pulse at code 0 and with each bit alone; the bits' capacitances add, so
-* T(code) = T(0) + sum of the bits' weights, and each code step moves f by T(c + 1) / T(c) - 1
+* T_P of X1's first pulse at code 0 and with each bit alone, printed as `trim_code CODE SECONDS`;
+* benches/trim_steps.py (the bench's post) sums the bits for every code step
 if $steps > 0.5
   set half = $&vh
   foreach code 0 1 2 4 8 16 32 64
@@ -116,99 +116,22 @@ if $steps > 0.5
     meas tran ra_s when v(pint1)=$half rise=1
     meas tran fa_s when v(pint1)=$half fall=1
     let dt = fa_s - ra_s
-    set tp$code = $&dt
+    echo "trim_code $code $&dt"
   end
-  let tps = vector(8)
-  let tps[0] = $tp0
-  let tps[1] = $tp1
-  let tps[2] = $tp2
-  let tps[3] = $tp4
-  let tps[4] = $tp8
-  let tps[5] = $tp16
-  let tps[6] = $tp32
-  let tps[7] = $tp64
-  let t_p_code0_ns = tps[0] * 1e9
-  let w = vector(7)
-  let k = 0
-  while k < 7
-    let w[k] = tps[k + 1] - tps[0]
-    let k = k + 1
-  end
-  let c = 0
-  let step_min = 1
-  let step_max = -1
-  let tc = tps[0]
-  while c < 127
-    let n = c + 1
-    let tn = tps[0]
-    let k = 0
-    while k < 7
-      let tn = tn + w[k] * (floor(n / 2 ^ k) - 2 * floor(n / 2 ^ (k + 1)))
-      let k = k + 1
-    end
-    let s = (tn - tc) / tn * 100
-    if s < step_min
-      let step_min = s
-    end
-    if s > step_max
-      let step_max = s
-    end
-    let tc = tn
-    let c = c + 1
-  end
-  let trim_step_min_pct = step_min
-  let trim_step_max_pct = step_max
-  let t_p_range = (tps[0] + w[0] + w[1] + w[2] + w[3] + w[4] + w[5] + w[6]) / tps[0]
-  let trim_bit0_ns = w[0] * 1e9
-  let trim_bit1_ns = w[1] * 1e9
-  let trim_bit2_ns = w[2] * 1e9
-  let trim_bit3_ns = w[3] * 1e9
-  let trim_bit4_ns = w[4] * 1e9
-  let trim_bit5_ns = w[5] * 1e9
-  let trim_bit6_ns = w[6] * 1e9
-  echo "t_p_code0_ns = $&t_p_code0_ns"
-  echo "t_p_code127_over_code0 = $&t_p_range"
-  echo "trim_bit0_ns = $&trim_bit0_ns"
-  echo "trim_bit1_ns = $&trim_bit1_ns"
-  echo "trim_bit2_ns = $&trim_bit2_ns"
-  echo "trim_bit3_ns = $&trim_bit3_ns"
-  echo "trim_bit4_ns = $&trim_bit4_ns"
-  echo "trim_bit5_ns = $&trim_bit5_ns"
-  echo "trim_bit6_ns = $&trim_bit6_ns"
-  echo "trim_step_min_pct = $&trim_step_min_pct"
-  echo "trim_step_max_pct = $&trim_step_max_pct"
 end
 
 * ---- CARRIES TIMED DIRECTLY ----
-* the major carries against the sum of the bits' weights: the superposition that trim_step rests on
+* the major carries 31/32, 63/64 and 95/96, against the sum of the bits (make carries)
 if $steps > 1.5
-  let sum31 = tps[0] + w[0] + w[1] + w[2] + w[3] + w[4]
-  let sum32 = tps[0] + w[5]
-  let sum63 = sum31 + w[5]
-  let sum64 = tps[0] + w[6]
-  let sum95 = sum31 + w[6]
-  let sum96 = tps[0] + w[5] + w[6]
-  let sum_step_31_pct = (sum32 - sum31) / sum32 * 100
-  let sum_step_63_pct = (sum64 - sum63) / sum64 * 100
-  let sum_step_95_pct = (sum96 - sum95) / sum96 * 100
-  echo "carry_31_32_from_bits_pct = $&sum_step_31_pct"
-  echo "carry_63_64_from_bits_pct = $&sum_step_63_pct"
-  echo "carry_95_96_from_bits_pct = $&sum_step_95_pct"
-  foreach code 31 32 63 64 95 96
+  foreach code 31 63 95 96
     alterparam trim = $code
     reset
     tran 1n 2.6u 0 2n
     meas tran ra_s when v(pint1)=$half rise=1
     meas tran fa_s when v(pint1)=$half fall=1
     let dt = fa_s - ra_s
-    set tc$code = $&dt
+    echo "trim_code $code $&dt"
   end
-  let step_31_pct = ($tc32 - $tc31) / $tc32 * 100
-  let step_63_pct = ($tc64 - $tc63) / $tc64 * 100
-  let step_95_pct = ($tc96 - $tc95) / $tc96 * 100
-  echo "carry_31_32_pct = $&step_31_pct"
-  echo "carry_63_64_pct = $&step_63_pct"
-  echo "carry_95_96_pct = $&step_95_pct"
 end
 .endc
 .end
