@@ -360,8 +360,9 @@ corners):
   layout notes). A bit opened mid-ramp leaves its floating plate charged and T_P creeps for several
   packets (0.1% at slow): the tester sets each code with the one-shot at rest (trim bench).
 
-- **Still open: the one-shot's supply is over its 2.5 uA budget** (2.97 / 2.78 / 3.99 uA at
-  tt / slow / fast, oneshot bench at 500 kHz, extracted; 2.87 / 2.73 / 3.69 uA on the first
+- **Still open: the one-shot's supply is over its 2.5 uA budget** (3.09 / 2.90 / 4.10 uA at
+  tt / slow / fast with the trim array and its pulls, oneshot bench at 500 kHz, extracted, signoff
+  run; 2.97 / 2.78 / 3.99 uA before the array; 2.87 / 2.73 / 3.69 uA on the first
   cut's schematic; printed by the budget_oneshot_supply row, and missed at every crossing too).
   Its comparator's tail takes 1 uA for speed, on top of the 0.5 uA I_OS and I_CMP diode legs,
   the 0.5 uA ramp copy and the 0.25 uA off-timer. The whole core is within its row (14.0 uA
