@@ -36,6 +36,7 @@ WHOLE = "extracted leaves, integrator schematic"
 COMMAND_VIEW = {
     "model": "model (parameters from extracted leaves, integrator schematic)",
     "model_fs": "model (parameters from extracted leaves, integrator schematic)",
+    "trim": WHOLE,
     "logic": "RTL (Icarus), with the model",
     "flow": "routed (OpenROAD, OpenSTA)",
 }

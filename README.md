@@ -58,20 +58,20 @@ run whole.
 <!-- written by doc/make_table.py from signoff's spec/values.csv; do not edit by hand -->
 | row | limit | unit | tt | slow | fast | mismatch, 10 seeds at each corner | view | run | status |
 |---|---|---|---|---|---|---|---|---|---|
-| linearity | <= 0.5 | % of f(1 uA) | 0.03289 | 0.03791 | 0.02652 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
-| full_scale | >= 375 and <= 625 | kHz | 499.3 to 501 | 446.2 to 447.3 | 560.3 to 563.2 | 439.2 to 576 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
-| zero_input | <= 1000 | pA | 4.62 | 3.698 | 7.523 | 0.3149 to 22.23 | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
-| detector_delay | <= 100 | ns |  | 61.46 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
+| linearity | <= 0.5 | % of f(1 uA) | 0.03285 | 0.03865 | 0.02626 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
+| full_scale | >= 375 and <= 625 | kHz | 490.5 to 492.2 | 426.6 to 427.7 | 563.9 to 566.8 | 414.3 to 576.1 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| zero_input | <= 1000 | pA | 4.638 | 3.754 | 7.508 | 0.346 to 22.25 | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
+| detector_delay | <= 100 | ns |  | 61.41 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
 | hysteresis | >= 30 and <= 80 | mV | 59.86 | 55.23 | 65.7 | 54.77 to 66.31 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
-| test_thresholds | <= 5 | mV | 0.9055 | 1.142 | 1.397 | 0.8779 to 1.44 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| test_thresholds | <= 5 | mV | 0.9056 | 1.146 | 1.406 | 0.8846 to 1.443 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
 | ota_phase_margin | >= 55 | deg | 67.64 | 69.02 | 65.71 |  | extracted leaves, integrator schematic | signoff run, bench ota_loop | met |
-| supply_current | <= 24 | uA | 13.96 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
-| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03289 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
-| zero_input_stretch | <= 200 | pA | 4.62 | 3.698 | 7.523 | 0.3149 to 22.23 | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
-| function_typical | >= 237.5 and <= 262.5 | kHz | 250 |  |  |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
-| function_corners | <= 1 | % | 0.06802 | 0.07848 | 0.05431 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
-| startup | <= 50 | us | 16.71 to 19.12 | 17.17 to 22.34 | 12.84 to 19.73 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
-| model_agreement | <= 1 | % | 0.004186 | 0.005576 | 0.00404 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
+| supply_current | <= 24 | uA | 14.07 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
+| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03285 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
+| zero_input_stretch | <= 200 | pA | 4.638 | 3.754 | 7.508 | 0.346 to 22.25 | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
+| function_typical | >= 237.5 and <= 262.5 | kHz | 245.6 |  |  |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
+| function_corners | <= 1 | % | 0.06783 | 0.07999 | 0.05383 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
+| startup | <= 50 | us | 17.09 to 19.47 | 14.92 to 23.52 | 13.4 to 19.5 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
+| model_agreement | <= 1 | % | 0.007792 | 0.006044 | 0.004531 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
 | logic_bench | <= 0 |  | 0 |  |  |  | RTL (Icarus), with the model | signoff run, bench logic | met |
 | logic_reset | <= 0 |  | 0 |  |  |  | RTL (Icarus), with the model | signoff run, bench logic | met |
 | flow_routed | <= 0 |  | 0 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
@@ -80,31 +80,37 @@ run whole.
 | flow_setup_fast | >= 0 | ns | 4.842 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
 | flow_hold_fast | >= 0 | ns | 0.2204 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
 | flow_derate | >= 5 | % | 5 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
-| packet_spread | <= 0.5 | % of the median T_P | 0.0001147 to 0.0003453 | 0.0002341 to 0.0002513 | 0.0002507 to 0.0006976 | 3.507e-08 to 0.0007185 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
-| packet_spread_seeds | <= 0.5 | % of the median T_P | 0.0001147 to 0.0003453 | 0.0002341 to 0.0002513 | 0.0002507 to 0.0006976 | 3.507e-08 to 0.0007185 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| packet_spread | <= 0.5 | % of the median T_P | 0.0001414 to 0.0001845 | 8.832e-05 to 0.0001236 | 0.0002099 to 0.0005961 | 1.926e-05 to 0.00066 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| packet_spread_seeds | <= 0.5 | % of the median T_P | 0.0001414 to 0.0001845 | 8.832e-05 to 0.0001236 | 0.0002099 to 0.0005961 | 1.926e-05 to 0.00066 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| trim_pulls_code | >= 64 and <= 64 |  | 64 | 64 | 64 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
+| trim_full_scale | <= 0.5 | % of 500 kHz | 0.1608 | 0.123 | 0.02454 | 0.003282 to 0.2273 | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_full_scale_seeds | <= 0.5 | % of 500 kHz | 0.1608 | 0.123 | 0.02454 | 0.003282 to 0.2273 | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_code_margin | >= 4 | codes | 59 | 27 | 21 | 16 to 63 | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_code_margin_seeds | >= 4 | codes | 59 | 27 | 21 | 16 to 63 | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_drift | <= 1 | % of 500 kHz | 0.2876 |  |  |  | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_untrimmed | >= 375 and <= 625 | kHz | 491.6 | 426.6 | 566.8 | 414.3 to 576.1 | extracted leaves, integrator schematic | signoff run, bench trim | met (stretch) |
+| trim_untrimmed_seeds | >= 375 and <= 625 | kHz | 491.6 | 426.6 | 566.8 | 414.3 to 576.1 | extracted leaves, integrator schematic | signoff run, bench trim | met (stretch) |
 | budget_integrator_supply | <= 9 | uA | 8.071 | 7.991 | 8.15 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_gain | >= 70 | dB | 84.69 | 84.69 | 82.87 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_slew | >= 1 | V/us | 1.221 | 1.117 | 1.338 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_clamp | <= 30 | pA | 1.261 | 1.222 | 3.69 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_detector_crowbar | <= 1.5 | uA | 0.6987 | 0.2454 | 1.457 |  | extracted | signoff run, bench detector | met (stretch) |
 | budget_detector_delay | <= 60 | ns | 37.57 | 58.83 | 26.67 |  | extracted | signoff run, bench detector | met (stretch) |
-| budget_oneshot_width | >= 980 and <= 1020 | ns | 1001 |  |  |  | extracted | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_off_time | >= 300 and <= 450 | ns | 388.7 | 438.6 | 347.4 |  | extracted | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_width | >= 980 and <= 1020 | ns | 1019 |  |  |  | extracted | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_off_time | >= 300 and <= 450 | ns | 388.4 | 438.4 | 347.2 |  | extracted | signoff run, bench oneshot | met (stretch) |
 | budget_oneshot_trigger | <= 20 | ns | 0.8066 | 1.493 | 0.585 |  | extracted | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_supply | <= 2.5 | uA | 2.97 | 2.779 | 3.99 |  | extracted | signoff run, bench oneshot | missed (stretch) |
+| budget_oneshot_supply | <= 2.5 | uA | 3.094 | 2.901 | 4.105 |  | extracted | signoff run, bench oneshot | missed (stretch) |
 | budget_refsink_rout | >= 1 | GOhm | 1.787 | 2.168 | 1.366 |  | extracted | signoff run, bench refsink | met (stretch) |
 | budget_refsink_leak | <= 40 | pA | 0.6112 | 0.61 | 0.7428 |  | extracted | signoff run, bench refsink | met (stretch) |
 | budget_testmux_ron | <= 20 | kOhm | 1.13 | 4.034 | 0.7489 |  | extracted | signoff run, bench testmux | met (stretch) |
 | budget_testmux_leak | <= 10 | pA | 0.3064 | 0.02081 | 7.245 |  | extracted | signoff run, bench testmux | met (stretch) |
 | budget_testmux_dtest | <= 100 | ns | 5.422 | 7.984 | 4.211 |  | extracted | signoff run, bench testmux | met (stretch) |
-| overrange_never_falls | <= 1 | % | 0.08728 |  |  |  | extracted leaves, integrator schematic | signoff run, bench overrange | met (stretch) |
-| supply_every_corner | <= 24 | uA | 13.96 | 13.08 | 17.28 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
-| detector_delay_every_corner | <= 100 | ns | 37.71 | 61.46 | 25.79 |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met (stretch) |
-| model_inl_match | <= 0.02 | % of f(1 uA) | 0.0003972 | 0.0007358 | 0.0004329 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
-| model_ramp_inl | <= 0.5 | % of f(1 uA) | 0.03478 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
-| model_accum | <= 0.1 | % of the counted charge | 0.03154 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
+| supply_every_corner | <= 24 | uA | 14.07 | 13.18 | 17.41 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
+| model_inl_match | <= 0.02 | % of f(1 uA) | 0.006633 | 0.001143 | 0.001079 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
+| model_ramp_inl | <= 0.5 | % of f(1 uA) | 0.03499 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
+| model_accum | <= 0.1 | % of the counted charge | 0.03197 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
 | model_overrange | <= 0 |  | 0 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
-| model_full_scale | >= 375 and <= 625 | kHz | 500.4 | 446.2 | 563.2 |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model_fs | met |
+| model_full_scale | >= 375 and <= 625 | kHz | 491.5 | 426.6 | 566.8 |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model_fs | met |
 <!-- results:end -->
 
 The drawn leaves, each signed off alone by its configuration (signoff/gietally_<leaf>.toml: DRC
@@ -119,10 +125,10 @@ in signoff/pending until the layout exists.
 | leaf | verdict | drc | lvs | area, um2 | wiring, fF |
 |---|---|---|---|---|---|
 | gietally_detector | PASS | pass | pass | 135.7 | 25.7 |
-| gietally_oneshot | PASS | pass | pass | 3049.6 | 388.4 |
+| gietally_oneshot | PASS | pass | pass | 4073.0 | 514.0 |
 | gietally_refsink | PASS | pass | pass | 2992.6 | 172.6 |
 | gietally_testmux | PASS | pass | pass | 210.4 | 46.0 |
-| the four leaves | | | | 6388.3 | |
+| the four leaves | | | | 7411.7 | |
 <!-- leaves:end -->
 
 ## Set-up

@@ -14,7 +14,8 @@ Q = 2 pC, 1 uA of input gives 500 kHz. The packet is ratiometric:
     Q = I_SINK * T_P,   T_P = C_OS * V_trip / I_OS + t_d,   so   Q = (I_SINK / I_OS) * C_OS * V_trip + I_SINK * t_d
 
 a mirror ratio (I_SINK / I_OS = 4, both copies of I_REF in one common-centroid column), a MIM
-capacitor C_OS (cap_mim_m3_1, 19.63 um x 19.63 um), and the one-shot's trip voltage V_trip, which
+capacitor C_OS (cap_mim_m3_1: one 16.9 um x 16.9 um plate, C_BASE, and the trim code's share of 127
+1 um units), and the one-shot's trip voltage V_trip, which
 is VCM as the one-shot sees it during the packet; t_d is the comparator's and the logic's delay
 (a few ns). Neither I_REF nor VDD enters Q.
 
@@ -36,7 +37,7 @@ the three.
 
 ## Pins
 
-Analog core, `gietally_top VDD VSS VCM IIN IREF TEST ATEST DTEST PULSE`:
+Analog core, `gietally_top VDD VSS VCM IIN IREF TEST ATEST DTEST PULSE TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0`:
 
 | pin | direction | level | load or source the host presents |
 |---|---|---|---|
@@ -48,6 +49,7 @@ Analog core, `gietally_top VDD VSS VCM IIN IREF TEST ATEST DTEST PULSE`:
 | ATEST | input | 0 to VDD | drives the detector's input in test mode; hold it at a rail otherwise |
 | DTEST | output | CMOS | the detector's output in test mode, held low otherwise; drives a 15 pF tester load |
 | PULSE | output | CMOS, T_P wide | one pulse per packet, to the counter's PULSE input (about 12 fF); its own buffer takes 15 pF more with no change to the packet |
+| TRIM6..TRIM0 | input | static CMOS | the gain trim code, held by the tester and then by the host (below); weak pulls hold code 64 (TRIM6 up, the others down) while they are undriven |
 
 Counter, `gietally_counter` (rtl/gietally_counter.sv):
 
@@ -82,7 +84,8 @@ of -1: VCM (through V_trip), C_OS, and the mirror ratio I_SINK / I_OS. A 1% high
 C_OS or a 1% larger ratio each lowers f by about 1%; the supply and I_REF cancel. The input current
 returns through VCM's source impedance, so V_trip falls with the input (1 mV at 1 uA through
 1 kOhm, 0.17% of Q): that is the largest term that bends the transfer, and the model carries it.
-The model's parameters at each corner, from the block benches of the model bench:
+The model's parameters at each corner, from the block benches of the model bench, at trim code 64
+(the block decks tie the TRIM pins at 64, the code the whole-circuit benches hold):
 
 Signoff run, bench model, at each corner's nominal: block benches on the extracted leaves (the integrator's schematic); the parameter file in full is params.txt in each run's folder.
 
@@ -93,11 +96,11 @@ Signoff run, bench model, at each corner's nominal: block benches on the extract
 | V_L, the detector's low threshold | mV | 885.62 | 753.12 | 1025.4 |
 | V_H, the detector's high threshold | mV | 944.38 | 807.38 | 1090.1 |
 | the detector's delay at full scale | ns | 37.573 | 58.834 | 26.671 |
-| T_P, the packet's width | ns | 1000.4 | 1121.8 | 888.71 |
-| t_OFF, the one-shot's minimum off-time | ns | 383.69 | 435.19 | 341.36 |
+| T_P, the packet's width | ns | 1018.4 | 1173.2 | 883.05 |
+| t_OFF, the one-shot's minimum off-time | ns | 383.49 | 434.94 | 341.15 |
 | I_SINK | uA | 1.9999 | 1.9999 | 1.9999 |
-| Q, the packet | fC | 1999.9 | 2242.9 | 1776.2 |
-| T_P's change with VCM | ns/mV | 1.606 | 1.8036 | 1.4182 |
+| Q, the packet | fC | 2035.8 | 2345.7 | 1764.9 |
+| T_P's change with VCM | ns/mV | 1.6361 | 1.8895 | 1.4099 |
 | the sink's output resistance | GOhm | 1.7866 | 2.168 | 1.366 |
 | the OTA's DC gain | dB | 84.693 | 84.695 | 82.874 |
 | the virtual ground's error per ampere of input | kOhm | 9.6099 | 9.2429 | 10.321 |
@@ -116,20 +119,20 @@ spread of its fixed mismatch seeds, its view and the run that made it.
 
 | row | limit | unit | tt | slow | fast | mismatch: range (mean, sigma) | view | run | status |
 |---|---|---|---|---|---|---|---|---|---|
-| linearity | <= 0.5 | % of f(1 uA) | 0.03289 | 0.03791 | 0.02652 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
-| full_scale | >= 375 and <= 625 | kHz | 499.3 to 501 | 446.2 to 447.3 | 560.3 to 563.2 | 439.2 to 576 (505.4, 48) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
-| zero_input | <= 1000 | pA | 4.62 | 3.698 | 7.523 | 0.3149 to 22.23 (11.11, 5.9) | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
-| detector_delay | <= 100 | ns |  | 61.46 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
-| hysteresis | >= 30 and <= 80 | mV | 59.86 | 55.23 | 65.7 | 54.77 to 66.31 (60.37, 4.3) | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
-| test_thresholds | <= 5 | mV | 0.9055 | 1.142 | 1.397 | 0.8779 to 1.44 (1.159, 0.21) | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| linearity | <= 0.5 | % of f(1 uA) | 0.03285 | 0.03865 | 0.02626 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
+| full_scale | >= 375 and <= 625 | kHz | 490.5 to 492.2 | 426.6 to 427.7 | 563.9 to 566.8 | 414.3 to 576.1 (493.7, 57) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| zero_input | <= 1000 | pA | 4.638 | 3.754 | 7.508 | 0.346 to 22.25 (11.09, 5.9) | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
+| detector_delay | <= 100 | ns |  | 61.41 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
+| hysteresis | >= 30 and <= 80 | mV | 59.86 | 55.23 | 65.7 | 54.77 to 66.31 (60.38, 4.3) | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| test_thresholds | <= 5 | mV | 0.9056 | 1.146 | 1.406 | 0.8846 to 1.443 (1.159, 0.21) | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
 | ota_phase_margin | >= 55 | deg | 67.64 | 69.02 | 65.71 |  | extracted leaves, integrator schematic | signoff run, bench ota_loop | met |
-| supply_current | <= 24 | uA | 13.96 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
-| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03289 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
-| zero_input_stretch | <= 200 | pA | 4.62 | 3.698 | 7.523 | 0.3149 to 22.23 (11.11, 5.9) | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
-| function_typical | >= 237.5 and <= 262.5 | kHz | 250 |  |  |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
-| function_corners | <= 1 | % | 0.06802 | 0.07848 | 0.05431 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
-| startup | <= 50 | us | 16.71 to 19.12 | 17.17 to 22.34 | 12.84 to 19.73 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
-| model_agreement | <= 1 | % | 0.004186 | 0.005576 | 0.00404 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
+| supply_current | <= 24 | uA | 14.07 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
+| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03285 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
+| zero_input_stretch | <= 200 | pA | 4.638 | 3.754 | 7.508 | 0.346 to 22.25 (11.09, 5.9) | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
+| function_typical | >= 237.5 and <= 262.5 | kHz | 245.6 |  |  |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
+| function_corners | <= 1 | % | 0.06783 | 0.07999 | 0.05383 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
+| startup | <= 50 | us | 17.09 to 19.47 | 14.92 to 23.52 | 13.4 to 19.5 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
+| model_agreement | <= 1 | % | 0.007792 | 0.006044 | 0.004531 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
 | logic_bench | <= 0 |  | 0 |  |  |  | RTL (Icarus), with the model | signoff run, bench logic | met |
 | logic_reset | <= 0 |  | 0 |  |  |  | RTL (Icarus), with the model | signoff run, bench logic | met |
 | flow_routed | <= 0 |  | 0 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
@@ -138,31 +141,37 @@ spread of its fixed mismatch seeds, its view and the run that made it.
 | flow_setup_fast | >= 0 | ns | 4.842 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
 | flow_hold_fast | >= 0 | ns | 0.2204 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
 | flow_derate | >= 5 | % | 5 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
-| packet_spread | <= 0.5 | % of the median T_P | 0.0001147 to 0.0003453 | 0.0002341 to 0.0002513 | 0.0002507 to 0.0006976 | 3.507e-08 to 0.0007185 (0.0002424, 0.00018) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
-| packet_spread_seeds | <= 0.5 | % of the median T_P | 0.0001147 to 0.0003453 | 0.0002341 to 0.0002513 | 0.0002507 to 0.0006976 | 3.507e-08 to 0.0007185 (0.0002424, 0.00018) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| packet_spread | <= 0.5 | % of the median T_P | 0.0001414 to 0.0001845 | 8.832e-05 to 0.0001236 | 0.0002099 to 0.0005961 | 1.926e-05 to 0.00066 (0.0002298, 0.00016) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| packet_spread_seeds | <= 0.5 | % of the median T_P | 0.0001414 to 0.0001845 | 8.832e-05 to 0.0001236 | 0.0002099 to 0.0005961 | 1.926e-05 to 0.00066 (0.0002298, 0.00016) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| trim_pulls_code | >= 64 and <= 64 |  | 64 | 64 | 64 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
+| trim_full_scale | <= 0.5 | % of 500 kHz | 0.1608 | 0.123 | 0.02454 | 0.003282 to 0.2273 (0.1321, 0.06) | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_full_scale_seeds | <= 0.5 | % of 500 kHz | 0.1608 | 0.123 | 0.02454 | 0.003282 to 0.2273 (0.1321, 0.06) | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_code_margin | >= 4 | codes | 59 | 27 | 21 | 16 to 63 (35.63, 17) | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_code_margin_seeds | >= 4 | codes | 59 | 27 | 21 | 16 to 63 (35.63, 17) | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_drift | <= 1 | % of 500 kHz | 0.2876 |  |  |  | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_untrimmed | >= 375 and <= 625 | kHz | 491.6 | 426.6 | 566.8 | 414.3 to 576.1 (494.1, 59) | extracted leaves, integrator schematic | signoff run, bench trim | met (stretch) |
+| trim_untrimmed_seeds | >= 375 and <= 625 | kHz | 491.6 | 426.6 | 566.8 | 414.3 to 576.1 (494.1, 59) | extracted leaves, integrator schematic | signoff run, bench trim | met (stretch) |
 | budget_integrator_supply | <= 9 | uA | 8.071 | 7.991 | 8.15 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_gain | >= 70 | dB | 84.69 | 84.69 | 82.87 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_slew | >= 1 | V/us | 1.221 | 1.117 | 1.338 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_clamp | <= 30 | pA | 1.261 | 1.222 | 3.69 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_detector_crowbar | <= 1.5 | uA | 0.6987 | 0.2454 | 1.457 |  | extracted | signoff run, bench detector | met (stretch) |
 | budget_detector_delay | <= 60 | ns | 37.57 | 58.83 | 26.67 |  | extracted | signoff run, bench detector | met (stretch) |
-| budget_oneshot_width | >= 980 and <= 1020 | ns | 1001 |  |  |  | extracted | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_off_time | >= 300 and <= 450 | ns | 388.7 | 438.6 | 347.4 |  | extracted | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_width | >= 980 and <= 1020 | ns | 1019 |  |  |  | extracted | signoff run, bench oneshot | met (stretch) |
+| budget_oneshot_off_time | >= 300 and <= 450 | ns | 388.4 | 438.4 | 347.2 |  | extracted | signoff run, bench oneshot | met (stretch) |
 | budget_oneshot_trigger | <= 20 | ns | 0.8066 | 1.493 | 0.585 |  | extracted | signoff run, bench oneshot | met (stretch) |
-| budget_oneshot_supply | <= 2.5 | uA | 2.97 | 2.779 | 3.99 |  | extracted | signoff run, bench oneshot | missed (stretch) |
+| budget_oneshot_supply | <= 2.5 | uA | 3.094 | 2.901 | 4.105 |  | extracted | signoff run, bench oneshot | missed (stretch) |
 | budget_refsink_rout | >= 1 | GOhm | 1.787 | 2.168 | 1.366 |  | extracted | signoff run, bench refsink | met (stretch) |
 | budget_refsink_leak | <= 40 | pA | 0.6112 | 0.61 | 0.7428 |  | extracted | signoff run, bench refsink | met (stretch) |
 | budget_testmux_ron | <= 20 | kOhm | 1.13 | 4.034 | 0.7489 |  | extracted | signoff run, bench testmux | met (stretch) |
 | budget_testmux_leak | <= 10 | pA | 0.3064 | 0.02081 | 7.245 |  | extracted | signoff run, bench testmux | met (stretch) |
 | budget_testmux_dtest | <= 100 | ns | 5.422 | 7.984 | 4.211 |  | extracted | signoff run, bench testmux | met (stretch) |
-| overrange_never_falls | <= 1 | % | 0.08728 |  |  |  | extracted leaves, integrator schematic | signoff run, bench overrange | met (stretch) |
-| supply_every_corner | <= 24 | uA | 13.96 | 13.08 | 17.28 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
-| detector_delay_every_corner | <= 100 | ns | 37.71 | 61.46 | 25.79 |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met (stretch) |
-| model_inl_match | <= 0.02 | % of f(1 uA) | 0.0003972 | 0.0007358 | 0.0004329 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
-| model_ramp_inl | <= 0.5 | % of f(1 uA) | 0.03478 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
-| model_accum | <= 0.1 | % of the counted charge | 0.03154 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
+| supply_every_corner | <= 24 | uA | 14.07 | 13.18 | 17.41 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
+| model_inl_match | <= 0.02 | % of f(1 uA) | 0.006633 | 0.001143 | 0.001079 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
+| model_ramp_inl | <= 0.5 | % of f(1 uA) | 0.03499 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
+| model_accum | <= 0.1 | % of the counted charge | 0.03197 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
 | model_overrange | <= 0 |  | 0 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
-| model_full_scale | >= 375 and <= 625 | kHz | 500.4 | 446.2 | 563.2 |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model_fs | met |
+| model_full_scale | >= 375 and <= 625 | kHz | 491.5 | 426.6 | 566.8 |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model_fs | met |
 
 Mismatch: the lowest to highest of the 10 seeds at each corner where the row has seeds, with
 their mean and standard deviation over all those seeds.
@@ -175,28 +184,28 @@ Signoff run, bench model, at each corner's nominal: the model (view model) besid
 
 | input | tt: model / transistors, kHz | tt: INL model / transistors, % | slow: model / transistors, kHz | slow: INL model / transistors, % | fast: model / transistors, kHz | fast: INL model / transistors, % |
 |---|---|---|---|---|---|---|
-| 0.02 uA | 9.99837 / 9.99878 | +0.0000 / +0.0000 | 8.91396 / 8.91445 | +0.0000 / +0.0000 | 11.2598 / 11.2603 | +0.0000 / +0.0000 |
-| 0.25 uA | 124.98 / 124.983 | -0.0213 / -0.0211 | 111.433 / 111.436 | -0.0248 / -0.0243 | 140.726 / 140.729 | -0.0173 / -0.0170 |
-| 0.5 uA | 250.016 / 250.021 | -0.0333 / -0.0329 | 222.924 / 222.93 | -0.0386 / -0.0379 | 281.504 / 281.506 | -0.0267 / -0.0265 |
-| 1 uA | 500.37 / 500.374 | -0.0010 / -0.0014 | 446.166 / 446.17 | -0.0085 / -0.0087 | 563.225 / 563.225 | -0.0160 / -0.0164 |
-| 1.2 uA | 600.451 / 600.458 | +0.0000 / +0.0000 | 535.447 / 535.452 | +0.0000 / +0.0000 | 675.979 / 675.983 | +0.0000 / +0.0000 |
+| 0.02 uA | 9.82205 / 9.82254 | +0.0000 / +0.0000 | 8.52344 / 8.52396 | +0.0000 / +0.0000 | 11.332 / 11.3325 | +0.0000 / +0.0000 |
+| 0.25 uA | 122.776 / 122.78 | -0.0216 / -0.0211 | 106.551 / 106.555 | -0.0252 / -0.0248 | 141.628 / 141.631 | -0.0169 / -0.0169 |
+| 0.5 uA | 245.609 / 245.616 | -0.0337 / -0.0328 | 213.161 / 213.167 | -0.0392 / -0.0386 | 283.305 / 283.31 | -0.0264 / -0.0263 |
+| 1 uA | 491.544 / 491.583 | -0.0028 / +0.0038 | 426.598 / 426.61 | -0.0162 / -0.0151 | 566.829 / 566.832 | -0.0152 / -0.0163 |
+| 1.2 uA | 589.872 / 589.878 | +0.0000 / +0.0000 | 512.002 / 512.011 | +0.0000 / -0.0000 | 680.3 / 680.31 | +0.0000 / +0.0000 |
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| largest frequency difference at 20 nA, 0.5 uA, 1 uA, % (model_agreement) | 0.004186 | 0.005576 | 0.00404 |
-| model INL at the five currents, % of f(1 uA) | 0.03326 | 0.03864 | 0.02671 |
-| transistor INL at the five currents, % of f(1 uA) | 0.03289 | 0.03791 | 0.02652 |
-| largest INL difference, % of f(1 uA) (model_inl_match) | 0.0003972 | 0.0007358 | 0.0004329 |
-| term: V_trip follows VCM, which falls with the input through VCM's source resistance, packet's change 20 nA to 1.2 uA, % | -0.1902 | -0.1902 | -0.1893 |
-| term: the sink's node steps with the virtual ground's error during the packet, packet's change 20 nA to 1.2 uA, % | +0.0953 | +0.0766 | +0.1179 |
-| term: the sink's charge at the packet's edges, packet's change 20 nA to 1.2 uA, % | -0.0192 | -0.0175 | -0.0216 |
-| term: T_P against the off-time before the packet (the packet rate), packet's change 20 nA to 1.2 uA, % | -0.0007 | -0.0022 | -0.0002 |
+| largest frequency difference at 20 nA, 0.5 uA, 1 uA, % (model_agreement) | 0.007792 | 0.006044 | 0.004531 |
+| model INL at the five currents, % of f(1 uA) | 0.03367 | 0.03924 | 0.02639 |
+| transistor INL at the five currents, % of f(1 uA) | 0.03285 | 0.03865 | 0.02626 |
+| largest INL difference, % of f(1 uA) (model_inl_match) | 0.006633 | 0.001143 | 0.001079 |
+| term: V_trip follows VCM, which falls with the input through VCM's source resistance, packet's change 20 nA to 1.2 uA, % | -0.1903 | -0.1905 | -0.1894 |
+| term: the sink's node steps with the virtual ground's error during the packet, packet's change 20 nA to 1.2 uA, % | +0.0938 | +0.0735 | +0.1186 |
+| term: the sink's charge at the packet's edges, packet's change 20 nA to 1.2 uA, % | -0.0188 | -0.0169 | -0.0221 |
+| term: T_P against the off-time before the packet (the packet rate), packet's change 20 nA to 1.2 uA, % | -0.0009 | -0.0019 | +0.0014 |
 | term: the sink's output resistance, packet's change 20 nA to 1.2 uA, % | +0.0003 | +0.0003 | +0.0004 |
 | term: the OTA's finite DC gain, packet's change 20 nA to 1.2 uA, % | +0.0001 | +0.0001 | +0.0002 |
 
-The model's linearity ramp at tt, 119 currents from 20 nA to 1.2 uA: INL 0.03478% of f(1 uA) against the endpoint line (row model_ramp_inl; the plot under Transfer and gain).
+The model's linearity ramp at tt, 119 currents from 20 nA to 1.2 uA: INL 0.03499% of f(1 uA) against the endpoint line (row model_ramp_inl; the plot under Transfer and gain).
 
-The accumulation record at tt (1 s of a battery-current profile with steps, a 1 kHz ripple and an over-range burst, counted by the counter in Verilator): counted charge within 0.03154% of the input clipped at the model's saturation (bound 0.1004%, row model_accum), 15.51 nC lost to the IIN clamp in the burst by design, 0 wrong OVERRANGE readings (row model_overrange).
+The accumulation record at tt (1 s of a battery-current profile with steps, a 1 kHz ripple and an over-range burst, counted by the counter in Verilator): counted charge within 0.03197% of the input clipped at the model's saturation (bound 0.1004%, row model_accum), 15.44 nC lost to the IIN clamp in the burst by design, 0 wrong OVERRANGE readings (row model_overrange).
 
 ## Detector thresholds
 
@@ -216,14 +225,14 @@ T_P in ns on the drawn one-shot's own bench (signoff run of signoff/gietally_one
 
 | corner | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V | change over the supply range |
 |---|---|---|---|---|---|---|
-| tt | 1003 | 1002 | 1001 | 1001 | 1000 | -0.30% |
-| slow | 1123 |  |  |  | 1120 | -0.24% |
-| fast | 894.9 |  |  |  | 889.6 | -0.59% |
-| ff_lowv | 894.9 |  |  |  | 889.6 | -0.59% |
-| ss_rclow | 892.4 |  |  |  | 889.5 | -0.33% |
-| ff_rchigh | 1124 |  |  |  | 1120 | -0.43% |
-| sf | 1003 |  |  |  | 1001 | -0.19% |
-| fs | 1015 |  |  |  | 1009 | -0.58% |
+| tt | 1021 | 1020 | 1019 | 1019 | 1018 | -0.29% |
+| slow | 1174 |  |  |  | 1172 | -0.22% |
+| fast | 889.2 |  |  |  | 884 | -0.59% |
+| ff_lowv | 889.2 |  |  |  | 884 | -0.59% |
+| ss_rclow | 887.1 |  |  |  | 884.2 | -0.32% |
+| ff_rchigh | 1175 |  |  |  | 1170 | -0.41% |
+| sf | 1021 |  |  |  | 1019 | -0.18% |
+| fs | 1034 |  |  |  | 1028 | -0.56% |
 
 ![T_P against supply](pulse_width.png)
 
@@ -258,7 +267,63 @@ counter meets this at the slow and the fast corner of the cells with a 5% derate
 
 ## Supply current
 
-At 1 uA of input, tt: the analog core draws 13.96 uA (row supply_current, signoff run, bench supply, extracted leaves, including the 2 uA of I_REF drawn from VDD), and the counter 5.286 uA at 10 MHz (bench flow: power at typical over 1.80 V, PULSE at 500 kHz), 19.25 uA in all. The specification's row judges the core (limit 24 uA, budget 16 uA, design review R11); the counter's figure is within the counter's target of 6 uA. Its flip-flops sit in groups behind latch-based clock gates, each opened only in the cycles in which the group can change: four flip-flops and two gates take every clock edge.
+At 1 uA of input, tt: the analog core draws 14.07 uA (row supply_current, signoff run, bench supply, extracted leaves, including the 2 uA of I_REF drawn from VDD), and the counter 5.286 uA at 10 MHz (bench flow: power at typical over 1.80 V, PULSE at 500 kHz), 19.36 uA in all. The specification's row judges the core (limit 24 uA, budget 16 uA, design review R11); the counter's figure is within the counter's target of 6 uA. Its flip-flops sit in groups behind latch-based clock gates, each opened only in the cycles in which the group can change: four flip-flops and two gates take every clock edge.
+
+## Gain trim
+
+The code on TRIM6..TRIM0 adds units to C_OS: Q = (I_SINK / I_OS) (C_BASE + C_ARRAY(code)) V_trip, so
+a higher code lengthens T_P and lowers f. Bit k switches 2^k unit capacitors (1 um x 1 um) to VSS by
+its own NMOS; an off bit's units float. Each step moves f by 0.2% to 0.5%, and a part's step is its
+own: the small units spread more with the MIM corner than C_BASE does, so the code comes from that
+part's own bit weights, never from a typical step.
+
+Pins: static CMOS inputs. Each has a pull of about 26 nA, a current source copied from I_REF, so it
+stops with the bias and draws nothing once the pin is driven to its own level: TRIM6 is pulled up
+and TRIM5..TRIM0 down, so that a part powered with the pins open runs at code 64 (row
+trim_pulls_code, the startup bench with the pins open) and starts within the startup row (row
+startup_trim_open). A pin driven against its pull draws its 26 nA.
+
+The tester's procedure:
+
+1. Bit weights: TEST = 1, ATEST at VDD, input off. For code 0 and each bit alone (1, 2, 4, ..., 64):
+   set the code with the one-shot at rest, wait 2 us, pull ATEST low for 150 ns and time the one
+   PULSE that follows: T(code). w_k = T(2^k) - T(0).
+2. Untrimmed rate: TEST = 0, 1 uA into IIN, code 64: count PULSE, f_64.
+3. Code: the one of the 128 whose T(c) = T(0) + the weights of c's bits is nearest
+   T(64) f_64 / 500 kHz.
+4. Apply the code and count again; the host then holds the code from its own memory.
+
+![f against code](trim.png)
+
+The tester's trim of each part (signoff run, bench trim, extracted leaves, the integrator schematic): the bit weights timed at PULSE in test mode, f at 1 uA at code 64, the code from that part's weights, f at that code; nominal at each corner at its own supply and 10 seeds at each (rows trim_full_scale, at most 0.5%, and trim_code_margin, at least 4):
+
+| corner | f at code 64, kHz | code | margin | f trimmed, kHz | error, % | seeds: code | seeds: smallest margin | seeds: error, % |
+|---|---|---|---|---|---|---|---|---|
+| tt | 491.6 | 59 | 59 | 500.8 | 0.161 | 52 to 64 | 52 | 0.003282 to 0.192 |
+| slow | 426.6 | 27 | 27 | 499.39 | 0.123 | 20 to 31 | 20 | 0.07583 to 0.2273 |
+| fast | 566.8 | 106 | 21 | 499.88 | 0.0245 | 96 to 111 | 16 | 0.006003 to 0.1912 |
+
+A part trimmed at tt, 1.80 V, 27 C (code 59), then run at the ends of supply and temperature (bench trim at tt, row trim_drift, at most 1.0%): largest error 0.288%.
+
+| condition | f, kHz | error, % |
+|---|---|---|
+| 1.62 V, 27 C | 499.77 | 0.0464 |
+| 1.98 V, 27 C | 501.44 | 0.288 |
+| 1.80 V, 0 C | 500.8 | 0.16 |
+| 1.80 V, 70 C | 500.78 | 0.157 |
+
+Each code step's change of f, from T_P at code 0 and with each bit alone on the drawn one-shot (signoff run of signoff/gietally_oneshot.toml, bench oneshot with trim_steps = 1, extracted; rows trim_step_min and trim_step_max, 0.05% to 0.6%), at the three corners and the five crossings:
+
+| corner | T_P at code 0, ns | T_P(127) / T_P(0) | smallest step, % of f | largest step, % of f |
+|---|---|---|---|---|
+| fast | 702.3 | 1.514 | 0.212 | 0.411 |
+| ff_lowv | 707.3 | 1.51 | 0.211 | 0.409 |
+| ff_rchigh | 875.8 | 1.667 | 0.301 | 0.522 |
+| fs | 797.8 | 1.578 | 0.283 | 0.454 |
+| sf | 785.9 | 1.59 | 0.252 | 0.468 |
+| slow | 878.7 | 1.667 | 0.312 | 0.524 |
+| ss_rclow | 704.6 | 1.513 | 0.235 | 0.405 |
+| tt | 786.4 | 1.588 | 0.27 | 0.461 |
 
 ## Test mode
 
@@ -281,10 +346,10 @@ At 1 uA of input, tt: the analog core draws 13.96 uA (row supply_current, signof
 | part | area, um2 | source |
 |---|---|---|
 | gietally_detector | 135.7 | signoff run of signoff/gietally_detector.toml (drawn) |
-| gietally_oneshot | 3049.6 | signoff run of signoff/gietally_oneshot.toml (drawn) |
+| gietally_oneshot | 4073.0 | signoff run of signoff/gietally_oneshot.toml (drawn) |
 | gietally_refsink | 2992.6 | signoff run of signoff/gietally_refsink.toml (drawn) |
 | gietally_testmux | 210.4 | signoff run of signoff/gietally_testmux.toml (drawn) |
-| the drawn core (four leaves) | 6388.3 | sum |
+| the drawn core (four leaves) | 7411.7 | sum |
 | gietally_counter | 5300 | the counter's flow (bench flow), cell area |
 | gietally_integrator | not drawn | schematic only: its C_F (5 pF MIM, about 2500 um2) and C_C dominate it |
 
@@ -296,10 +361,10 @@ From signoff/pending, as committed with this datasheet:
 
 | item | what is open |
 |---|---|
-| budget_oneshot_supply | the one-shot draws 2.97 / 2.78 / 3.99 uA (tt / slow / fast, oneshot bench, extracted) against its 2.5 uA budget; the core's supply_current row is met (14.0 uA at tt against 24 uA) |
+| budget_oneshot_supply | the one-shot draws 3.09 / 2.90 / 4.10 uA (tt / slow / fast, oneshot bench at 500 kHz, extracted, with its trim array and pulls) against its 2.5 uA budget; the core's supply_current row is met (14.1 uA at tt against 24 uA) |
 | gietally_integrator:spec:ota_phase_margin | the integrator is not drawn yet, so its row cannot be judged on an extracted netlist |
 | drawn_integrator | the integrator is not drawn yet (layout/draw_core.py draws the other four leaves); every whole-circuit row runs it as a schematic |
-| gain_trim | the tester-driven gain trim held in pins (TRIM6..TRIM0, a C_OS array, the trim bench and its rows trim_full_scale, trim_code_margin, trim_drift, trim_step, and start-up with the pins open) is not built yet |
+| power_down | pin PD, its block states and the rows pd_current, pd_current_stretch, pd_quiet, pd_wake and pd_no_burst (bench powerdown), the model's power-down and the planted fault in the power-down part are not built yet |
 
 ## Where the figures come from
 
