@@ -24,7 +24,7 @@ where it is one. Parts not built yet say so.
      - The packet followed VDD.
      - row missed: full_scale over 625 kHz at fast, cap low, 1.62 V
      - Fixed. The one-shot ends its pulse where the C_OS ramp crosses VCM (cells/gietally_oneshot.spice), so Q = (I_SINK/I_OS) C_OS VCM. ``make tp``: oneshot bench, tt, at 1.62 and 1.98 V. full_scale at both supply ends: signoff run (rows full_scale, full_scale_corners, full_scale_seeds) and ``make r6``.
-     - T_P 1003.3 ns at 1.62 V, 1000.3 ns at 1.98 V (0.30%, oneshot bench, tt, extracted, ``make tp``); f(1 uA) 499.33 kHz at 1.62 V and 501.00 kHz at 1.98 V (0.34%, full_scale, tt); over corners and both supply ends 446.2 to 563.2 kHz; 10 seeds at each of tt, slow and fast 439.2 to 576.0 kHz (signoff run); 100 seeds at tt 477.7 kHz worst, sigma 8.2 kHz (doc/corners.md).
+     - At trim code 64: T_P 1021.2 ns at 1.62 V, 1018.3 ns at 1.98 V (0.29%, oneshot bench, tt, extracted, ``make tp``); f(1 uA) 490.55 kHz at 1.62 V and 492.16 kHz at 1.98 V (0.33%, full_scale, tt); over corners and both supply ends 426.6 to 566.8 kHz; 10 seeds at each of tt, slow and fast 414.3 to 576.1 kHz (signoff run); the tester's trim brings each part within 0.23% of 500 kHz (R21). Before the trim array: 100 seeds at tt 477.7 kHz worst, sigma 8.2 kHz (doc/corners.md, commit 3f8ea5b).
    * - R2
      - Nothing bounded IIN or INT when the loop cannot balance.
      - row missed: startup after a TEST spell; over-range counted with no flag
@@ -49,7 +49,7 @@ where it is one. Parts not built yet say so.
      - One PULSE net drove the steering switches and the pin.
      - figure wrong: the packet 3-4% short at slow, and the tester timing another T_P
      - Fixed. PULSE_INT drives the sink; PULSE has its own three-stage buffer (one-shot). ``make r6``: full_scale at tt with and without 15 pF more on PULSE, at 1.62 and 1.98 V. supply bench loads PULSE as the counter does.
-     - f(1 uA) 499.33 kHz with and without 15 pF at 1.62 V, 501.00 kHz without and 501.01 kHz with at 1.98 V: 0.002% at most (limit 0.2%; ``make r6``); supply 13.96 uA at tt (signoff run).
+     - f(1 uA) 490.548 kHz with and without 15 pF at 1.62 V, 492.160 kHz without and 492.161 kHz with at 1.98 V: 0.0002% at most (limit 0.2%; ``make r6``, code 64); supply 14.07 uA at tt (signoff run).
    * - R7
      - T_P +-5% used up the whole function_typical window.
      - row missed: function_typical at the edge of its window
