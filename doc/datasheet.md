@@ -362,6 +362,7 @@ From signoff/pending, as committed with this datasheet:
 | item | what is open |
 |---|---|
 | budget_oneshot_supply | the one-shot draws 3.09 / 2.90 / 4.10 uA (tt / slow / fast, oneshot bench at 500 kHz, extracted, with its trim array and pulls) against its 2.5 uA budget; the core's supply_current row is met (14.1 uA at tt against 24 uA) |
+| ci_cost | the last clean-clone .ci/run took 186.9 CPU-minutes, 121 units of the 92.6 s yardstick, against at most 120: the trim bench (27 units at 33 points) and the one-shot's bits at its eight corners came in on top of the savings made (full_scale 21 us, supply 23 us, one startup run fewer a corner, two printed rows to make targets); the next lever is a cheaper trim bench run A (its test-mode pulses) |
 | gietally_integrator:spec:ota_phase_margin | the integrator is not drawn yet, so its row cannot be judged on an extracted netlist |
 | drawn_integrator | the integrator is not drawn yet (layout/draw_core.py draws the other four leaves); every whole-circuit row runs it as a schematic |
 | power_down | pin PD, its block states and the rows pd_current, pd_current_stretch, pd_quiet, pd_wake and pd_no_burst (bench powerdown), the model's power-down and the planted fault in the power-down part are not built yet |
