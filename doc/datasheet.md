@@ -279,9 +279,9 @@ part's own bit weights, never from a typical step.
 
 Pins: static CMOS inputs. Each has a pull of about 26 nA, a current source copied from I_REF, so it
 stops with the bias and draws nothing once the pin is driven to its own level: TRIM6 is pulled up
-and TRIM5..TRIM0 down, so that a part powered with the pins open runs at code 64 (row
-trim_pulls_code, the startup bench with the pins open) and starts within the startup row (row
-startup_trim_open). A pin driven against its pull draws its 26 nA.
+and TRIM5..TRIM0 down, so that a part powered with the pins open runs at code 64: the startup
+row's power-up runs with the pins open, settles within that row, and reads code 64 on the pins at
+its end (row trim_pulls_code). A pin driven against its pull draws its 26 nA.
 
 The tester's procedure:
 

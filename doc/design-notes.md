@@ -354,7 +354,7 @@ corners):
   26 nA: TRIM6 up, TRIM5..0 down through an NMOS diode fed by one more copy. They stop with the
   bias, need no always-on resistor, and draw nothing once a pin is driven to their own level. Power-up
   with the pins open reads code 64 at the end of the run and settles within the startup row
-  (startup bench, spell 3, rows trim_pulls_code and startup_trim_open).
+  (the startup row's own run, spell 1, with the pins open; row trim_pulls_code).
 - **What the trim rests on.** The tester adds the bits' weights, so the bits must add: the carries
   31/32, 63/64 and 95/96 timed directly agree with the bits within 0.02% of f (`make carries` and the
   layout notes). A bit opened mid-ramp leaves its floating plate charged and T_P creeps for several
