@@ -15,7 +15,9 @@ import re
 import sys
 from pathlib import Path
 
-BITS = 7
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from trim import BITS, TrimError, bit_weights, t_of_code  # noqa: E402  the trim bench's sum of the bits
+
 BIT_CODES = (0,) + tuple(1 << k for k in range(BITS))
 CARRIES = ((31, 32), (63, 64), (95, 96))
 LINE = re.compile(r"^trim_code\b(.*)$")
@@ -45,27 +47,15 @@ def read_codes(text):
     return out
 
 
-def weights(codes):
-    """T(0) and the seven bits' weights; every bit code must be there."""
-    missing = [c for c in BIT_CODES if c not in codes]
-    if missing:
-        raise StepsError(f"codes {missing} not timed")
-    return codes[0], [codes[1 << k] - codes[0] for k in range(BITS)]
-
-
-def t_of(t0, w, code):
-    return t0 + sum(w[k] for k in range(BITS) if code >> k & 1)
-
-
 def steps(t0, w):
     """Each code step's fall of f in %, code 0 to 127: 1 - T(c) / T(c + 1)."""
-    return [(1 - t_of(t0, w, c) / t_of(t0, w, c + 1)) * 100 for c in range((1 << BITS) - 1)]
+    return [(1 - t_of_code(t0, w, c) / t_of_code(t0, w, c + 1)) * 100 for c in range((1 << BITS) - 1)]
 
 
 def figures(codes):
-    t0, w = weights(codes)
+    t0, w = bit_weights(codes)
     s = steps(t0, w)
-    out = [("t_p_code0_ns", t0 * 1e9), ("t_p_code127_over_code0", t_of(t0, w, 127) / t0)]
+    out = [("t_p_code0_ns", t0 * 1e9), ("t_p_code127_over_code0", t_of_code(t0, w, 127) / t0)]
     out += [(f"trim_bit{k}_ns", w[k] * 1e9) for k in range(BITS)]
     out += [("trim_step_min_pct", min(s)), ("trim_step_max_pct", max(s))]
     extra = set(codes) - set(BIT_CODES)
@@ -74,7 +64,7 @@ def figures(codes):
             if lo not in codes or hi not in codes:
                 raise StepsError(f"carry {lo}/{hi} not timed")
             out.append((f"carry_{lo}_{hi}_pct", (1 - codes[lo] / codes[hi]) * 100))
-            out.append((f"carry_{lo}_{hi}_from_bits_pct", (1 - t_of(t0, w, lo) / t_of(t0, w, hi)) * 100))
+            out.append((f"carry_{lo}_{hi}_from_bits_pct", (1 - t_of_code(t0, w, lo) / t_of_code(t0, w, hi)) * 100))
     return out
 
 
@@ -94,6 +84,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except StepsError as e:
+    except (StepsError, TrimError) as e:
         print(f"trim_steps: {e}", file=sys.stderr)
         sys.exit(1)

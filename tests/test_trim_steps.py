@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import trim_steps as ts  # noqa: E402
+from trim import TrimError, t_of_code  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -19,7 +20,7 @@ def part(t0, w, extra=()):
     """The deck's timings of a part whose bits weigh w (s), and of the codes in extra."""
     codes = {0: t0}
     codes.update({1 << k: t0 + w[k] for k in range(7)})
-    codes.update({c: ts.t_of(t0, w, c) for c in extra})
+    codes.update({c: t_of_code(t0, w, c) for c in extra})
     return codes
 
 
@@ -62,6 +63,12 @@ class Steps(unittest.TestCase):
         self.assertAlmostEqual(figs["carry_63_64_from_bits_pct"], (1 - 989 / 992) * 100)
         self.assertAlmostEqual(figs["carry_63_64_pct"], (1 - 988 / 992) * 100)
         self.assertAlmostEqual(figs["carry_31_32_pct"], figs["carry_31_32_from_bits_pct"])
+
+    def test_a_bit_missing_fails(self):
+        codes = part(800e-9, [3e-9 * 2 ** k for k in range(7)])
+        del codes[16]
+        with self.assertRaises(TrimError):
+            ts.figures(codes)
 
     def test_a_carry_code_missing_fails(self):
         codes = part(800e-9, [3e-9 * 2 ** k for k in range(7)], extra=(31, 63, 95))
