@@ -58,8 +58,8 @@ where it is one. Parts not built yet say so.
    * - R8
      - 45 ns for Schmitt and buffers at slow, 0 C did not fit long devices near 1 uA of crowbar.
      - row missed: detector_delay at slow, 0 C
-     - Fixed. detector_delay bench at slow (signoff run; ``make delay`` runs it alone). ``make crowbar``: detector bench at tt, slow, fast.
-     - delay 61.5 ns at slow (whole path, limit 100, budget 85; signoff run); detector alone 58.8 ns at slow (budget 60); crowbar 0.70 / 0.25 / 1.46 uA (tt / slow / fast); 20 nA slope 122.7 / 145.8 / 92.4 ns (extracted detector).
+     - Fixed. detector_delay bench at slow (signoff run); ``make delay`` runs it at slow, tt and fast. ``make crowbar``: detector bench at tt, slow, fast.
+     - delay 61.4 ns at slow (whole path, limit 100, budget 85; signoff run), 37.7 ns at tt and 25.8 ns at fast (``make delay``); detector alone 58.8 ns at slow (budget 60); crowbar 0.70 / 0.25 / 1.46 uA (tt / slow / fast); 20 nA slope 122.7 / 145.8 / 92.4 ns (extracted detector).
    * - R9
      - A standard PMOS input pair had no headroom at VCM 0.60 V at slow and cold.
      - row missed: ota_phase_margin at slow (gain and bandwidth collapse)
