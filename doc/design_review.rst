@@ -28,8 +28,8 @@ where it is one. Parts not built yet say so.
    * - R2
      - Nothing bounded IIN or INT when the loop cannot balance.
      - row missed: startup after a TEST spell; over-range counted with no flag
-     - Fixed. Back-to-back lvt diode clamp IIN to VCM (integrator); sink steered to its dump while TEST=1 (refsink, TESTB from the test mux). startup bench (signoff run), 0.5 uA on from t = 0: the supply ramp, then TEST=1 for 200 us at ATEST = VDD (row startup); TEST=1 from power-up for 200 us after the ramp at ATEST = 0, in a run of its own (row startup_atest_low). ``make overrange``: 0 to 3 uA ramp at tt, slow, fast. The counter's sticky OVERRANGE (PULSE low under 5 clocks): logic bench cases (bench logic, signoff run) and the accumulation record's over-range burst (bench model, tt, row model_overrange).
-     - startup 19.1 / 22.3 / 19.7 us from power-up and the release after ATEST = VDD, 16.7 / 17.2 / 12.8 us after ATEST = 0 V (tt / slow / fast, limit 50, signoff run); over-range (``make overrange``; the row runs at tt in the signoff run): largest fall of the rate between 10-us windows 0.087% / 0.037% / 0.120%, rate at 3 uA 722.9 / 642.7 / 813.1 kHz, IIN at most 586 / 623 / 540 mV from VCM. OVERRANGE: 0 wrong readings over the 1 s accumulation record, high in the 11 window readings of the 3 uA burst and in no other (bench model, tt, model view, row model_overrange); the logic bench made a short PULSE low time 1214 times, 4 cycles low 1088 times and 5 cycles low 597 times, with 0 failures (bench logic).
+     - Fixed. Back-to-back lvt diode clamp IIN to VCM (integrator); sink steered to its dump while TEST=1 (refsink, TESTB from the test mux). startup bench (signoff run), 0.5 uA on from t = 0: the supply ramp with the TRIM pins open, then TEST=1 for 200 us at ATEST = VDD (row startup); TEST=1 from power-up for 200 us after the ramp at ATEST = 0, in a run of its own (row startup_atest_low). ``make overrange``: 0 to 3 uA ramp at tt, slow, fast. The counter's sticky OVERRANGE (PULSE low under 5 clocks): logic bench cases (bench logic, signoff run) and the accumulation record's over-range burst (bench model, tt, row model_overrange).
+     - startup 19.5 / 23.5 / 19.5 us from power-up (TRIM pins open) and the release after ATEST = VDD, 17.1 / 14.9 / 13.4 us after ATEST = 0 V (tt / slow / fast, limit 50, signoff run); over-range (``make overrange``, trim code 64): largest fall of the rate between 10-us windows 0.082% / 0.039% / 0.118%, rate at 3 uA 713.8 / 622.3 / 817.0 kHz, IIN at most 586 / 623 / 540 mV from VCM. OVERRANGE: 0 wrong readings over the 1 s accumulation record, high in the 11 window readings of the 3 uA burst and in no other (bench model, tt, model view, row model_overrange); the logic bench made a short PULSE low time 1214 times, 4 cycles low 1088 times and 5 cycles low 597 times, with 0 failures (bench logic).
    * - R3
      - The zero-input figure read about 0 pA whenever INT sat on a rail.
      - test blind: zero_input read 0 pA at three times its limit
