@@ -105,25 +105,16 @@ let do_steps = v(steps_flag)[0]
 set steps = $&do_steps
 
 * ---- TRIM STEPS ----
-* T_P of X1's first pulse at code 0 and with each bit alone, printed as `trim_code CODE SECONDS`;
-* benches/trim_steps.py (the bench's post) sums the bits for every code step
+* T_P of X1's first pulse at code 0 and with each bit alone, and with trim_steps = 2 at the major
+* carries' codes 31, 63, 95 and 96 too, printed as `trim_code CODE SECONDS`; benches/trim_steps.py
+* (the bench's post) sums the bits for every code step and sets the carries against them
 if $steps > 0.5
   set half = $&vh
-  foreach code 0 1 2 4 8 16 32 64
-    alterparam trim = $code
-    reset
-    tran 1n 2.6u 0 2n
-    meas tran ra_s when v(pint1)=$half rise=1
-    meas tran fa_s when v(pint1)=$half fall=1
-    let dt = fa_s - ra_s
-    echo "trim_code $code $&dt"
+  set codes = ( 0 1 2 4 8 16 32 64 )
+  if $steps > 1.5
+    set codes = ( 0 1 2 4 8 16 32 64 31 63 95 96 )
   end
-end
-
-* ---- CARRIES TIMED DIRECTLY ----
-* the major carries 31/32, 63/64 and 95/96, against the sum of the bits (make carries)
-if $steps > 1.5
-  foreach code 31 63 95 96
+  foreach code $codes
     alterparam trim = $code
     reset
     tran 1n 2.6u 0 2n
