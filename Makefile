@@ -7,7 +7,7 @@ CORNER ?= tt
 # the Python that has the klayout module (set on this machine; python3 elsewhere)
 PYTHON_EXE ?= python3
 
-.PHONY: help sim demo test signoff tp overrange r6 crowbar delay carries table crossings yield yield-core yield-trim gds layout-png flow model model-params datasheet clean
+.PHONY: help sim demo test signoff tp overrange r6 crowbar delay carries table crossings hysteresis-seeds yield yield-core yield-trim gds layout-png flow model model-params datasheet clean
 
 help:
 	@echo "make demo                         the converter at typical: f at 20 nA, 0.5 uA, 1.2 uA"
@@ -19,6 +19,7 @@ help:
 	@echo "make gds                          the drawn leaves, build/gds/CELL.gds (layout/draw_core.py)"
 	@echo "make layout-png                   doc/layout.png, the drawn leaves side by side"
 	@echo "make crossings                    block benches and steps at the crossings (doc/corners.md)"
+	@echo "make hysteresis-seeds             the detector's hysteresis over 100 seeds at both ends of its range (doc/corners.md)"
 	@echo "make yield                        100 fixed seeds at tt, and the trim at 100 / 20 / 20 (doc/corners.md)"
 	@echo "make flow                         the counter through the OpenROAD flow, build/flow (flow/run.sh)"
 	@echo "make model CORNER=tt              the model bench: block benches, model, transistor loop"
@@ -68,7 +69,7 @@ carries: gds
 # figures (a crashed or void run), and marks each value that misses a limit. Each run's ngspice
 # log is kept beside it (BENCH.CORNER.out): signoff's summary line names the first 30 figures only.
 XCONFIG  := signoff/crossings/gietally_crossings.toml
-XCORNERS := slow ff_lowv ss_rclow ff_rchigh sf fs
+XCORNERS := slow ff_lowv ss_rclow ff_rchigh sf fs ss_highv
 XBENCHES := integrator detector oneshot refsink refsink_vdsat testmux steps
 crossings: gds
 	rm -rf build/crossings && mkdir -p build/crossings
@@ -80,6 +81,18 @@ crossings: gds
 	    done ) & \
 	done; wait
 	python3 doc/make_corners.py crossings build/crossings doc/corners.md
+
+# The detector's hysteresis (drawn leaf, extracted; detector bench) over 100 fixed seeds at the two
+# ends of its range: ss_highv (ss, 1.98 V, 70 C), where it is largest, and ff_lowv at 0 C (ff,
+# 1.62 V), where it is smallest. Seeds that miss are counted, as make yield counts them.
+HYST_SEEDS ?= 100
+hysteresis-seeds: gds
+	rm -rf build/hyst_seeds && mkdir -p build/hyst_seeds
+	signoff sim signoff/gietally_detector.toml detector --corner ss_highv --samples $(HYST_SEEDS) --out build/hyst_seeds/high > build/hyst_seeds/high.log 2>&1; \
+	  cp build/hyst_seeds/high/spec/values.csv build/hyst_seeds/high.csv || exit 1
+	signoff sim signoff/gietally_detector.toml detector --corner ff_lowv --at temp=0 --samples $(HYST_SEEDS) --out build/hyst_seeds/low > build/hyst_seeds/low.log 2>&1; \
+	  cp build/hyst_seeds/low/spec/values.csv build/hyst_seeds/low.csv || exit 1
+	python3 doc/make_corners.py yield-hyst build/hyst_seeds/high.csv build/hyst_seeds/low.csv doc/corners.md
 
 # 100 fixed seeds at tt: full_scale (both supply ends), zero_input at 70 C, hysteresis and
 # test_thresholds; signoff sim runs the seeds side by side. A seed that misses its row makes

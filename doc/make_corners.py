@@ -13,6 +13,9 @@
   python3 doc/make_corners.py yield-trim VALUES.csv [VALUES.csv ...] doc/corners.md
       The same table for the trim bench's seed rows (trim_full_scale_seeds,
       trim_code_margin_seeds), written between the yield_trim markers.
+  python3 doc/make_corners.py yield-hyst VALUES.csv [VALUES.csv ...] doc/corners.md
+      The same table for the detector's hysteresis row at the ends of its range, written between
+      the yield_hyst markers.
 
 Limits come from the rows of signoff/*.toml and the files that they include, read where a row
 holds at every corner (a row bound to fewer corners, such as function_typical at tt, is not
@@ -44,8 +47,14 @@ FIGURES = {
 }
 YIELD_ROWS = ["full_scale", "zero_input", "hysteresis", "test_thresholds"]
 YIELD_TRIM_ROWS = ["trim_full_scale_seeds", "trim_code_margin_seeds"]
+# mode -> (markers, rows, the make target whose values.csv it reads)
+YIELD_MODES = {
+    "yield": ("yield", YIELD_ROWS, "make yield"),
+    "yield-trim": ("yield_trim", YIELD_TRIM_ROWS, "make yield-trim"),
+    "yield-hyst": ("yield_hyst", ["hysteresis"], "make hysteresis-seeds"),
+}
 # the corners in the order of the specification's crossings; any other corner follows, by name
-CORNER_ORDER = ["tt", "slow", "fast", "ff_lowv", "ss_rclow", "ff_rchigh", "sf", "fs"]
+CORNER_ORDER = ["tt", "slow", "fast", "ff_lowv", "ss_rclow", "ff_rchigh", "sf", "fs", "ss_highv"]
 
 
 class CornersError(Exception):
@@ -255,18 +264,16 @@ def write_between(path, key, body, source):
 
 
 def main(argv):
-    if len(argv) < 3 or argv[0] not in ("crossings", "yield", "yield-trim"):
+    if len(argv) < 3 or argv[0] not in ("crossings", *YIELD_MODES):
         raise SystemExit(__doc__)
     try:
         if argv[0] == "crossings":
             if len(argv) != 3:
                 raise SystemExit(__doc__)
             write_between(argv[2], "crossings", crossings_table(argv[1]), "the logs of make crossings")
-        elif argv[0] == "yield":
-            write_between(argv[-1], "yield", yield_table(argv[1:-1]), "the values.csv of make yield")
         else:
-            write_between(argv[-1], "yield_trim", yield_table(argv[1:-1], YIELD_TRIM_ROWS),
-                          "the values.csv of make yield-trim")
+            key, rows, target = YIELD_MODES[argv[0]]
+            write_between(argv[-1], key, yield_table(argv[1:-1], rows), f"the values.csv of {target}")
     except CornersError as e:
         raise SystemExit(f"make_corners: {e}")
 

@@ -15,7 +15,7 @@ SCRIPT = os.path.join(ROOT, "doc", "make_corners.py")
 
 
 def run(args, doc_text="x\n<!-- crossings:begin -->\n<!-- crossings:end -->\n<!-- yield:begin -->\n<!-- yield:end -->\n"
-                    "<!-- yield_trim:begin -->\n<!-- yield_trim:end -->\ny\n"):
+                    "<!-- yield_trim:begin -->\n<!-- yield_trim:end -->\n<!-- yield_hyst:begin -->\n<!-- yield_hyst:end -->\ny\n"):
     """Runs the generator on a scratch copy of a page with both markers; returns (result, page)."""
     folder = tempfile.mkdtemp()
     try:
@@ -143,6 +143,27 @@ class YieldTrim(unittest.TestCase):
         res, _ = run(["yield-trim", os.path.join(CASES, "yield_values.csv")])
         self.assertNotEqual(res.returncode, 0)
         self.assertIn("trim_full_scale_seeds", res.stderr)
+
+
+class YieldHysteresis(unittest.TestCase):
+    def test_known_answers(self):
+        res, page = run(["yield-hyst", os.path.join(CASES, "yield_hyst_values.csv")])
+        self.assertEqual(res.returncode, 0, res.stderr)
+        ff = table_line(page, "hysteresis")
+        # ff_lowv at 0 C: 40.5 (seed 1) nearer to 30 mV than 41 (seed 2); both pass
+        self.assertEqual(ff[1:7], ["ff_lowv temp=0.0", ">= 30 and <= 80 mV", "2", "2", "1", "40.5"])
+        lines = [[c.strip() for c in x.strip("|").split("|")] for x in page.splitlines() if x.startswith("| hysteresis |")]
+        # ss_highv: the nominal line is no seed; 81.25 (seed 2) misses 80 mV and is the worst
+        self.assertEqual(lines[1][1:7], ["ss_highv", ">= 30 and <= 80 mV", "3", "2", "2", "81.25"])
+        self.assertEqual(len(lines), 2)
+        # the other tables' markers are left as they were
+        self.assertIn("<!-- yield:begin -->\n<!-- yield:end -->", page)
+        self.assertIn("make hysteresis-seeds", page)
+
+    def test_table_without_hysteresis_seeds_fails(self):
+        res, _ = run(["yield-hyst", os.path.join(CASES, "yield_trim_values.csv")])
+        self.assertNotEqual(res.returncode, 0)
+        self.assertIn("hysteresis", res.stderr)
 
 
 if __name__ == "__main__":

@@ -1,18 +1,19 @@
 # gietally: crossings and yield
 
-Two sweeps too long for CI, run by make targets; the tables are written by
+Sweeps too long for CI, run by make targets; the tables are written by
 doc/make_corners.py from what the runs printed (never typed in by hand).
 
 ## Crossings
 
-The table below was last made on the one-shot with a single C_OS plate (commit 3f8ea5b) and not
-again with the trim array; the one-shot's own configuration runs its rows, the trim's steps among
+The table below was last made on the one-shot with a single C_OS plate (commit 3f8ea5b), before
+the crossing ss_highv was added, and not again with the trim array; the one-shot's own configuration runs its rows, the trim's steps among
 them, at every crossing in CI (the datasheet's trim section).
 
 `make crossings` runs the integrator's and each drawn leaf's block bench and the steps bench once at the slow corner
 (crossing (a): ss, 1.62 V, 0 C, res and cap high) and at the crossings of
 signoff/crossings/corners.toml: ff_lowv (ff, 1.62 V, 70 C, res and cap low), ss_rclow (ss, 1.62 V,
-0 C, res and cap low), ff_rchigh (ff, 1.98 V, 70 C, res and cap high), sf and fs (1.80 V, 27 C).
+0 C, res and cap low), ff_rchigh (ff, 1.98 V, 70 C, res and cap high), sf and fs (1.80 V, 27 C)
+and ss_highv (ss, 1.98 V, 70 C, res and cap high).
 A value that misses a limit of the project's configurations is marked "missed". View: the
 configuration includes signoff/gietally.toml, so the four drawn leaves are simulated extracted
 (the integrator schematic); refsink_vdsat reads device parameters and runs on the schematic
@@ -111,6 +112,22 @@ Limits applied: testmux.r_on_kohm: budget_testmux_ron <= 20; testmux.leak_det_in
 
 Limits applied: steps.ratio_err_pct: function_corners <= 1.
 <!-- crossings:end -->
+
+## The detector's hysteresis at the ends of its range
+
+`make hysteresis-seeds` runs the detector bench (the drawn detector alone, extracted; static
+thresholds by its DC sweep) over seeds 1 to 100 at the two points where the hysteresis is largest
+and smallest: ss_highv (ss, 1.98 V, 70 C, res and cap high; a crossing of
+signoff/crossings/corners.toml) and ff_lowv at 0 C (ff, 1.62 V). Each seed is held to the
+specification's hysteresis row, 30 to 80 mV.
+
+<!-- yield_hyst:begin -->
+<!-- written by doc/make_corners.py from the values.csv of make hysteresis-seeds; do not edit by hand -->
+| row | where | limit | seeds | pass | worst seed | its figure | mean | sigma |
+|---|---|---|---|---|---|---|---|---|
+| hysteresis | ff_lowv temp=0.0 | >= 30 and <= 80 mV | 100 | 100 | 22 | 40 | 41.1 | 0.569 |
+| hysteresis | ss_highv | >= 30 and <= 80 mV | 100 | 92 | 69 | 81.25 | 78.91 | 0.802 |
+<!-- yield_hyst:end -->
 
 ## Yield over 100 fixed seeds at tt
 
