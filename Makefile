@@ -19,7 +19,7 @@ help:
 	@echo "make gds                          the drawn leaves, build/gds/CELL.gds (layout/draw_core.py)"
 	@echo "make layout-png                   doc/layout.png, the drawn leaves side by side"
 	@echo "make crossings                    block benches and steps at the crossings (doc/corners.md)"
-	@echo "make hysteresis-seeds             the detector's hysteresis over 100 seeds at both ends of its range (doc/corners.md)"
+	@echo "make hysteresis-seeds             the detector's hysteresis over 100 seeds at the ends of its range (doc/corners.md)"
 	@echo "make yield                        100 fixed seeds at tt, and the trim at 100 / 20 / 20 (doc/corners.md)"
 	@echo "make flow                         the counter through the OpenROAD flow, build/flow (flow/run.sh)"
 	@echo "make model CORNER=tt              the model bench: block benches, model, transistor loop"
@@ -82,17 +82,25 @@ crossings: gds
 	done; wait
 	python3 doc/make_corners.py crossings build/crossings doc/corners.md
 
-# The detector's hysteresis (drawn leaf, extracted; detector bench) over 100 fixed seeds at the two
-# ends of its range: ss_highv (ss, 1.98 V, 70 C), where it is largest, and ff_lowv at 0 C (ff,
-# 1.62 V), where it is smallest. Seeds that miss are counted, as make yield counts them.
+# The detector's hysteresis (drawn leaf, extracted; detector bench) over 100 fixed seeds at the ends of
+# its range: ss_highv (ss, 1.98 V, 70 C), the slow part at the top of the supply; ff_lowv at 0 C
+# (ff, 1.62 V), fast parts at the bottom of it; fs at 1.98 V, 0 C and sf at 1.62 V, 0 C, the
+# largest and smallest nominal figures of the corners' and crossings' settings at both supply ends
+# and both temperature ends. Seeds that miss are counted, as make yield counts them.
 HYST_SEEDS ?= 100
+HYST := signoff sim signoff/gietally_detector.toml detector --samples $(HYST_SEEDS)
 hysteresis-seeds: gds
 	rm -rf build/hyst_seeds && mkdir -p build/hyst_seeds
-	signoff sim signoff/gietally_detector.toml detector --corner ss_highv --samples $(HYST_SEEDS) --out build/hyst_seeds/high > build/hyst_seeds/high.log 2>&1; \
+	$(HYST) --corner ss_highv --out build/hyst_seeds/high > build/hyst_seeds/high.log 2>&1; \
 	  cp build/hyst_seeds/high/spec/values.csv build/hyst_seeds/high.csv || exit 1
-	signoff sim signoff/gietally_detector.toml detector --corner ff_lowv --at temp=0 --samples $(HYST_SEEDS) --out build/hyst_seeds/low > build/hyst_seeds/low.log 2>&1; \
+	$(HYST) --corner ff_lowv --at temp=0 --out build/hyst_seeds/low > build/hyst_seeds/low.log 2>&1; \
 	  cp build/hyst_seeds/low/spec/values.csv build/hyst_seeds/low.csv || exit 1
-	python3 doc/make_corners.py yield-hyst build/hyst_seeds/high.csv build/hyst_seeds/low.csv doc/corners.md
+	$(HYST) --corner fs --at vdd=1.98 --at temp=0 --out build/hyst_seeds/skew > build/hyst_seeds/skew.log 2>&1; \
+	  cp build/hyst_seeds/skew/spec/values.csv build/hyst_seeds/skew.csv || exit 1
+	$(HYST) --corner sf --at vdd=1.62 --at temp=0 --out build/hyst_seeds/skewlow > build/hyst_seeds/skewlow.log 2>&1; \
+	  cp build/hyst_seeds/skewlow/spec/values.csv build/hyst_seeds/skewlow.csv || exit 1
+	python3 doc/make_corners.py yield-hyst build/hyst_seeds/high.csv build/hyst_seeds/low.csv build/hyst_seeds/skew.csv \
+	  build/hyst_seeds/skewlow.csv doc/corners.md
 
 # 100 fixed seeds at tt: full_scale (both supply ends), zero_input at 70 C, hysteresis and
 # test_thresholds; signoff sim runs the seeds side by side. A seed that misses its row makes

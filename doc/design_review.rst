@@ -1,8 +1,8 @@
 gietally: design review table
 =============================
 
-Each finding of the design reviews (R1 to R26) and each case of the second review (2.1, 3.1,
-3.2): the failing case, its severity (what it would have cost: a row missed, a figure wrong, a test
+Each finding of the design reviews (R1 to R26), each case of the second review (2.1, 3.1,
+3.2) and a finding of a crossing run (X1): the failing case, its severity (what it would have cost: a row missed, a figure wrong, a test
 blind, a cost), the fix or the reason for none with its status, and the test or run that covers
 it, with its figure. Each figure names its run: "signoff run" is ``signoff run
 signoff/gietally.toml`` in CI (the whole circuit, with the four drawn leaves simulated from their
@@ -59,7 +59,7 @@ where it is one. Parts not built yet say so.
      - 45 ns for Schmitt and buffers at slow, 0 C did not fit long devices near 1 uA of crowbar.
      - row missed: detector_delay at slow, 0 C
      - Fixed. detector_delay bench at slow (signoff run); ``make delay`` runs it at slow, tt and fast. ``make crowbar``: detector bench at tt, slow, fast.
-     - delay 61.4 ns at slow (whole path, limit 100, budget 85; signoff run), 37.7 ns at tt and 25.8 ns at fast (``make delay``); detector alone 58.8 ns at slow (budget 60); crowbar 0.70 / 0.25 / 1.46 uA (tt / slow / fast); 20 nA slope 122.7 / 145.8 / 92.4 ns (extracted detector).
+     - delay 62.09 / 37.76 / 25.40 ns at slow / tt / fast (whole path, limit 100 at slow, budget 85; ``make delay``); detector alone 59.55 ns at slow (budget 60); crowbar 0.70 / 0.24 / 1.47 uA (tt / slow / fast); 20 nA slope 114.1 / 144.9 / 70.3 ns (``make crowbar``, extracted detector).
    * - R9
      - A standard PMOS input pair had no headroom at VCM 0.60 V at slow and cold.
      - row missed: ota_phase_margin at slow (gain and bandwidth collapse)
@@ -118,8 +118,8 @@ where it is one. Parts not built yet say so.
    * - R19
      - The detector's crowbar was not "near a microamp".
      - budget missed: crowbar 2.7 uA at fast against 1.5
-     - Fixed at every corner and crossing; 1.58 uA on one fast seed. Both first-inverter devices lvt and narrow, the crowbar at 0.70 uA at tt so as to stay under 1.5 uA at fast, the buffer pfet lengthened against leakage, the feedback as an hvt-gated stack; ``make crowbar``, and the detector's configuration at the crossings; three recorded attempts in doc/design-notes.md.
-     - crowbar 0.70 / 0.25 / 1.46 uA (tt / slow / fast), 0.75 / 0.25 / 1.46 / 0.55 / 0.86 uA at ff_lowv / ss_rclow / ff_rchigh / sf / fs (detector bench, extracted; make crossings); detector 58.8 ns at slow against its 60 ns budget, whole path 61.5 ns (detector_delay, limit 100, signoff run). Over 10 seeds at fast the crowbar reaches 1.58 uA.
+     - Fixed at every corner and crossing; 1.57 uA on one fast seed. Both first-inverter devices lvt and narrow, the crowbar at 0.70 uA at tt so as to stay under 1.5 uA at fast, the buffer pfet lengthened against leakage, the feedback as an hvt-gated stack; ``make crowbar``, and the detector's configuration at the crossings; three recorded attempts in doc/design-notes.md.
+     - crowbar 0.70 / 0.24 / 1.47 uA (tt / slow / fast, ``make crowbar``), 0.75 / 0.24 / 1.47 / 0.56 / 0.85 / 0.78 uA at ff_lowv / ss_rclow / ff_rchigh / sf / fs / ss_highv (detector bench, extracted; make crossings); detector 59.55 ns at slow against its 60 ns budget, whole path 62.09 ns (detector_delay, limit 100, ``make delay``). Over 10 seeds at fast the crowbar reaches 1.57 uA.
    * - 3.1
      - Mismatch ran at tt only (first cut).
      - test blind: mismatch at slow and fast not run
@@ -160,3 +160,8 @@ where it is one. Parts not built yet say so.
      - test blind: the integrator's budgets unread at two crossings
      - Fixed. The bench's transient start: the unmeasured copies' kH bias inductors (1e13 Ohm at the 0.1 ns first step) go to 1 nH before the transient, and the slew copy holds its DC with 1 GOhm (design notes, integrator). ``make crossings`` runs the integrator's bench; signoff/gietally_integrator.toml runs it at the three corners and five crossings in CI, where its locked row's schematic item (ota_phase_margin/schematic) gates and its budgets are printed.
      - Integrator bench at the five crossings (make crossings, schematic, doc/corners.md): phase margin 66.3 / 67.1 / 68.6 / 67.9 / 68.2 deg at ff_lowv / ss_rclow / ff_rchigh / sf / fs, slew 1.135 to 1.330 V/us, A0 81.4 to 85.0 dB, supply 7.99 to 8.15 uA, clamp leakage at most 3.7 pA; signoff run of gietally_integrator (CI): the schematic item met at all eight corners, phase margin 66.2 to 69.6 deg. The row itself stays pending until the integrator is drawn.
+   * - X1
+     - Hysteresis 81.25 mV, slow parts, 1.98 V, 70 C.
+     - row missed, 8 of 100 seeds
+     - Fixed: lvt feedback pair, 2 x 19 um; crossing ss_highv; ``make hysteresis-seeds``.
+     - 100 seeds at four points: 43.75 to 74.5 mV (detector bench, extracted).

@@ -116,7 +116,7 @@ def pulse_width(build):
         change = f"{(hi - lo) / lo * 100:+.2f}%" if lo and hi else ""
         lines.append(f"| {corner} | " + " | ".join(fmt(t.get(v)) for v in vdds) + f" | {change} |")
     return ("T_P in ns on the drawn one-shot's own bench (signoff run of signoff/gietally_oneshot.toml, bench "
-            "oneshot, extracted), at each supply of its rows, at the three corners and the five crossings.\n\n"
+            "oneshot, extracted), at each supply of its rows, at the three corners and the six crossings.\n\n"
             + "\n".join(lines))
 
 
@@ -171,7 +171,7 @@ def trim_step_table(build):
                      f"{fmt(figure(f, 'trim_step_min_pct', c), 3)} | {fmt(figure(f, 'trim_step_max_pct', c), 3)} |")
     return ("Each code step's change of f, from T_P at code 0 and with each bit alone on the drawn one-shot "
             "(signoff run of signoff/gietally_oneshot.toml, bench oneshot with trim_steps = 1, extracted; rows "
-            "trim_step_min and trim_step_max, 0.05% to 0.6%), at the three corners and the five crossings:\n\n"
+            "trim_step_min and trim_step_max, 0.05% to 0.6%), at the three corners and the six crossings:\n\n"
             + "\n".join(lines))
 
 

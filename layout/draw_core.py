@@ -1352,8 +1352,9 @@ def draw_detector(layout):
     m1) through the three drains that make it: MN1 (NMOS row, over the VSS rail), MP1 (first PMOS row) and MP3A
     (hvt, second PMOS row), each row's long device reaching left from A, and MN2/MP2's shared gate head, li only,
     beside it. The NMOS row and the first PMOS row share one gate-bar line, so that IN (MN1 and MP1 side by side)
-    and each gate pair of a column is one poly bar. Above, the long feedback pair MP3B and MP3C side by side over
-    MN1, the stack's P3A and P3B joined by short m1 risers at the rows' ends; MP3A's gate bar is MP3B's. Right of
+    and each gate pair of a column is one poly bar. Above, the long lvt feedback pair MP3B and MP3C side by side
+    over MN1, the stack's P3A and P3B joined by short m1 risers at the rows' ends; MP3B's row is 1.12 um above
+    MP3A's (lvtn to hvtp), and one poly fill joins MP3A's gate bar and MP3B's. Right of
     A, in columns: MN2/MP2 (A to B), MN4/MP4 (B to C), MN5/MP5 (C to OUT). B rises from MN2/MP2's drains, with
     MP2's VDD line between it and A, to a poly contact on the feedback bar, which passes over A's end in poly.
     The VDD rail (ntap) runs on top, the VSS rail (ptap) at the bottom."""
@@ -1374,8 +1375,8 @@ def draw_detector(layout):
     PB = NT + 650                               # first PMOS row, gate bars below: NT + 0.19..0.46 is also
     YB = NT + BAR_GAP + BAR // 2                # PB - 0.46..0.19, one bar line for both rows
     R3 = PB + 420 + 750                         # MP3A: its hvt gate 0.74 from MP1's lvt gate (Magic's lvtn.9)
-    R4 = R3 + 420 + 650                         # MP3B, gate bar below: the same bar line as MP3A's (on top)
-    BAR34 = R3 + 420 + BAR_GAP + BAR // 2
+    R4 = R3 + 420 + 1120                        # MP3B (lvt), gate bar below: its lvtn 0.76 from MP3A's hvtp (lvtn.9)
+    BAR34 = R3 + 420 + BAR_GAP + BAR // 2       # MP3A's gate bar (on top), B's contact
     R5 = R4 + 420 + 800                         # MP3C, gate bar below, 0.21 from MP3B's end caps (poly.2)
     BAR45 = R5 - BAR_GAP - BAR // 2
     ntap_y0 = R5 + 420 + 400
@@ -1388,10 +1389,12 @@ def draw_detector(layout):
     mp1 = mos(c, "p", s(2.95), PB, 0.42, 2.95, vt="lvt", head="left", bar="bottom", li_only=(1,))  # XMP1: VDD | A
     mp3a = mos(c, "p", s(1.2), R3, 0.42, 1.2, vt="hvt", head="left", bar="top", li_only=(1,))      # XMP3A: P3A | A
     assert mn1.sd[1] == mp1.sd[1] == mp3a.sd[1] == XA
-    x3 = mp3a.sd[0] - SD // 2 - nm(11.3) - SD
-    mp3b = mos(c, "p", x3, R4, 0.42, 11.3, head="right", bar="bottom")    # XMP3B: P3B | P3A, over MP3A's P3A
-    mp3c = mos(c, "p", x3, R5, 0.42, 11.3, head="right", bar="bottom")    # XMP3C: P3B | VDD
+    L3 = 19                                     # XMP3B and XMP3C, lvt
+    x3 = mp3a.sd[0] - SD // 2 - nm(L3) - SD
+    mp3b = mos(c, "p", x3, R4, 0.42, L3, vt="lvt", head="right", bar="bottom")    # XMP3B: P3B | P3A, over MP3A's P3A
+    mp3c = mos(c, "p", x3, R5, 0.42, L3, vt="lvt", head="right", bar="bottom")    # XMP3C: P3B | VDD
     assert mp3b.sd[1] == mp3a.sd[0]
+    box(c, "poly", mp3a.x0, BAR34 - BAR // 2, mp3b.x1, mp3b.heads["right"][1] + BAR // 2)  # the two bars as one
     vl("li", XA, NY - 20, R3 + 440, LICON)      # A in li: 0.67 fF extracted, against 0.91 fF as an m1 line
 
     # ---- columns right of A: MN2/MP2 (lvt n), MN4/MP4 (lvt p), MN5/MP5; heads left, one bar line ----
@@ -1402,7 +1405,7 @@ def draw_detector(layout):
     # keep lvtn.2's 0.38 corner to corner
     x4 = mn2.gates[0] + mn2.L + 450 + POLY_LICON + LICON + HEAD_OFF
     mn4 = mos(c, "n", x4, NY, 0.42, 2.0, head="left", bar="top")                      # XMN4: VSS | C
-    mp4 = mos(c, "p", x4, PB, 0.84, 0.5, vt="lvt", head="left", bar="bottom")         # XMP4: VDD | C
+    mp4 = mos(c, "p", x4, PB, 1.68, 0.5, vt="lvt", head="left", bar="bottom")         # XMP4: VDD | C
     x5 = mn4.gates[0] + mn4.L + 210 + POLY_LICON + LICON + HEAD_OFF                   # poly.2 from MN4's gate
     mn5 = mos(c, "n", x5, NY, 0.42, 0.15, head="left", bar="top")                     # XMN5: VSS | OUT
     mp5 = mos(c, "p", x5, PB, 0.84, 0.15, head="left", bar="bottom")                  # XMP5: VDD | OUT
@@ -1425,7 +1428,7 @@ def draw_detector(layout):
     box(c, "m1", xb - WIRE // 2, hb0 - HEAD_M1, xb + WIRE // 2, hb1 + HEAD_M1)
     hx = mp3b.heads["right"][0]
     assert hx == mp3c.heads["right"][0]
-    vl("m1", hx, BAR34, BAR45)                                  # the shared bar (MP3A, MP3B) to MP3C's bar
+    vl("m1", hx, mp3b.heads["right"][1], BAR45)                 # the shared bar (MP3A, MP3B) to MP3C's bar
 
     # ---- the stack's inner nodes, C, OUT ----
     vl("m1", mp3a.sd[0], R3, R4 + 420)                          # P3A

@@ -115,9 +115,9 @@ run whole.
 
 The drawn leaves, each signed off alone by its configuration (signoff/gietally_<leaf>.toml: DRC
 in the kit's KLayout deck and in Magic's full rules, LVS by netgen, its row on the extracted
-leaf at the three corners and five crossings); doc/layout.png shows them side by side. The
+leaf at the three corners and six crossings); doc/layout.png shows them side by side. The
 integrator is not drawn yet: its configuration (signoff/gietally_integrator.toml) runs its block
-bench at the three corners and the five crossings and holds its schematic to its row, which stands
+bench at the three corners and the six crossings and holds its schematic to its row, which stands
 in signoff/pending until the layout exists.
 
 <!-- leaves:begin -->

@@ -5,9 +5,9 @@ doc/make_corners.py from what the runs printed (never typed in by hand).
 
 ## Crossings
 
-The table below was last made on the one-shot with a single C_OS plate (commit 3f8ea5b), before
-the crossing ss_highv was added, and not again with the trim array; the one-shot's own configuration runs its rows, the trim's steps among
-them, at every crossing in CI (the datasheet's trim section).
+The table below was made on the detector with its lvt feedback pair and the one-shot with its trim
+array, at trim code 64 (the block decks tie the TRIM pins there); the one-shot's own configuration
+runs its rows, the trim's steps among them, at every crossing in CI (the datasheet's trim section).
 
 `make crossings` runs the integrator's and each drawn leaf's block bench and the steps bench once at the slow corner
 (crossing (a): ss, 1.62 V, 0 C, res and cap high) and at the crossings of
@@ -33,6 +33,7 @@ integrator); CI runs it there too, in signoff/gietally_integrator.toml.
 | ff_rchigh | 8.15 | 82.87 | 1.135 | 3.69 | -1.075 | 68.63 |
 | sf | 8.026 | 84.95 | 1.216 | 1.3 | -0.5933 | 67.87 |
 | fs | 8.119 | 81.44 | 1.205 | 1.246 | -1.254 | 68.21 |
+| ss_highv | 8.095 | 85.01 | 1.134 | 3.194 | -0.7332 | 67.51 |
 
 Limits applied: integrator.idd_ua: budget_integrator_supply <= 9, budget_supply <= 9; integrator.a0_db: budget_integrator_gain >= 70, budget_gain >= 70; integrator.slew_v_per_us: budget_integrator_slew >= 1, budget_slew >= 1; integrator.clamp_leak_pa: budget_integrator_clamp <= 30, budget_clamp <= 30; integrator.pm_deg: ota_phase_margin >= 55, budget_phase_margin >= 60.
 
@@ -40,12 +41,13 @@ Limits applied: integrator.idd_ua: budget_integrator_supply <= 9, budget_supply 
 
 | corner | crowbar_ua | hyst_mv | t_ns | t_20n_ns | extra_edges |
 |---|---|---|---|---|---|
-| slow | 0.2454 | 54.25 | 58.83 | 145.9 | 0 |
-| ff_lowv | 0.7526 | 46 | 35.83 | 91.84 | 0 |
-| ss_rclow | 0.2454 | 54.25 | 58.83 | 145.9 | 0 |
-| ff_rchigh | 1.457 | 64.76 | 26.67 | 92.42 | 0 |
-| sf | 0.5546 | 57.5 | 38.48 | 100.6 | 0 |
-| fs | 0.8573 | 61.24 | 35.75 | 75.22 | 0 |
+| slow | 0.2447 | 55 | 59.55 | 144.9 | 0 |
+| ff_lowv | 0.7499 | 51 | 35.76 | 79.78 | 0 |
+| ss_rclow | 0.2447 | 55 | 59.55 | 144.9 | 0 |
+| ff_rchigh | 1.467 | 64.26 | 26.08 | 70.31 | 0 |
+| sf | 0.5636 | 51.75 | 38.64 | 93.4 | 0 |
+| fs | 0.8509 | 66 | 35.81 | 63.43 | 0 |
+| ss_highv | 0.7752 | 65 | 38.09 | 87.24 | 0 |
 
 Limits applied: detector.crowbar_ua: budget_detector_crowbar <= 1.5; detector.hyst_mv: hysteresis >= 30 and <= 80; detector.t_ns: budget_detector_delay <= 60.
 
@@ -53,12 +55,13 @@ Limits applied: detector.crowbar_ua: budget_detector_crowbar <= 1.5; detector.hy
 
 | corner | t_p_ns | t_off_ns | t_trig_ns | idd_ua |
 |---|---|---|---|---|
-| slow | 1123 | 438.6 | 1.494 | **2.779 (missed)** |
-| ff_lowv | 894.9 | 311.4 | 0.692 | **3.205 (missed)** |
-| ss_rclow | 892.4 | 362.8 | 1.494 | **2.77 (missed)** |
-| ff_rchigh | 1120 | 418.8 | 0.585 | **3.984 (missed)** |
-| sf | 1002 | 359.8 | 1.087 | **2.955 (missed)** |
-| fs | 1012 | 418.6 | 0.5417 | **2.999 (missed)** |
+| slow | 1174 | 438.4 | 1.494 | **2.901 (missed)** |
+| ff_lowv | 889.2 | 311.2 | 0.692 | **3.319 (missed)** |
+| ss_rclow | 887.1 | 362.6 | 1.494 | **2.899 (missed)** |
+| ff_rchigh | 1170 | 418.6 | 0.585 | **4.087 (missed)** |
+| sf | 1020 | 359.6 | 1.087 | **3.061 (missed)** |
+| fs | 1030 | 418.4 | 0.5417 | **3.14 (missed)** |
+| ss_highv | 1170 | 446.3 | 0.7444 | **3.199 (missed)** |
 
 Limits applied: oneshot.t_p_ns: pulse_width >= 750 and <= 1250; oneshot.t_off_ns: budget_oneshot_off_time >= 300 and <= 450, off_time >= 300 and <= 450; oneshot.t_trig_ns: budget_oneshot_trigger <= 20; oneshot.idd_ua: budget_oneshot_supply <= 2.5.
 
@@ -72,6 +75,7 @@ Limits applied: oneshot.t_p_ns: pulse_width >= 750 and <= 1250; oneshot.t_off_ns
 | ff_rchigh | 2 | -0.007766 | 1.548 | 0.7428 | 191.5 | 633 |
 | sf | 2 | -0.003265 | 1.709 | 0.6112 | 241.1 | 383.4 |
 | fs | 2 | -0.004753 | 1.855 | 0.6112 | 235.4 | 454.9 |
+| ss_highv | 2 | -0.007965 | 1.482 | 0.7428 | 196.4 | 618.1 |
 
 Limits applied: refsink.i_sink_ua: sink_current >= 1.5 and <= 2.5; refsink.rout_gohm: budget_refsink_rout >= 1; refsink.leak_iin_pa: budget_refsink_leak <= 40.
 
@@ -85,17 +89,19 @@ Limits applied: refsink.i_sink_ua: sink_current >= 1.5 and <= 2.5; refsink.rout_
 | ff_rchigh | 135.4 | 577.4 | 135.4 |
 | sf | 192 | 334.5 | 156.1 |
 | fs | 185 | 405.3 | 160.7 |
+| ss_highv | 138.8 | 561.5 | 138.8 |
 
 **testmux** (`signoff sim signoff/crossings/gietally_crossings.toml testmux --corner C`)
 
 | corner | r_on_kohm | leak_det_in_pa | t_dtest_ns | test_offset_mv |
 |---|---|---|---|---|
-| slow | 4.034 | 0.02081 | 7.984 | 0.4692 |
-| ff_lowv | 1.128 | 7.041 | 5.414 | 0.708 |
-| ss_rclow | 4.034 | 0.02081 | 7.984 | 0.4692 |
-| ff_rchigh | 0.7489 | 7.245 | 4.211 | 0.369 |
-| sf | 1.028 | 0.7596 | 6.008 | 0.4022 |
-| fs | 1.292 | 0.1246 | 4.979 | 1.171 |
+| slow | 4.034 | 0.02081 | 7.984 | 0.3237 |
+| ff_lowv | 1.128 | 7.041 | 5.414 | 0.6132 |
+| ss_rclow | 4.034 | 0.02081 | 7.984 | 0.3237 |
+| ff_rchigh | 0.7489 | 7.245 | 4.211 | 0.614 |
+| sf | 1.028 | 0.7596 | 6.008 | 0.3717 |
+| fs | 1.292 | 0.1246 | 4.979 | 1.117 |
+| ss_highv | 1.134 | 2.988 | 5.29 | 0.559 |
 
 Limits applied: testmux.r_on_kohm: budget_testmux_ron <= 20; testmux.leak_det_in_pa: budget_testmux_leak <= 10; testmux.t_dtest_ns: budget_testmux_dtest <= 100; testmux.test_offset_mv: test_thresholds <= 5.
 
@@ -103,12 +109,13 @@ Limits applied: testmux.r_on_kohm: budget_testmux_ron <= 20; testmux.leak_det_in
 
 | corner | f_20n_khz | f_500n_khz | f_1200n_khz | ratio_err_pct | t_p_ns |
 |---|---|---|---|---|---|
-| slow | 8.915 | 222.9 | 535.5 | 0.07848 | 1122 |
-| ff_lowv | 11.19 | 279.9 | 672.1 | 0.07272 | 894 |
-| ss_rclow | 11.22 | 280.5 | 673.8 | 0.08123 | 891.6 |
-| ff_rchigh | 8.952 | 223.8 | 537.4 | 0.05163 | 1118 |
-| sf | 9.993 | 249.9 | 600.2 | 0.07066 | 1001 |
-| fs | 9.897 | 247.4 | 594.1 | 0.06552 | 1011 |
+| slow | 8.524 | 213.2 | 512 | 0.07955 | 1173 |
+| ff_lowv | 11.27 | 281.6 | 676.4 | 0.07246 | 888.3 |
+| ss_rclow | 11.29 | 282.2 | 677.8 | 0.08109 | 886.2 |
+| ff_rchigh | 8.562 | 214 | 514 | 0.05351 | 1169 |
+| sf | 9.82 | 245.6 | 589.8 | 0.07072 | 1018 |
+| fs | 9.722 | 243 | 583.6 | 0.06533 | 1029 |
+| ss_highv | 8.564 | 214.1 | 514.2 | 0.05415 | 1168 |
 
 Limits applied: steps.ratio_err_pct: function_corners <= 1.
 <!-- crossings:end -->
@@ -116,17 +123,23 @@ Limits applied: steps.ratio_err_pct: function_corners <= 1.
 ## The detector's hysteresis at the ends of its range
 
 `make hysteresis-seeds` runs the detector bench (the drawn detector alone, extracted; static
-thresholds by its DC sweep) over seeds 1 to 100 at the two points where the hysteresis is largest
-and smallest: ss_highv (ss, 1.98 V, 70 C, res and cap high; a crossing of
-signoff/crossings/corners.toml) and ff_lowv at 0 C (ff, 1.62 V). Each seed is held to the
-specification's hysteresis row, 30 to 80 mV.
+thresholds by its DC sweep) over seeds 1 to 100 at four points: ss_highv (ss, 1.98 V, 70 C, res
+and cap high; a crossing of signoff/crossings/corners.toml), the slow part at the top of the
+supply; ff_lowv at 0 C (ff, 1.62 V), fast parts at the bottom of it; and the largest and smallest
+nominal figures found, fs at 1.98 V, 0 C (73.0 mV) and sf at 1.62 V, 0 C (46.75 mV). Those two
+come from the detector bench run nominal at each corner and crossing at 1.62 and 1.98 V and at 0
+and 70 C (`signoff sim signoff/gietally_detector.toml detector --corner C --at vdd=1.62,1.98 --at
+temp=0,70`, extracted; 46.75 to 73.0 mV over the 36 points, no extra edge). Each seed is held to
+the specification's hysteresis row, 30 to 80 mV.
 
 <!-- yield_hyst:begin -->
 <!-- written by doc/make_corners.py from the values.csv of make hysteresis-seeds; do not edit by hand -->
 | row | where | limit | seeds | pass | worst seed | its figure | mean | sigma |
 |---|---|---|---|---|---|---|---|---|
-| hysteresis | ff_lowv temp=0.0 | >= 30 and <= 80 mV | 100 | 100 | 22 | 40 | 41.1 | 0.569 |
-| hysteresis | ss_highv | >= 30 and <= 80 mV | 100 | 92 | 69 | 81.25 | 78.91 | 0.802 |
+| hysteresis | ff_lowv temp=0.0 | >= 30 and <= 80 mV | 100 | 100 | 18 | 48.25 | 50.56 | 0.81 |
+| hysteresis | fs temp=0.0 vdd=1.98 | >= 30 and <= 80 mV | 100 | 100 | 88 | 74.5 | 72.77 | 0.781 |
+| hysteresis | sf temp=0.0 vdd=1.62 | >= 30 and <= 80 mV | 100 | 100 | 18 | 43.75 | 46.64 | 1.04 |
+| hysteresis | ss_highv | >= 30 and <= 80 mV | 100 | 100 | 88 | 66.75 | 64.93 | 0.801 |
 <!-- yield_hyst:end -->
 
 ## Yield over 100 fixed seeds at tt

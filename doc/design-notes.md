@@ -293,6 +293,25 @@ corners):
   B counts twice (Miller). Drawn in m1, A read 0.91 fF and 61.7 ns; drawn as one li line through
   the three drains with MN2/MP2's gate head in li, 0.67 fF and 58.8 ns (detector bench,
   extracted, slow).
+- **The hysteresis reached 81.25 mV on slow parts at 1.98 V and 70 C** (ss_highv, detector
+  bench, extracted: 79.0 mV nominal, 8 of 100 seeds over the 80 mV row). Cause: the feedback
+  stack's current against the first inverter's transconductance sets the hysteresis, and the
+  regular pair's current grows as (VDD - |Vtp|)^2 with |Vtp| near 1 V, faster than the lvt
+  inverter's (x1.40 from 1.62 to 1.98 V at ss, 0 C). The corners ran slow parts only at 1.62 V,
+  0 C; the crossing ss_highv and make hysteresis-seeds now hold that point. Attempts (detector
+  bench, extracted; nominal hysteresis over the corners, crossings and ff at 1.62 V, 0 C;
+  crowbar at fast; t_ns at slow):
+  1. the regular pair at 2 x 13.0 in place of 2 x 11.3: 35.75-68.25 mV, but 1.500 uA at fast,
+     over the 1.5 uA budget;
+  2. an lvt pair at 2 x 18: 53.25-69.25 mV and 1.444 uA, but 60.00 ns at slow, on the 60 ns
+     budget (the lvt gates load B); MP4 at 1.68 um in place of 0.84 gave 59.42 ns and 1.452 uA,
+     but fs at 1.98 V, 0 C read 76.76 mV, four sigma of mismatch from the row;
+  3. kept: the lvt pair at 2 x 19 with MP4 at 1.68: 50.5-66.0 mV, 1.467 uA, 59.54 ns; 46.75 to
+     73.0 mV over every corner's and crossing's setting at 1.62 and 1.98 V and 0 and 70 C; over 100
+     seeds (make hysteresis-seeds) 43.75 mV at sf, 1.62 V, 0 C to 74.5 mV at fs, 1.98 V, 0 C, and
+     66.75 mV at ss_highv. The detector grew from 135.7 to 201.0 um^2.
+  On the schematic, a longer MN4, an hvt MP2, a regular or shorter MP3A, a mixed regular and lvt
+  stack and a shorter MP1 gave no gain.
 
 ## One-shot (figures from the oneshot bench)
 
