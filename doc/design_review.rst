@@ -1,15 +1,15 @@
 gietally: design review table
 =============================
 
-Each finding of the design reviews (R1 to R26), each case of the second review (2.1, 3.1,
-3.2) and a finding of a crossing run (X1): the failing case, its severity (what it would have cost: a row missed, a figure wrong, a test
-blind, a cost), the fix or the reason for none with its status, and the test or run that covers
-it, with its figure. Each figure names its run: "signoff run" is ``signoff run
-signoff/gietally.toml`` in CI (the whole circuit, with the four drawn leaves simulated from their
-extracted netlists and the integrator as a schematic), "signoff run of a leaf" is ``signoff run
-signoff/gietally_<leaf>.toml`` (its DRC, LVS and its row on the extracted leaf), "make X" is the
-Makefile's run of that name, which runs ``signoff sim`` on one bench. A figure says "schematic"
-where it is one. Parts not built yet say so.
+Each finding of the design reviews (R1 to R26), each case of the second review (2.1, 3.1, 3.2) and
+the findings of the project's own runs and reading (X1, X2): the failing case, its severity (what
+it would have cost: a row missed, a figure wrong, a test blind, a cost), the fix or the reason for
+none with its status, and the test or run that covers it, with its figure. Each figure names its
+run: "signoff run" is ``signoff run signoff/gietally.toml`` in CI (the whole circuit, with the four
+drawn leaves simulated from their extracted netlists and the integrator as a schematic), "signoff
+run of a leaf" is ``signoff run signoff/gietally_<leaf>.toml`` (its DRC, LVS and its row on the
+extracted leaf), "make X" is the Makefile's run of that name, which runs ``signoff sim`` on one
+bench. A figure says "schematic" where it is one. Parts not built yet say so.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +165,8 @@ where it is one. Parts not built yet say so.
      - row missed, 8 of 100 seeds
      - Fixed: lvt feedback pair, 2 x 19 um; crossing ss_highv; ``make hysteresis-seeds``.
      - 100 seeds at four points: 43.75 to 74.5 mV (detector bench, extracted).
+   * - X2
+     - Datasheet: OVERRANGE only above 1.45 uA; detector_delay without its slope.
+     - figure wrong: correct counts read as lost
+     - Fixed: onset Q / (T_P + 500 ns) at each corner; slope beside the row.
+     - Datasheet, Counter interface and timing; Specified figures.

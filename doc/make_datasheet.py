@@ -315,6 +315,34 @@ def model_runs(spec):
     return {c: nominal(runs, c) for c in CORNERS}
 
 
+# OVERRANGE rises where PULSE was low for fewer than 5 cycles of the 10 MHz clock (rtl)
+OVERRANGE_LOW_NS = 500.0
+
+
+def overrange_onset_ua(q_fc, t_p_ns, low_ns=OVERRANGE_LOW_NS):
+    """The input current in uA above which PULSE's low time, the period Q / I less T_P, is
+    shorter than low_ns while the rate is still I / Q: I = Q / (T_P + low_ns) (fC / ns = uA)."""
+    if not (q_fc > 0 and t_p_ns > 0):
+        raise DatasheetError(f"Q {q_fc} fC and T_P {t_p_ns} ns must both be positive")
+    return q_fc / (t_p_ns + low_ns)
+
+
+def overrange_part(figs):
+    """OVERRANGE's onset below saturation at each corner, from the model's Q and T_P."""
+    onset = [overrange_onset_ua(figure(figs[c], "q_ref_fc", f"model {c}"),
+                                figure(figs[c], "t_p_ref_ns", f"model {c}")) for c in CORNERS]
+    return (f"from the current at which the period less T_P falls under {OVERRANGE_LOW_NS:.0f} ns, Q / (T_P + "
+            f"{OVERRANGE_LOW_NS:.0f} ns): " + " / ".join(f"{i:.3g}" for i in onset) + " uA at "
+            + " / ".join(CORNERS) + " (Q and T_P of the model's parameters above, trim code 64)")
+
+
+def delay_part(spec):
+    """The detector's delay at the 20 nA slope at slow, from the whole run's detector bench."""
+    det = nominal(bench_runs(spec, "detector"), "slow")
+    return (f"{figure(det, 't_20n_ns', 'detector slow'):.4g} ns at slow (signoff run, bench detector, "
+            "extracted)")
+
+
 def model_params_part(figs):
     lines = ["| parameter | unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for name, what, unit in MODEL_PARAMS:
@@ -455,6 +483,7 @@ def extra_parts(build, spec, rows):
     return {"counter": counter, "supply": supply_part(rows, flow),
             "area": areas(build, fmt(figure(flow, "area_um2", "flow"))),
             "model_params": model_params_part(figs), "model": model_part(figs),
+            "overrange_onset": overrange_part(figs), "delay_20n": delay_part(spec),
             "sources": sources_part(build), "trim": trim_part(build, spec),
             "open_items": open_items(HERE.parent / "signoff" / "pending")}
 

@@ -45,13 +45,18 @@ COMPARED = {"model.agree_err_pct", "model.inl_diff_pct"}
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# the input under which a row's figure is taken, where the figure holds only there
+CONDITION = {"detector_delay": "INT falling at the 1 uA slope, 0.2 V/us"}
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
         parts.append(f">= {row['min']:g}")
     if "max" in row:
         parts.append(f"<= {row['max']:g}")
-    return " and ".join(parts)
+    text = " and ".join(parts)
+    return f"{text} ({CONDITION[row['name']]})" if row.get("name") in CONDITION else text
 
 
 def cell(values):

@@ -8,7 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 from datasheet_figures import FiguresError, bench_runs, parse_folder, read_log, spread  # noqa: E402
-from make_datasheet import DatasheetError, fill, loop_points, model_curves, nominal, open_items, trim_curve  # noqa: E402
+from make_datasheet import (DatasheetError, fill, loop_points, model_curves, nominal, open_items,  # noqa: E402
+                            overrange_onset_ua, overrange_part, trim_curve)
+from make_table import limit_text  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -188,6 +190,36 @@ class TrimCurve(unittest.TestCase):
         del figs["w3_ns"]
         with self.assertRaises(DatasheetError):
             trim_curve(figs, "case")
+
+
+class OverrangeOnset(unittest.TestCase):
+    def test_known_answer(self):
+        # Q 2000 fC, T_P 1000 ns: the period less T_P is 500 ns at 2000 / 1500 = 1.3333 uA
+        self.assertAlmostEqual(overrange_onset_ua(2000.0, 1000.0), 2000.0 / 1500.0)
+        # a longer T_P lowers the onset; a larger Q raises it
+        self.assertLess(overrange_onset_ua(2000.0, 1200.0), overrange_onset_ua(2000.0, 1000.0))
+        self.assertGreater(overrange_onset_ua(2400.0, 1000.0), overrange_onset_ua(2000.0, 1000.0))
+
+    def test_part_orders_corners(self):
+        figs = {"tt": {"q_ref_fc": 2000.0, "t_p_ref_ns": 1000.0},
+                "slow": {"q_ref_fc": 2400.0, "t_p_ref_ns": 1200.0},
+                "fast": {"q_ref_fc": 1800.0, "t_p_ref_ns": 900.0}}
+        self.assertIn("1.33 / 1.41 / 1.29 uA at tt / slow / fast", overrange_part(figs))
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(DatasheetError):
+            overrange_part({"tt": {"q_ref_fc": 2000.0}, "slow": {}, "fast": {}})
+        with self.assertRaises(DatasheetError):
+            overrange_onset_ua(-2000.0, 1000.0)
+        with self.assertRaises(DatasheetError):
+            overrange_onset_ua(2000.0, 0.0)
+
+
+class RowCondition(unittest.TestCase):
+    def test_condition_beside_the_limit(self):
+        self.assertEqual(limit_text({"name": "detector_delay", "max": 100}),
+                         "<= 100 (INT falling at the 1 uA slope, 0.2 V/us)")
+        self.assertEqual(limit_text({"name": "hysteresis", "min": 30, "max": 80}), ">= 30 and <= 80")
 
 
 if __name__ == "__main__":

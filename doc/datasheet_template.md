@@ -63,7 +63,7 @@ Counter, `gietally_counter` (rtl/gietally_counter.sv):
 | COUNT[19:0] | output | PULSE edges in the last complete window |
 | READY | output | a new COUNT since the last ACK |
 | OVERRUN | output | sticky: a window ended while READY was still high, so a COUNT went unread |
-| OVERRANGE | output | sticky: PULSE was low for fewer than 5 cycles before an edge: the input is above range |
+| OVERRANGE | output | sticky: PULSE was low for fewer than 5 cycles before an edge: the input is above range, and COUNT may still be I/Q (Counter interface and timing) |
 
 ## Operating conditions
 
@@ -105,6 +105,10 @@ spread of its fixed mismatch seeds, its view and the run that made it.
 Mismatch: the lowest to highest of the 10 seeds at each corner where the row has seeds, with
 their mean and standard deviation over all those seeds.
 
+detector_delay holds for INT falling at the 1 uA slope, 0.2 V/us. At the 20 nA slope the
+detector alone takes {{delay_20n}}. The detector's delay does not enter the packet: it moves
+when a packet starts, not the charge that the packet takes.
+
 ![full scale over corners, supply ends and seeds](full_scale.png)
 
 ## The model and the transistors
@@ -132,8 +136,11 @@ window is COUNT * Q. A fuel gauge sums COUNT * Q_cal over its windows, with Q_ca
 calibration. In a window's last cycle the count goes to COUNT and READY rises; the host then has
 one whole window (WINDOW cycles) to read COUNT and the flags and pulse ACK for one cycle, or
 OVERRUN rises and COUNT holds the newer window. An ACK in the latch cycle leaves READY high for
-the new COUNT. OVERRANGE rises when PULSE re-fires after less than 5 cycles low: below about
-1.45 uA the one-shot's off-time leaves PULSE low for at least 5 cycles.
+the new COUNT. OVERRANGE rises when PULSE re-fires after less than 5 cycles low. Inside the input
+range (to 1.2 uA) PULSE stays low for at least 5 cycles. Above it, OVERRANGE can rise before the
+rate saturates, while COUNT is still I/Q: {{overrange_onset}}. A raised OVERRANGE says that the
+input went above its range, not that charge was lost; charge goes uncounted only once the rate
+saturates, above about 1.45 uA.
 
 Timing at the pins, against CLK's rising edge at the CLK pin (flow/constraint.sdc): EN, WINDOW and
 ACK may arrive up to 30 ns after the edge and must hold 1 ns after it; COUNT, READY, OVERRUN and
