@@ -24,7 +24,7 @@ bench. A figure says "schematic" where it is one. Parts not built yet say so.
      - The packet followed VDD.
      - row missed: full_scale over 625 kHz at fast, cap low, 1.62 V
      - Fixed. The one-shot ends its pulse where the C_OS ramp crosses VCM (cells/gietally_oneshot.spice), so Q = (I_SINK/I_OS) C_OS VCM. ``make tp``: oneshot bench, tt, at 1.62 and 1.98 V. full_scale at both supply ends: signoff run (rows full_scale, full_scale_corners, full_scale_seeds) and ``make r6``.
-     - At trim code 64: T_P 1021.2 ns at 1.62 V, 1018.3 ns at 1.98 V (0.29%, oneshot bench, tt, extracted, ``make tp``); f(1 uA) 490.55 kHz at 1.62 V and 492.16 kHz at 1.98 V (0.33%, full_scale, tt); over corners and both supply ends 426.6 to 566.8 kHz; 10 seeds at each of tt, slow and fast 414.3 to 576.1 kHz (signoff run); the tester's trim brings each part within 0.23% of 500 kHz (R21). Before the trim array: 100 seeds at tt 477.7 kHz worst, sigma 8.2 kHz (doc/corners.md, commit 3f8ea5b).
+     - At trim code 64: T_P 1021.2 ns at 1.62 V, 1018.3 ns at 1.98 V (0.29%, oneshot bench, tt, extracted, ``make tp``); f(1 uA) 490.55 kHz at 1.62 V and 492.16 kHz at 1.98 V (0.33%, full_scale, tt); over corners and both supply ends 426.6 to 566.8 kHz; 10 seeds at each of tt, slow and fast 421.6 to 585.9 kHz (signoff run); the tester's trim brings each part within 0.21% of 500 kHz (R21). Before the trim array: 100 seeds at tt 477.7 kHz worst, sigma 8.2 kHz (doc/corners.md, commit 3f8ea5b).
    * - R2
      - Nothing bounded IIN or INT when the loop cannot balance.
      - row missed: startup after a TEST spell; over-range counted with no flag
@@ -34,7 +34,7 @@ bench. A figure says "schematic" where it is one. Parts not built yet say so.
      - The zero-input figure read about 0 pA whenever INT sat on a rail.
      - test blind: zero_input read 0 pA at three times its limit
      - Fixed. zero_input bench: -I_cal then +I_cal (2 nA) after a packet, slopes fitted only where INT is 0.3 V from both rails, I_net = I_cal (s+ + s-)/(s+ - s-), the run fails unless s+ < 0 < s- (benches/measure.py). Tests: tests/test_measure.py, class ZeroInput (known leaks of +300, -300 and +40 pA recovered within 1 pA; INT on a rail fails; wrong slope signs fail).
-     - 4.6 / 3.7 / 7.5 pA at 70 C (tt / slow / fast); 10 seeds at each corner 0.31 to 22.2 pA; 100 seeds at tt 32.4 pA worst (doc/corners.md) (signoff run).
+     - 4.6 / 3.7 / 7.5 pA at 70 C (tt / slow / fast); 10 seeds at each corner 0.37 to 22.3 pA; 100 seeds at tt 32.4 pA worst (doc/corners.md) (signoff run).
    * - R4
      - Counter priorities at the window boundary were undefined.
      - figure wrong: a window's count lost with no OVERRUN
@@ -44,12 +44,12 @@ bench. A figure says "schematic" where it is one. Parts not built yet say so.
      - test_offset could not fail, and hysteresis was biased by ramp lag.
      - test blind: test_thresholds could not fail; hysteresis biased by ramp lag
      - Fixed. hysteresis bench (signoff run): the tester's thresholds = ATEST at DTEST's 50% edge with 15 pF and a 10 mV/us ramp; the internal thresholds on a 1 mV/us ramp through 30 mV around each, read at DET_OUT (the whole circuit has no DC solution while the one-shot re-fires; the detector bench shows such a ramp within 0.6 mV of a DC sweep).
-     - hysteresis 59.9 / 55.2 / 65.7 mV (tt / slow / fast), 54.8 to 66.3 mV over 10 seeds at each corner; test offset 0.91 / 1.14 / 1.40 mV, 0.88 to 1.44 mV over the seeds (limit 5; signoff run, the three-ramp bench).
+     - hysteresis 60.3 / 55.8 / 65.4 mV (tt / slow / fast), 53.8 to 66.7 mV over 10 seeds at each corner; test offset 1.07 / 1.35 / 1.42 mV, 1.04 to 1.57 mV over the seeds (limit 5; signoff run, the three-ramp bench).
    * - R6
      - One PULSE net drove the steering switches and the pin.
      - figure wrong: the packet 3-4% short at slow, and the tester timing another T_P
      - Fixed. PULSE_INT drives the sink; PULSE has its own three-stage buffer (one-shot). ``make r6``: full_scale at tt with and without 15 pF more on PULSE, at 1.62 and 1.98 V. supply bench loads PULSE as the counter does.
-     - f(1 uA) 490.548 kHz with and without 15 pF at 1.62 V, 492.160 kHz without and 492.161 kHz with at 1.98 V: 0.0002% at most (limit 0.2%; ``make r6``, code 64); supply 14.07 uA at tt (signoff run).
+     - f(1 uA) 490.548 kHz with and without 15 pF at 1.62 V, 492.160 kHz without and 492.161 kHz with at 1.98 V: 0.0002% at most (limit 0.2%; ``make r6``, code 64); supply 14.11 uA at tt (signoff run).
    * - R7
      - T_P +-5% used up the whole function_typical window.
      - row missed: function_typical at the edge of its window
@@ -89,7 +89,7 @@ bench. A figure says "schematic" where it is one. Parts not built yet say so.
      - The refsink's bias headroom was judged on a bench that cannot see it.
      - test blind: the bias headroom not seen (73 mV left at slow)
      - Fixed. refsink bench: IOS, ICMP and IB sink out of copies of their real diodes (the one-shot's I_OS and I_CMP diodes as drawn, the integrator's lvt 8/4), headroom printed from node voltages; refsink_vdsat bench (schematic only): V_DSAT of every cascode and mirror unit, margin V_DS - V_DSAT. Fixes: cascodes of W/L 16, a 100 kOhm bias resistor, no cascode on I_CMP, and the one-shot's I_OS diode and ramp copy 40/8 (V_SG 1.09 V at slow). ``make crossings``.
-     - smallest margin over V_DSAT 132.2 mV at slow, 132.9 at ss_rclow, 134.3 at ff_lowv, 135.4 at ff_rchigh, 156.1 at sf, 160.7 at fs (refsink_vdsat, schematic; the IOS cascode had 20 mV of V_DS at slow before); the refsink's change moved f(1 uA) at tt by +0.09% / +0.05% at 1.62 / 1.98 V (full_scale, schematic); output resistance 1.37 to 2.17 GOhm (extracted).
+     - smallest margin over V_DSAT 132.2 mV at slow, 132.9 at ss_rclow, 134.3 at ff_lowv, 135.4 at ff_rchigh, 156.1 at sf, 160.7 at fs, 138.8 at ss_highv (refsink_vdsat, schematic, ``make crossings``; the IOS cascode had 20 mV of V_DS at slow before); the refsink's change moved f(1 uA) at tt by +0.09% / +0.05% at 1.62 / 1.98 V (full_scale, schematic); output resistance 1.37 to 2.17 GOhm (extracted).
    * - R14
      - The planned model was linear by construction.
      - test blind: the model's INL read 0 by construction
@@ -109,12 +109,12 @@ bench. A figure says "schematic" where it is one. Parts not built yet say so.
      - The test mux's own row, as first written, could not fail.
      - test blind: the test mux row could not fail
      - Fixed. testmux bench, the test mux's own configuration: ATEST at DTEST's 50% edge (15 pF, 10 mV/us) against DET_IN at DET_OUT's 50% edge, DET_IN loaded by the drawn detector, the larger of rising and falling.
-     - 0.36 to 1.17 mV over the three corners and five crossings (signoff run of the test mux, extracted), against 5 mV; 0.91 / 1.14 / 1.40 mV for the whole circuit's tester reading (signoff run).
+     - 0.32 to 1.11 mV over the three corners and six crossings (signoff run of the test mux, extracted), against 5 mV; 1.07 / 1.35 / 1.42 mV for the whole circuit's tester reading (signoff run).
    * - R18
      - The off-time budget allowed a value that defeats OVERRANGE.
      - figure wrong: OVERRANGE never raised with t_OFF near its top
-     - Fixed. t_OFF 300-450 ns: the off-timer's trip pfet 0.42/14 (its trip follows VDD less, and its gate is a share of C_OFF that does not follow the MIM), C_OFF trimmed on the extracted leaf; the project row off_time of signoff/gietally_oneshot.toml at the three corners and five crossings; budget_oneshot_off_time tightened to 450 ns.
-     - 311.4 to 438.6 ns over the eight corners (signoff run of the one-shot, extracted); 299.6 to 480 ns at the crossings before (oneshot bench, schematic, first cut).
+     - Fixed. t_OFF 300-450 ns: the off-timer's trip pfet 0.42/14 (its trip follows VDD less, and its gate is a share of C_OFF that does not follow the MIM), C_OFF trimmed on the extracted leaf; the project row off_time of signoff/gietally_oneshot.toml at the three corners and six crossings; budget_oneshot_off_time tightened to 450 ns.
+     - 311.2 to 446.3 ns over the nine corners, 446.3 at ss_highv (signoff run of the one-shot, extracted); 299.6 to 480 ns at the crossings before (oneshot bench, schematic, first cut).
    * - R19
      - The detector's crowbar was not "near a microamp".
      - budget missed: crowbar 2.7 uA at fast against 1.5
@@ -128,18 +128,18 @@ bench. A figure says "schematic" where it is one. Parts not built yet say so.
    * - 3.2
      - Crossings of process, passives, supply and temperature were not run.
      - test blind: the crossings not run
-     - Fixed. ``make crossings``: each leaf's block bench and steps at slow and five crossings (doc/corners.md); the leaves' configurations run their rows at the crossings in CI.
-     - every row met at every crossing; the one-shot's supply budget (2.5 uA, printed) is missed at each (2.77 to 3.99 uA).
+     - Fixed. ``make crossings``: each leaf's block bench and steps at slow and six crossings (doc/corners.md); the leaves' configurations run their rows at the crossings in CI.
+     - every row met at every crossing (``make crossings``, on the trim array at code 64); the one-shot's supply budget (2.5 uA, printed) is missed at each (2.90 to 4.09 uA).
    * - R20
      - The trim's step limit contradicted its range.
      - row missed: trim_step over 0.35% everywhere the range is met
-     - Fixed. Each step 0.05% to 0.6% of f (rows trim_step_min, trim_step_max in signoff/gietally_oneshot.toml, the corners and the five crossings): the one-shot bench times T_P at code 0 and with each bit alone after its main run (``.param trim_steps=1``, off_time's run) and sums the bits for every one of the 127 steps. The bits must add: the drawn array's bit nodes are guarded from each other (every pair under 10 aF, layout notes), and ``make carries`` times the carries 31/32, 63/64 and 95/96 directly.
-     - steps 0.211% (ff_lowv) to 0.524% (slow) over the three corners and the five crossings, T(127) / T(0) 1.51 to 1.67 (signoff run of the one-shot, extracted); carries at tt timed directly against the bits: 0.3462 / 0.3396%, 0.4198 / 0.3995%, 0.2739 / 0.2699% (oneshot bench, tt, 1.8 V, trim_steps=2, extracted); before the guards 0.348 / 0.291% and 0.432 / 0.352% (the first two), and the trimmed part at fast 0.60% off.
+     - Fixed. Each step 0.05% to 0.6% of f (rows trim_step_min, trim_step_max in signoff/gietally_oneshot.toml, the corners and the six crossings): the one-shot bench times T_P at code 0 and with each bit alone after its main run (``.param trim_steps=1``, off_time's run) and sums the bits for every one of the 127 steps. The bits must add: the drawn array's bit nodes are guarded from each other (every pair under 10 aF, layout notes), and ``make carries`` times the carries 31/32, 63/64 and 95/96 directly.
+     - steps 0.211% (ff_lowv) to 0.526% (ss_highv) over the three corners and the six crossings, T(127) / T(0) 1.51 to 1.67 (signoff run of the one-shot, extracted); carries at tt timed directly against the bits: 0.3462 / 0.3396%, 0.4198 / 0.3995%, 0.2739 / 0.2699% (oneshot bench, tt, 1.8 V, trim_steps=2, extracted); before the guards 0.348 / 0.291% and 0.432 / 0.352% (the first two), and the trimmed part at fast 0.60% off.
    * - R21
      - The unit capacitors and C_BASE do not track over the cap corners.
      - row missed: trim_full_scale at fast with a typical step
      - Fixed. The range is sized at cap low (C_BASE 16.9 um, code 59 at tt); the tester times each part's own bit weights at PULSE in test mode and computes the code from them (bench trim, benches/trim.py; tests/test_trim.py: known codes from known weights, both signs of error, weights that are not monotonic, drift in both orders, missing and garbled tables). Rows trim_full_scale and trim_code_margin at tt, slow and fast, nominal and 10 seeds each; ``make yield-trim``: 100 seeds at tt, 20 at slow and fast.
-     - error after trim 0.16 / 0.12 / 0.025% nominal (tt / slow / fast, limit 0.5), seeds 0.003-0.19 / 0.076-0.23 / 0.006-0.19%; code 59 / 27 / 106, smallest margin over the seeds 52 / 20 / 16 (limit 4); f at code 64 before trim 491.6 / 426.6 / 566.8 kHz, seeds 477.8-500.0 / 414.3-434.3 / 551.6-576.1 kHz (signoff run, bench trim, extracted leaves). A part trimmed at tt runs within 0.29% of 500 kHz at 1.62 and 1.98 V and at 0 and 70 C (row trim_drift, limit 1.0): 499.77, 501.44, 500.80 and 500.78 kHz.
+     - error after trim 0.16 / 0.12 / 0.025% nominal (tt / slow / fast, limit 0.5), seeds 0.006-0.17 / 0.013-0.21 / 0.002-0.19%; code 59 / 27 / 106, smallest margin over the seeds 56 / 24 / 9 (limit 4); f at code 64 before trim 491.6 / 426.6 / 566.8 kHz, seeds 485.6-508.0 / 421.6-440.8 / 559.5-585.9 kHz (signoff run, bench trim, extracted leaves). A part trimmed at tt runs within 0.29% of 500 kHz at 1.62 and 1.98 V and at 0 and 70 C (row trim_drift, limit 1.0): 499.77, 501.44, 500.80 and 500.78 kHz.
    * - R22
      - The TRIM pins had no defined state at power-up.
      - row missed: OVERRANGE at every power-up with the pins open, at fast
@@ -158,8 +158,8 @@ bench. A figure says "schematic" where it is one. Parts not built yet say so.
    * - R26
      - The integrator's block bench stopped with "timestep too small" at 0.1 ns at ff_lowv and ff_rchigh, and no record showed it.
      - test blind: the integrator's budgets unread at two crossings
-     - Fixed. The bench's transient start: the unmeasured copies' kH bias inductors (1e13 Ohm at the 0.1 ns first step) go to 1 nH before the transient, and the slew copy holds its DC with 1 GOhm (design notes, integrator). ``make crossings`` runs the integrator's bench; signoff/gietally_integrator.toml runs it at the three corners and five crossings in CI, where its locked row's schematic item (ota_phase_margin/schematic) gates and its budgets are printed.
-     - Integrator bench at the five crossings (make crossings, schematic, doc/corners.md): phase margin 66.3 / 67.1 / 68.6 / 67.9 / 68.2 deg at ff_lowv / ss_rclow / ff_rchigh / sf / fs, slew 1.135 to 1.330 V/us, A0 81.4 to 85.0 dB, supply 7.99 to 8.15 uA, clamp leakage at most 3.7 pA; signoff run of gietally_integrator (CI): the schematic item met at all eight corners, phase margin 66.2 to 69.6 deg. The row itself stays pending until the integrator is drawn.
+     - Fixed. The bench's transient start: the unmeasured copies' kH bias inductors (1e13 Ohm at the 0.1 ns first step) go to 1 nH before the transient, and the slew copy holds its DC with 1 GOhm (design notes, integrator). ``make crossings`` runs the integrator's bench; signoff/gietally_integrator.toml runs it at the three corners and six crossings in CI, where its locked row's schematic item (ota_phase_margin/schematic) gates and its budgets are printed.
+     - Integrator bench at the six crossings (make crossings, schematic, doc/corners.md): phase margin 66.3 / 67.1 / 68.6 / 67.9 / 68.2 / 67.5 deg at ff_lowv / ss_rclow / ff_rchigh / sf / fs / ss_highv, slew 1.134 to 1.330 V/us, A0 81.4 to 85.0 dB, supply 7.99 to 8.15 uA, clamp leakage at most 3.7 pA; signoff run of gietally_integrator (CI): the schematic item met at all nine corners, phase margin 66.2 to 69.6 deg. The row itself stays pending until the integrator is drawn.
    * - X1
      - Hysteresis 81.25 mV, slow parts, 1.98 V, 70 C.
      - row missed, 8 of 100 seeds

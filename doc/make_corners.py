@@ -77,7 +77,8 @@ def rows_of(config, seen=None):
 
 
 def limits():
-    """figure -> list of (row name, min, max) from rows that hold at every corner."""
+    """figure -> list of (row name, min, max) from rows that hold at every corner; a row that two
+    configurations define alike is listed once."""
     out = {}
     seen = set()
     for cfg in sorted((ROOT / "signoff").glob("*.toml")):
@@ -86,7 +87,9 @@ def limits():
         for r in rows_of(cfg.relative_to(ROOT), seen):
             if "corners" in r:
                 continue
-            out.setdefault(r["figure"], []).append((r["name"], r.get("min"), r.get("max")))
+            bound = (r["name"], r.get("min"), r.get("max"))
+            if bound not in out.setdefault(r["figure"], []):
+                out[r["figure"]].append(bound)
     return out
 
 

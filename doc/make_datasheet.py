@@ -332,7 +332,7 @@ def overrange_part(figs):
     onset = [overrange_onset_ua(figure(figs[c], "q_ref_fc", f"model {c}"),
                                 figure(figs[c], "t_p_ref_ns", f"model {c}")) for c in CORNERS]
     return (f"from the current at which the period less T_P falls under {OVERRANGE_LOW_NS:.0f} ns, Q / (T_P + "
-            f"{OVERRANGE_LOW_NS:.0f} ns): " + " / ".join(f"{i:.3g}" for i in onset) + " uA at "
+            f"{OVERRANGE_LOW_NS:.0f} ns): " + " / ".join(f"{i:.2f}" for i in onset) + " uA at "
             + " / ".join(CORNERS) + " (Q and T_P of the model's parameters above, trim code 64)")
 
 

@@ -48,6 +48,13 @@ class Crossings(unittest.TestCase):
         self.assertEqual(ff[2], "61.5")
         self.assertTrue(page.startswith("x\n") and page.endswith("y\n"))
 
+    def test_row_of_two_configurations_listed_once(self):
+        # budget_detector_crowbar stands alike in the whole circuit's and the detector's configuration
+        res, page = run(["crossings", os.path.join(CASES, "crossings_logs")])
+        self.assertEqual(res.returncode, 0, res.stderr)
+        line = next(x for x in page.splitlines() if x.startswith("Limits applied: detector."))
+        self.assertEqual(line.count("budget_detector_crowbar <= 1.5"), 1)
+
     def test_garbled_figure_fails(self):
         res, page = run(["crossings", os.path.join(CASES, "crossings_garbled")])
         self.assertNotEqual(res.returncode, 0)

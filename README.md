@@ -58,20 +58,20 @@ run whole.
 <!-- written by doc/make_table.py from signoff's spec/values.csv; do not edit by hand -->
 | row | limit | unit | tt | slow | fast | mismatch, 10 seeds at each corner | view | run | status |
 |---|---|---|---|---|---|---|---|---|---|
-| linearity | <= 0.5 | % of f(1 uA) | 0.03285 | 0.03865 | 0.02626 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
-| full_scale | >= 375 and <= 625 | kHz | 490.5 to 492.2 | 426.6 to 427.7 | 563.9 to 566.8 | 414.3 to 576.1 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
-| zero_input | <= 1000 | pA | 4.638 | 3.754 | 7.508 | 0.346 to 22.25 | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
-| detector_delay | <= 100 | ns |  | 61.41 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
-| hysteresis | >= 30 and <= 80 | mV | 59.86 | 55.23 | 65.7 | 54.77 to 66.31 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
-| test_thresholds | <= 5 | mV | 0.9056 | 1.146 | 1.406 | 0.8846 to 1.443 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| linearity | <= 0.5 | % of f(1 uA) | 0.03309 | 0.03842 | 0.0263 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
+| full_scale | >= 375 and <= 625 | kHz | 490.6 to 492.2 | 426.6 to 427.7 | 563.9 to 566.8 | 421.6 to 585.9 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| zero_input | <= 1000 | pA | 4.638 | 3.754 | 7.508 | 0.3653 to 22.31 | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
+| detector_delay | <= 100 (INT falling at the 1 uA slope, 0.2 V/us) | ns |  | 62.09 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
+| hysteresis | >= 30 and <= 80 | mV | 60.3 | 55.79 | 65.36 | 53.81 to 66.67 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| test_thresholds | <= 5 | mV | 1.066 | 1.351 | 1.423 | 1.041 to 1.571 | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
 | ota_phase_margin | >= 55 | deg | 67.64 | 69.02 | 65.71 |  | extracted leaves, integrator schematic | signoff run, bench ota_loop | met |
-| supply_current | <= 24 | uA | 14.07 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
-| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03285 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
-| zero_input_stretch | <= 200 | pA | 4.638 | 3.754 | 7.508 | 0.346 to 22.25 | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
+| supply_current | <= 24 | uA | 14.11 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
+| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03309 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
+| zero_input_stretch | <= 200 | pA | 4.638 | 3.754 | 7.508 | 0.3653 to 22.31 | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
 | function_typical | >= 237.5 and <= 262.5 | kHz | 245.6 |  |  |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
-| function_corners | <= 1 | % | 0.06783 | 0.07999 | 0.05383 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
-| startup | <= 50 | us | 17.09 to 19.47 | 14.92 to 23.52 | 13.4 to 19.5 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
-| model_agreement | <= 1 | % | 0.007792 | 0.006044 | 0.004531 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
+| function_corners | <= 1 | % | 0.06835 | 0.07955 | 0.05376 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
+| startup | <= 50 | us | 17.09 to 19.46 | 14.92 to 23.52 | 13.4 to 19.49 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
+| model_agreement | <= 1 | % | 0.00764 | 0.006061 | 0.004407 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
 | logic_bench | <= 0 |  | 0 |  |  |  | RTL (Icarus), with the model | signoff run, bench logic | met |
 | logic_reset | <= 0 |  | 0 |  |  |  | RTL (Icarus), with the model | signoff run, bench logic | met |
 | flow_routed | <= 0 |  | 0 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
@@ -80,22 +80,22 @@ run whole.
 | flow_setup_fast | >= 0 | ns | 4.842 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
 | flow_hold_fast | >= 0 | ns | 0.2204 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
 | flow_derate | >= 5 | % | 5 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
-| packet_spread | <= 0.5 | % of the median T_P | 0.0001414 to 0.0001845 | 8.832e-05 to 0.0001236 | 0.0002099 to 0.0005961 | 1.926e-05 to 0.00066 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
-| packet_spread_seeds | <= 0.5 | % of the median T_P | 0.0001414 to 0.0001845 | 8.832e-05 to 0.0001236 | 0.0002099 to 0.0005961 | 1.926e-05 to 0.00066 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| packet_spread | <= 0.5 | % of the median T_P | 0.0001233 to 0.0002392 | 2.157e-05 to 6.027e-05 | 0.0002112 to 0.0004255 | 5.35e-06 to 0.00066 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| packet_spread_seeds | <= 0.5 | % of the median T_P | 0.0001233 to 0.0002392 | 2.157e-05 to 6.027e-05 | 0.0002112 to 0.0004255 | 5.35e-06 to 0.00066 | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
 | trim_pulls_code | >= 64 and <= 64 |  | 64 | 64 | 64 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
-| trim_full_scale | <= 0.5 | % of 500 kHz | 0.1608 | 0.123 | 0.02454 | 0.003282 to 0.2273 | extracted leaves, integrator schematic | signoff run, bench trim | met |
-| trim_full_scale_seeds | <= 0.5 | % of 500 kHz | 0.1608 | 0.123 | 0.02454 | 0.003282 to 0.2273 | extracted leaves, integrator schematic | signoff run, bench trim | met |
-| trim_code_margin | >= 4 | codes | 59 | 27 | 21 | 16 to 63 | extracted leaves, integrator schematic | signoff run, bench trim | met |
-| trim_code_margin_seeds | >= 4 | codes | 59 | 27 | 21 | 16 to 63 | extracted leaves, integrator schematic | signoff run, bench trim | met |
-| trim_drift | <= 1 | % of 500 kHz | 0.2876 |  |  |  | extracted leaves, integrator schematic | signoff run, bench trim | met |
-| trim_untrimmed | >= 375 and <= 625 | kHz | 491.6 | 426.6 | 566.8 | 414.3 to 576.1 | extracted leaves, integrator schematic | signoff run, bench trim | met (stretch) |
-| trim_untrimmed_seeds | >= 375 and <= 625 | kHz | 491.6 | 426.6 | 566.8 | 414.3 to 576.1 | extracted leaves, integrator schematic | signoff run, bench trim | met (stretch) |
+| trim_full_scale | <= 0.5 | % of 500 kHz | 0.1607 | 0.1226 | 0.02445 | 0.002343 to 0.2087 | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_full_scale_seeds | <= 0.5 | % of 500 kHz | 0.1607 | 0.1226 | 0.02445 | 0.002343 to 0.2087 | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_code_margin | >= 4 | codes | 59 | 27 | 21 | 9 to 63 | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_code_margin_seeds | >= 4 | codes | 59 | 27 | 21 | 9 to 63 | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_drift | <= 1 | % of 500 kHz | 0.2878 |  |  |  | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_untrimmed | >= 375 and <= 625 | kHz | 491.6 | 426.6 | 566.8 | 421.6 to 585.9 | extracted leaves, integrator schematic | signoff run, bench trim | met (stretch) |
+| trim_untrimmed_seeds | >= 375 and <= 625 | kHz | 491.6 | 426.6 | 566.8 | 421.6 to 585.9 | extracted leaves, integrator schematic | signoff run, bench trim | met (stretch) |
 | budget_integrator_supply | <= 9 | uA | 8.071 | 7.991 | 8.15 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_gain | >= 70 | dB | 84.69 | 84.69 | 82.87 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_slew | >= 1 | V/us | 1.221 | 1.117 | 1.338 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_clamp | <= 30 | pA | 1.261 | 1.222 | 3.69 |  | schematic | signoff run, bench integrator | met (stretch) |
-| budget_detector_crowbar | <= 1.5 | uA | 0.6987 | 0.2454 | 1.457 |  | extracted | signoff run, bench detector | met (stretch) |
-| budget_detector_delay | <= 60 | ns | 37.57 | 58.83 | 26.67 |  | extracted | signoff run, bench detector | met (stretch) |
+| budget_detector_crowbar | <= 1.5 | uA | 0.6981 | 0.2447 | 1.467 |  | extracted | signoff run, bench detector | met (stretch) |
+| budget_detector_delay | <= 60 | ns | 37.7 | 59.55 | 26.08 |  | extracted | signoff run, bench detector | met (stretch) |
 | budget_oneshot_width | >= 980 and <= 1020 | ns | 1019 |  |  |  | extracted | signoff run, bench oneshot | met (stretch) |
 | budget_oneshot_off_time | >= 300 and <= 450 | ns | 388.4 | 438.4 | 347.2 |  | extracted | signoff run, bench oneshot | met (stretch) |
 | budget_oneshot_trigger | <= 20 | ns | 0.8066 | 1.493 | 0.585 |  | extracted | signoff run, bench oneshot | met (stretch) |
@@ -105,8 +105,8 @@ run whole.
 | budget_testmux_ron | <= 20 | kOhm | 1.13 | 4.034 | 0.7489 |  | extracted | signoff run, bench testmux | met (stretch) |
 | budget_testmux_leak | <= 10 | pA | 0.3064 | 0.02081 | 7.245 |  | extracted | signoff run, bench testmux | met (stretch) |
 | budget_testmux_dtest | <= 100 | ns | 5.422 | 7.984 | 4.211 |  | extracted | signoff run, bench testmux | met (stretch) |
-| supply_every_corner | <= 24 | uA | 14.07 | 13.18 | 17.41 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
-| model_inl_match | <= 0.02 | % of f(1 uA) | 0.006633 | 0.001143 | 0.001079 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
+| supply_every_corner | <= 24 | uA | 14.11 | 13.21 | 17.63 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
+| model_inl_match | <= 0.02 | % of f(1 uA) | 0.006443 | 0.001724 | 0.0007924 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
 | model_ramp_inl | <= 0.5 | % of f(1 uA) | 0.03499 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
 | model_accum | <= 0.1 | % of the counted charge | 0.03197 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
 | model_overrange | <= 0 |  | 0 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
@@ -124,11 +124,11 @@ in signoff/pending until the layout exists.
 <!-- written by doc/make_table.py from the leaves' report.json; do not edit by hand -->
 | leaf | verdict | drc | lvs | area, um2 | wiring, fF |
 |---|---|---|---|---|---|
-| gietally_detector | PASS | pass | pass | 135.7 | 25.7 |
+| gietally_detector | PASS | pass | pass | 201.0 | 35.5 |
 | gietally_oneshot | PASS | pass | pass | 4073.0 | 514.0 |
 | gietally_refsink | PASS | pass | pass | 2992.6 | 172.6 |
 | gietally_testmux | PASS | pass | pass | 210.4 | 46.0 |
-| the four leaves | | | | 7411.7 | |
+| the four leaves | | | | 7477.0 | |
 <!-- leaves:end -->
 
 ## Set-up

@@ -49,7 +49,7 @@ Limits applied: integrator.idd_ua: budget_integrator_supply <= 9, budget_supply 
 | fs | 0.8509 | 66 | 35.81 | 63.43 | 0 |
 | ss_highv | 0.7752 | 65 | 38.09 | 87.24 | 0 |
 
-Limits applied: detector.crowbar_ua: budget_detector_crowbar <= 1.5; detector.hyst_mv: hysteresis >= 30 and <= 80; detector.t_ns: budget_detector_delay <= 60.
+Limits applied: detector.crowbar_ua: budget_detector_crowbar <= 1.5; detector.hyst_mv: hysteresis >= 30 and <= 80, hysteresis_corners >= 30 and <= 80; detector.t_ns: budget_detector_delay <= 60; detector.extra_edges: budget_detector_extra_edges <= 0.
 
 **oneshot** (`signoff sim signoff/crossings/gietally_crossings.toml oneshot --corner C`)
 

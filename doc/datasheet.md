@@ -64,7 +64,7 @@ Counter, `gietally_counter` (rtl/gietally_counter.sv):
 | COUNT[19:0] | output | PULSE edges in the last complete window |
 | READY | output | a new COUNT since the last ACK |
 | OVERRUN | output | sticky: a window ended while READY was still high, so a COUNT went unread |
-| OVERRANGE | output | sticky: PULSE was low for fewer than 5 cycles before an edge: the input is above range |
+| OVERRANGE | output | sticky: PULSE was low for fewer than 5 cycles before an edge: the input is above range, and COUNT may still be I/Q (Counter interface and timing) |
 
 ## Operating conditions
 
@@ -94,8 +94,8 @@ Signoff run, bench model, at each corner's nominal: block benches on the extract
 | C_F, the integrator's capacitor | pF | 5.0009 | 5.5954 | 4.4338 |
 | I_0, the integrator's current at zero input | pA | 4.7284 | 3.9535 | 7.204 |
 | V_L, the detector's low threshold | mV | 885.62 | 753.12 | 1025.4 |
-| V_H, the detector's high threshold | mV | 944.38 | 807.38 | 1090.1 |
-| the detector's delay at full scale | ns | 37.573 | 58.834 | 26.671 |
+| V_H, the detector's high threshold | mV | 944.88 | 808.12 | 1089.6 |
+| the detector's delay at full scale | ns | 37.697 | 59.547 | 26.077 |
 | T_P, the packet's width | ns | 1018.4 | 1173.2 | 883.05 |
 | t_OFF, the one-shot's minimum off-time | ns | 383.49 | 434.94 | 341.15 |
 | I_SINK | uA | 1.9999 | 1.9999 | 1.9999 |
@@ -119,20 +119,20 @@ spread of its fixed mismatch seeds, its view and the run that made it.
 
 | row | limit | unit | tt | slow | fast | mismatch: range (mean, sigma) | view | run | status |
 |---|---|---|---|---|---|---|---|---|---|
-| linearity | <= 0.5 | % of f(1 uA) | 0.03285 | 0.03865 | 0.02626 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
-| full_scale | >= 375 and <= 625 | kHz | 490.5 to 492.2 | 426.6 to 427.7 | 563.9 to 566.8 | 414.3 to 576.1 (493.7, 57) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
-| zero_input | <= 1000 | pA | 4.638 | 3.754 | 7.508 | 0.346 to 22.25 (11.09, 5.9) | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
-| detector_delay | <= 100 | ns |  | 61.41 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
-| hysteresis | >= 30 and <= 80 | mV | 59.86 | 55.23 | 65.7 | 54.77 to 66.31 (60.38, 4.3) | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
-| test_thresholds | <= 5 | mV | 0.9056 | 1.146 | 1.406 | 0.8846 to 1.443 (1.159, 0.21) | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| linearity | <= 0.5 | % of f(1 uA) | 0.03309 | 0.03842 | 0.0263 |  | extracted leaves, integrator schematic | signoff run, bench linearity | met |
+| full_scale | >= 375 and <= 625 | kHz | 490.6 to 492.2 | 426.6 to 427.7 | 563.9 to 566.8 | 421.6 to 585.9 (495.6, 58) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| zero_input | <= 1000 | pA | 4.638 | 3.754 | 7.508 | 0.3653 to 22.31 (11.09, 5.9) | extracted leaves, integrator schematic | signoff run, bench zero_input | met |
+| detector_delay | <= 100 (INT falling at the 1 uA slope, 0.2 V/us) | ns |  | 62.09 |  |  | extracted leaves, integrator schematic | signoff run, bench detector_delay | met |
+| hysteresis | >= 30 and <= 80 | mV | 60.3 | 55.79 | 65.36 | 53.81 to 66.67 (60.42, 4) | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
+| test_thresholds | <= 5 | mV | 1.066 | 1.351 | 1.423 | 1.041 to 1.571 (1.288, 0.16) | extracted leaves, integrator schematic | signoff run, bench hysteresis | met |
 | ota_phase_margin | >= 55 | deg | 67.64 | 69.02 | 65.71 |  | extracted leaves, integrator schematic | signoff run, bench ota_loop | met |
-| supply_current | <= 24 | uA | 14.07 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
-| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03285 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
-| zero_input_stretch | <= 200 | pA | 4.638 | 3.754 | 7.508 | 0.346 to 22.25 (11.09, 5.9) | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
+| supply_current | <= 24 | uA | 14.11 |  |  |  | extracted leaves, integrator schematic | signoff run, bench supply | met |
+| inl_stretch | <= 0.1 | % of f(1 uA) | 0.03309 |  |  |  | extracted leaves, integrator schematic | signoff run, bench linearity | met (stretch) |
+| zero_input_stretch | <= 200 | pA | 4.638 | 3.754 | 7.508 | 0.3653 to 22.31 (11.09, 5.9) | extracted leaves, integrator schematic | signoff run, bench zero_input | met (stretch) |
 | function_typical | >= 237.5 and <= 262.5 | kHz | 245.6 |  |  |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
-| function_corners | <= 1 | % | 0.06783 | 0.07999 | 0.05383 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
-| startup | <= 50 | us | 17.09 to 19.47 | 14.92 to 23.52 | 13.4 to 19.5 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
-| model_agreement | <= 1 | % | 0.007792 | 0.006044 | 0.004531 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
+| function_corners | <= 1 | % | 0.06835 | 0.07955 | 0.05376 |  | extracted leaves, integrator schematic | signoff run, bench steps | met |
+| startup | <= 50 | us | 17.09 to 19.46 | 14.92 to 23.52 | 13.4 to 19.49 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
+| model_agreement | <= 1 | % | 0.00764 | 0.006061 | 0.004407 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
 | logic_bench | <= 0 |  | 0 |  |  |  | RTL (Icarus), with the model | signoff run, bench logic | met |
 | logic_reset | <= 0 |  | 0 |  |  |  | RTL (Icarus), with the model | signoff run, bench logic | met |
 | flow_routed | <= 0 |  | 0 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
@@ -141,22 +141,22 @@ spread of its fixed mismatch seeds, its view and the run that made it.
 | flow_setup_fast | >= 0 | ns | 4.842 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
 | flow_hold_fast | >= 0 | ns | 0.2204 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
 | flow_derate | >= 5 | % | 5 |  |  |  | routed (OpenROAD, OpenSTA) | signoff run, bench flow | met |
-| packet_spread | <= 0.5 | % of the median T_P | 0.0001414 to 0.0001845 | 8.832e-05 to 0.0001236 | 0.0002099 to 0.0005961 | 1.926e-05 to 0.00066 (0.0002298, 0.00016) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
-| packet_spread_seeds | <= 0.5 | % of the median T_P | 0.0001414 to 0.0001845 | 8.832e-05 to 0.0001236 | 0.0002099 to 0.0005961 | 1.926e-05 to 0.00066 (0.0002298, 0.00016) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| packet_spread | <= 0.5 | % of the median T_P | 0.0001233 to 0.0002392 | 2.157e-05 to 6.027e-05 | 0.0002112 to 0.0004255 | 5.35e-06 to 0.00066 (0.0002293, 0.00016) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
+| packet_spread_seeds | <= 0.5 | % of the median T_P | 0.0001233 to 0.0002392 | 2.157e-05 to 6.027e-05 | 0.0002112 to 0.0004255 | 5.35e-06 to 0.00066 (0.0002293, 0.00016) | extracted leaves, integrator schematic | signoff run, bench full_scale | met |
 | trim_pulls_code | >= 64 and <= 64 |  | 64 | 64 | 64 |  | extracted leaves, integrator schematic | signoff run, bench startup | met |
-| trim_full_scale | <= 0.5 | % of 500 kHz | 0.1608 | 0.123 | 0.02454 | 0.003282 to 0.2273 (0.1321, 0.06) | extracted leaves, integrator schematic | signoff run, bench trim | met |
-| trim_full_scale_seeds | <= 0.5 | % of 500 kHz | 0.1608 | 0.123 | 0.02454 | 0.003282 to 0.2273 (0.1321, 0.06) | extracted leaves, integrator schematic | signoff run, bench trim | met |
-| trim_code_margin | >= 4 | codes | 59 | 27 | 21 | 16 to 63 (35.63, 17) | extracted leaves, integrator schematic | signoff run, bench trim | met |
-| trim_code_margin_seeds | >= 4 | codes | 59 | 27 | 21 | 16 to 63 (35.63, 17) | extracted leaves, integrator schematic | signoff run, bench trim | met |
-| trim_drift | <= 1 | % of 500 kHz | 0.2876 |  |  |  | extracted leaves, integrator schematic | signoff run, bench trim | met |
-| trim_untrimmed | >= 375 and <= 625 | kHz | 491.6 | 426.6 | 566.8 | 414.3 to 576.1 (494.1, 59) | extracted leaves, integrator schematic | signoff run, bench trim | met (stretch) |
-| trim_untrimmed_seeds | >= 375 and <= 625 | kHz | 491.6 | 426.6 | 566.8 | 414.3 to 576.1 (494.1, 59) | extracted leaves, integrator schematic | signoff run, bench trim | met (stretch) |
+| trim_full_scale | <= 0.5 | % of 500 kHz | 0.1607 | 0.1226 | 0.02445 | 0.002343 to 0.2087 (0.08109, 0.064) | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_full_scale_seeds | <= 0.5 | % of 500 kHz | 0.1607 | 0.1226 | 0.02445 | 0.002343 to 0.2087 (0.08109, 0.064) | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_code_margin | >= 4 | codes | 59 | 27 | 21 | 9 to 63 (35.47, 17) | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_code_margin_seeds | >= 4 | codes | 59 | 27 | 21 | 9 to 63 (35.47, 17) | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_drift | <= 1 | % of 500 kHz | 0.2878 |  |  |  | extracted leaves, integrator schematic | signoff run, bench trim | met |
+| trim_untrimmed | >= 375 and <= 625 | kHz | 491.6 | 426.6 | 566.8 | 421.6 to 585.9 (496, 59) | extracted leaves, integrator schematic | signoff run, bench trim | met (stretch) |
+| trim_untrimmed_seeds | >= 375 and <= 625 | kHz | 491.6 | 426.6 | 566.8 | 421.6 to 585.9 (496, 59) | extracted leaves, integrator schematic | signoff run, bench trim | met (stretch) |
 | budget_integrator_supply | <= 9 | uA | 8.071 | 7.991 | 8.15 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_gain | >= 70 | dB | 84.69 | 84.69 | 82.87 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_slew | >= 1 | V/us | 1.221 | 1.117 | 1.338 |  | schematic | signoff run, bench integrator | met (stretch) |
 | budget_integrator_clamp | <= 30 | pA | 1.261 | 1.222 | 3.69 |  | schematic | signoff run, bench integrator | met (stretch) |
-| budget_detector_crowbar | <= 1.5 | uA | 0.6987 | 0.2454 | 1.457 |  | extracted | signoff run, bench detector | met (stretch) |
-| budget_detector_delay | <= 60 | ns | 37.57 | 58.83 | 26.67 |  | extracted | signoff run, bench detector | met (stretch) |
+| budget_detector_crowbar | <= 1.5 | uA | 0.6981 | 0.2447 | 1.467 |  | extracted | signoff run, bench detector | met (stretch) |
+| budget_detector_delay | <= 60 | ns | 37.7 | 59.55 | 26.08 |  | extracted | signoff run, bench detector | met (stretch) |
 | budget_oneshot_width | >= 980 and <= 1020 | ns | 1019 |  |  |  | extracted | signoff run, bench oneshot | met (stretch) |
 | budget_oneshot_off_time | >= 300 and <= 450 | ns | 388.4 | 438.4 | 347.2 |  | extracted | signoff run, bench oneshot | met (stretch) |
 | budget_oneshot_trigger | <= 20 | ns | 0.8066 | 1.493 | 0.585 |  | extracted | signoff run, bench oneshot | met (stretch) |
@@ -166,8 +166,8 @@ spread of its fixed mismatch seeds, its view and the run that made it.
 | budget_testmux_ron | <= 20 | kOhm | 1.13 | 4.034 | 0.7489 |  | extracted | signoff run, bench testmux | met (stretch) |
 | budget_testmux_leak | <= 10 | pA | 0.3064 | 0.02081 | 7.245 |  | extracted | signoff run, bench testmux | met (stretch) |
 | budget_testmux_dtest | <= 100 | ns | 5.422 | 7.984 | 4.211 |  | extracted | signoff run, bench testmux | met (stretch) |
-| supply_every_corner | <= 24 | uA | 14.07 | 13.18 | 17.41 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
-| model_inl_match | <= 0.02 | % of f(1 uA) | 0.006633 | 0.001143 | 0.001079 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
+| supply_every_corner | <= 24 | uA | 14.11 | 13.21 | 17.63 |  | extracted leaves, integrator schematic | signoff run, bench supply | met (stretch) |
+| model_inl_match | <= 0.02 | % of f(1 uA) | 0.006443 | 0.001724 | 0.0007924 |  | model beside the transistor loop (extracted leaves, integrator schematic) | signoff run, bench model | met |
 | model_ramp_inl | <= 0.5 | % of f(1 uA) | 0.03499 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
 | model_accum | <= 0.1 | % of the counted charge | 0.03197 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
 | model_overrange | <= 0 |  | 0 |  |  |  | model (parameters from extracted leaves, integrator schematic) | signoff run, bench model | met |
@@ -175,6 +175,10 @@ spread of its fixed mismatch seeds, its view and the run that made it.
 
 Mismatch: the lowest to highest of the 10 seeds at each corner where the row has seeds, with
 their mean and standard deviation over all those seeds.
+
+detector_delay holds for INT falling at the 1 uA slope, 0.2 V/us. At the 20 nA slope the
+detector alone takes 144.9 ns at slow (signoff run, bench detector, extracted). The detector's delay does not enter the packet: it moves
+when a packet starts, not the charge that the packet takes.
 
 ![full scale over corners, supply ends and seeds](full_scale.png)
 
@@ -184,18 +188,18 @@ Signoff run, bench model, at each corner's nominal: the model (view model) besid
 
 | input | tt: model / transistors, kHz | tt: INL model / transistors, % | slow: model / transistors, kHz | slow: INL model / transistors, % | fast: model / transistors, kHz | fast: INL model / transistors, % |
 |---|---|---|---|---|---|---|
-| 0.02 uA | 9.82205 / 9.82254 | +0.0000 / +0.0000 | 8.52344 / 8.52396 | +0.0000 / +0.0000 | 11.332 / 11.3325 | +0.0000 / +0.0000 |
-| 0.25 uA | 122.776 / 122.78 | -0.0216 / -0.0211 | 106.551 / 106.555 | -0.0252 / -0.0248 | 141.628 / 141.631 | -0.0169 / -0.0169 |
-| 0.5 uA | 245.609 / 245.616 | -0.0337 / -0.0328 | 213.161 / 213.167 | -0.0392 / -0.0386 | 283.305 / 283.31 | -0.0264 / -0.0263 |
-| 1 uA | 491.544 / 491.583 | -0.0028 / +0.0038 | 426.598 / 426.61 | -0.0162 / -0.0151 | 566.829 / 566.832 | -0.0152 / -0.0163 |
-| 1.2 uA | 589.872 / 589.878 | +0.0000 / +0.0000 | 512.002 / 512.011 | +0.0000 / -0.0000 | 680.3 / 680.31 | +0.0000 / +0.0000 |
+| 0.02 uA | 9.82205 / 9.82253 | +0.0000 / +0.0000 | 8.52344 / 8.52396 | +0.0000 / +0.0000 | 11.332 / 11.3325 | +0.0000 / +0.0000 |
+| 0.25 uA | 122.776 / 122.78 | -0.0216 / -0.0212 | 106.551 / 106.556 | -0.0252 / -0.0247 | 141.628 / 141.631 | -0.0169 / -0.0168 |
+| 0.5 uA | 245.609 / 245.615 | -0.0337 / -0.0331 | 213.161 / 213.169 | -0.0392 / -0.0384 | 283.305 / 283.309 | -0.0264 / -0.0263 |
+| 1 uA | 491.544 / 491.582 | -0.0028 / +0.0036 | 426.598 / 426.613 | -0.0162 / -0.0145 | 566.829 / 566.832 | -0.0152 / -0.0160 |
+| 1.2 uA | 589.872 / 589.879 | +0.0000 / +0.0000 | 512.002 / 512.011 | +0.0000 / +0.0000 | 680.3 / 680.309 | +0.0000 / +0.0000 |
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| largest frequency difference at 20 nA, 0.5 uA, 1 uA, % (model_agreement) | 0.007792 | 0.006044 | 0.004531 |
+| largest frequency difference at 20 nA, 0.5 uA, 1 uA, % (model_agreement) | 0.00764 | 0.006061 | 0.004407 |
 | model INL at the five currents, % of f(1 uA) | 0.03367 | 0.03924 | 0.02639 |
-| transistor INL at the five currents, % of f(1 uA) | 0.03285 | 0.03865 | 0.02626 |
-| largest INL difference, % of f(1 uA) (model_inl_match) | 0.006633 | 0.001143 | 0.001079 |
+| transistor INL at the five currents, % of f(1 uA) | 0.03309 | 0.03842 | 0.0263 |
+| largest INL difference, % of f(1 uA) (model_inl_match) | 0.006443 | 0.001724 | 0.0007924 |
 | term: V_trip follows VCM, which falls with the input through VCM's source resistance, packet's change 20 nA to 1.2 uA, % | -0.1903 | -0.1905 | -0.1894 |
 | term: the sink's node steps with the virtual ground's error during the packet, packet's change 20 nA to 1.2 uA, % | +0.0938 | +0.0735 | +0.1186 |
 | term: the sink's charge at the packet's edges, packet's change 20 nA to 1.2 uA, % | -0.0188 | -0.0169 | -0.0221 |
@@ -213,15 +217,15 @@ Static thresholds of the detector on its internal input (DET_IN at DET_OUT's edg
 
 | corner | V_L, mV | V_H, mV | hysteresis, mV | tester's V_L, mV | tester's V_H, mV | seeds: V_L | seeds: V_H |
 |---|---|---|---|---|---|---|---|
-| tt | 885.4 | 945.3 | 59.86 | 884.6 | 946.2 | 880.6 to 890.4 | 940.1 to 950.3 |
-| slow | 753 | 808.2 | 55.23 | 751.8 | 809.3 | 747.7 to 758.8 | 802.8 to 813.6 |
-| fast | 1025 | 1091 | 65.7 | 1025 | 1092 | 1021 to 1029 | 1086 to 1095 |
+| tt | 885.4 | 945.7 | 60.3 | 884.7 | 946.8 | 881.7 to 895.3 | 943 to 954.6 |
+| slow | 753 | 808.8 | 55.79 | 751.8 | 810.1 | 748.7 to 764 | 806.1 to 818 |
+| fast | 1025 | 1091 | 65.36 | 1025 | 1092 | 1022 to 1034 | 1088 to 1099 |
 
 ![detector thresholds and hysteresis](thresholds.png)
 
 ## Pulse width against supply
 
-T_P in ns on the drawn one-shot's own bench (signoff run of signoff/gietally_oneshot.toml, bench oneshot, extracted), at each supply of its rows, at the three corners and the five crossings.
+T_P in ns on the drawn one-shot's own bench (signoff run of signoff/gietally_oneshot.toml, bench oneshot, extracted), at each supply of its rows, at the three corners and the six crossings.
 
 | corner | 1.62 V | 1.71 V | 1.80 V | 1.89 V | 1.98 V | change over the supply range |
 |---|---|---|---|---|---|---|
@@ -233,6 +237,7 @@ T_P in ns on the drawn one-shot's own bench (signoff run of signoff/gietally_one
 | ff_rchigh | 1175 |  |  |  | 1170 | -0.41% |
 | sf | 1021 |  |  |  | 1019 | -0.18% |
 | fs | 1034 |  |  |  | 1028 | -0.56% |
+| ss_highv | 1173 |  |  |  | 1170 | -0.24% |
 
 ![T_P against supply](pulse_width.png)
 
@@ -245,8 +250,11 @@ window is COUNT * Q. A fuel gauge sums COUNT * Q_cal over its windows, with Q_ca
 calibration. In a window's last cycle the count goes to COUNT and READY rises; the host then has
 one whole window (WINDOW cycles) to read COUNT and the flags and pulse ACK for one cycle, or
 OVERRUN rises and COUNT holds the newer window. An ACK in the latch cycle leaves READY high for
-the new COUNT. OVERRANGE rises when PULSE re-fires after less than 5 cycles low: below about
-1.45 uA the one-shot's off-time leaves PULSE low for at least 5 cycles.
+the new COUNT. OVERRANGE rises when PULSE re-fires after less than 5 cycles low. Inside the input
+range (to 1.2 uA) PULSE stays low for at least 5 cycles. Above it, OVERRANGE can rise before the
+rate saturates, while COUNT is still I/Q: from the current at which the period less T_P falls under 500 ns, Q / (T_P + 500 ns): 1.34 / 1.4 / 1.28 uA at tt / slow / fast (Q and T_P of the model's parameters above, trim code 64). A raised OVERRANGE says that the
+input went above its range, not that charge was lost; charge goes uncounted only once the rate
+saturates, above about 1.45 uA.
 
 Timing at the pins, against CLK's rising edge at the CLK pin (flow/constraint.sdc): EN, WINDOW and
 ACK may arrive up to 30 ns after the edge and must hold 1 ns after it; COUNT, READY, OVERRUN and
@@ -267,7 +275,7 @@ counter meets this at the slow and the fast corner of the cells with a 5% derate
 
 ## Supply current
 
-At 1 uA of input, tt: the analog core draws 14.07 uA (row supply_current, signoff run, bench supply, extracted leaves, including the 2 uA of I_REF drawn from VDD), and the counter 5.286 uA at 10 MHz (bench flow: power at typical over 1.80 V, PULSE at 500 kHz), 19.36 uA in all. The specification's row judges the core (limit 24 uA, budget 16 uA, design review R11); the counter's figure is within the counter's target of 6 uA. Its flip-flops sit in groups behind latch-based clock gates, each opened only in the cycles in which the group can change: four flip-flops and two gates take every clock edge.
+At 1 uA of input, tt: the analog core draws 14.11 uA (row supply_current, signoff run, bench supply, extracted leaves, including the 2 uA of I_REF drawn from VDD), and the counter 5.286 uA at 10 MHz (bench flow: power at typical over 1.80 V, PULSE at 500 kHz), 19.39 uA in all. The specification's row judges the core (limit 24 uA, budget 16 uA, design review R11); the counter's figure is within the counter's target of 6 uA. Its flip-flops sit in groups behind latch-based clock gates, each opened only in the cycles in which the group can change: four flip-flops and two gates take every clock edge.
 
 ## Gain trim
 
@@ -299,20 +307,20 @@ The tester's trim of each part (signoff run, bench trim, extracted leaves, the i
 
 | corner | f at code 64, kHz | code | margin | f trimmed, kHz | error, % | seeds: code | seeds: smallest margin | seeds: error, % |
 |---|---|---|---|---|---|---|---|---|
-| tt | 491.6 | 59 | 59 | 500.8 | 0.161 | 52 to 64 | 52 | 0.003282 to 0.192 |
-| slow | 426.6 | 27 | 27 | 499.39 | 0.123 | 20 to 31 | 20 | 0.07583 to 0.2273 |
-| fast | 566.8 | 106 | 21 | 499.88 | 0.0245 | 96 to 111 | 16 | 0.006003 to 0.1912 |
+| tt | 491.6 | 59 | 59 | 500.8 | 0.161 | 56 to 68 | 56 | 0.006292 to 0.1708 |
+| slow | 426.6 | 27 | 27 | 499.39 | 0.123 | 24 to 34 | 24 | 0.01338 to 0.2087 |
+| fast | 566.8 | 106 | 21 | 499.88 | 0.0245 | 101 to 118 | 9 | 0.002343 to 0.1891 |
 
 A part trimmed at tt, 1.80 V, 27 C (code 59), then run at the ends of supply and temperature (bench trim at tt, row trim_drift, at most 1.0%): largest error 0.288%.
 
 | condition | f, kHz | error, % |
 |---|---|---|
-| 1.62 V, 27 C | 499.77 | 0.0464 |
+| 1.62 V, 27 C | 499.77 | 0.0458 |
 | 1.98 V, 27 C | 501.44 | 0.288 |
 | 1.80 V, 0 C | 500.8 | 0.16 |
-| 1.80 V, 70 C | 500.78 | 0.157 |
+| 1.80 V, 70 C | 500.78 | 0.156 |
 
-Each code step's change of f, from T_P at code 0 and with each bit alone on the drawn one-shot (signoff run of signoff/gietally_oneshot.toml, bench oneshot with trim_steps = 1, extracted; rows trim_step_min and trim_step_max, 0.05% to 0.6%), at the three corners and the five crossings:
+Each code step's change of f, from T_P at code 0 and with each bit alone on the drawn one-shot (signoff run of signoff/gietally_oneshot.toml, bench oneshot with trim_steps = 1, extracted; rows trim_step_min and trim_step_max, 0.05% to 0.6%), at the three corners and the six crossings:
 
 | corner | T_P at code 0, ns | T_P(127) / T_P(0) | smallest step, % of f | largest step, % of f |
 |---|---|---|---|---|
@@ -322,6 +330,7 @@ Each code step's change of f, from T_P at code 0 and with each bit alone on the 
 | fs | 797.8 | 1.578 | 0.283 | 0.454 |
 | sf | 785.9 | 1.59 | 0.252 | 0.468 |
 | slow | 878.7 | 1.667 | 0.312 | 0.524 |
+| ss_highv | 875.4 | 1.667 | 0.311 | 0.526 |
 | ss_rclow | 704.6 | 1.513 | 0.235 | 0.405 |
 | tt | 786.4 | 1.588 | 0.27 | 0.461 |
 
@@ -345,11 +354,11 @@ Each code step's change of f, from T_P at code 0 and with each bit alone on the 
 
 | part | area, um2 | source |
 |---|---|---|
-| gietally_detector | 135.7 | signoff run of signoff/gietally_detector.toml (drawn) |
+| gietally_detector | 201.0 | signoff run of signoff/gietally_detector.toml (drawn) |
 | gietally_oneshot | 4073.0 | signoff run of signoff/gietally_oneshot.toml (drawn) |
 | gietally_refsink | 2992.6 | signoff run of signoff/gietally_refsink.toml (drawn) |
 | gietally_testmux | 210.4 | signoff run of signoff/gietally_testmux.toml (drawn) |
-| the drawn core (four leaves) | 7411.7 | sum |
+| the drawn core (four leaves) | 7477.0 | sum |
 | gietally_counter | 5300 | the counter's flow (bench flow), cell area |
 | gietally_integrator | not drawn | schematic only: its C_F (5 pF MIM, about 2500 um2) and C_C dominate it |
 
