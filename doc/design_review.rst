@@ -149,7 +149,7 @@ bench. A figure says "schematic" where it is one. Parts not built yet say so.
      - The planned CI goal could not be reached with every seed kept: 146 units of a yardstick (one ``make sim BENCH=steps CORNER=tt`` on d74b438) on an idle 8-core machine, its longest run (startup at fast) 5.1.
      - cost: CI over its time on a 2-core machine
      - Fixed before the gain trim (90 units); with it, one unit over (open). full_scale 30 us with its window at 15-30 us, the input on after the loop's first packet; hysteresis in three ramps, each narrower around the last readings; startup one run a TEST spell (row startup_atest_low runs the ATEST = 0 V spell); zero_input 70 us; steps and linearity (and so the model's transistor loop) with the 20 nA step at 0-270 us; overrange (a stretch row) at tt; T_P against supply at the three inner supplies at tt. F1 stays on function_typical: aimed at the one-shot's pulse_width row it reruns 16 runs at the eight corners (478 s of run time in a scratch run against about 100 s for steps at tt). Every seed point kept. With the gain trim (next round): full_scale in 21 us and supply in 23 us, both read from 11 us (figures the same in every printed digit); the startup row's power-up with the TRIM pins open in place of a third run a corner; detector_delay_every_corner and overrange_never_falls, printed stretch rows, to ``make delay`` and ``make overrange``. Still one unit over: pending row ci_cost.
-     - Yardstick: 91.6 CPU-s here (``make sim BENCH=steps CORNER=tt`` on d74b438, alone, idle 8-core machine). ``.ci/run`` on a clean clone, idle, empty HOME: 22 min 43 s wall, 142.0 CPU-min (user 140 min 50 s, sys 1 min 10 s): 93 units, against 146 before (goal 95); the last run, after two measurement-code mends that change no figure, 22 min 19 s and 137.1 CPU-min, 90 units, its longest run 274 s (3.0 units, F1's steps at tt). Per bench, units before (the third review's measurement of d74b438) and after (the 93-unit run's run folders: each run's time from its first file to its last, summed; 92.6 units in all, against the 93 measured): full_scale 47 to 29.3 (66 runs of 30 us); hysteresis 34 to 6.2 (33 runs of 33 us); startup 15 to 10.3 (6 runs, two a corner); zero_input 8 to 5.9; model 8 to 5.7 (model_fs 1.8 and its fault 1.8 beside it); linearity 5.3 to 4.8; steps 5.3 to 4.5; the one-shot's configuration 6.1 to 5.2; overrange 3.8 to 1.6; F1 1.8 to 2.8 (under F1 the steps run at tt converts at 850 kHz and over-range: 256 s); supply 3.6 and detector_delay 3.1 after; the integrator's new configuration 0.4. Charge tolerance 1e-15 C costs about 1.5 times in full_scale, linearity, steps, zero_input and the model's loop. Longest single run 256 s, 2.8 units (F1's steps at tt), then startup's ATEST = 0 V run at fast, 233 s (5.1 units before). With the gain trim: yardstick 92.6 CPU-s, timed again alone on this machine; ``.ci/run`` on a clean clone, idle, empty HOME (64eead9): 28 min 5 s wall, 186.9 CPU-min (user 185 min 17 s, sys 1 min 37 s), 121 units (limit 120; the first run with the trim 125 units). Per bench, from that run's folders (92.6-s units, 115.7 in all): trim 26.9 (33 points), full_scale 21.1, startup 12.7, the one-shot's configuration 10.7 (its bits' runs at eight corners), hysteresis 8.2, zero_input 7.3, model 6.7, steps 5.7, linearity 5.2, flow 2.1, model_fs 2.1, testmux configuration 1.4, detector_delay 1.1, supply 1.1. Longest single run 284 s, 3.07 units (startup at fast, ATEST = 0 V).
+     - Yardstick: 91.6 CPU-s here (``make sim BENCH=steps CORNER=tt`` on d74b438, alone, idle 8-core machine). ``.ci/run`` on a clean clone, idle, empty HOME: 22 min 43 s wall, 142.0 CPU-min (user 140 min 50 s, sys 1 min 10 s): 93 units, against 146 before (goal 95); the last run, after two measurement-code mends that change no figure, 22 min 19 s and 137.1 CPU-min, 90 units, its longest run 274 s (3.0 units, F1's steps at tt). Per bench, units before (the third review's measurement of d74b438) and after (the 93-unit run's run folders: each run's time from its first file to its last, summed; 92.6 units in all, against the 93 measured): full_scale 47 to 29.3 (66 runs of 30 us); hysteresis 34 to 6.2 (33 runs of 33 us); startup 15 to 10.3 (6 runs, two a corner); zero_input 8 to 5.9; model 8 to 5.7 (model_fs 1.8 and its fault 1.8 beside it); linearity 5.3 to 4.8; steps 5.3 to 4.5; the one-shot's configuration 6.1 to 5.2; overrange 3.8 to 1.6; F1 1.8 to 2.8 (under F1 the steps run at tt converts at 850 kHz and over-range: 256 s); supply 3.6 and detector_delay 3.1 after; the integrator's new configuration 0.4. Charge tolerance 1e-15 C costs about 1.5 times in full_scale, linearity, steps, zero_input and the model's loop. Longest single run 256 s, 2.8 units (F1's steps at tt), then startup's ATEST = 0 V run at fast, 233 s (5.1 units before). With the gain trim: yardstick 92.6 CPU-s, timed again alone on this machine; ``.ci/run`` on a clean clone, idle, empty HOME (64eead9): 28 min 5 s wall, 186.9 CPU-min (user 185 min 17 s, sys 1 min 37 s), 121 units (limit 120; the first run with the trim 125 units). Per bench, from that run's folders (92.6-s units, 115.7 in all): trim 26.9 (33 points), full_scale 21.1, startup 12.7, the one-shot's configuration 10.7 (its bits' runs at eight corners), hysteresis 8.2, zero_input 7.3, model 6.7, steps 5.7, linearity 5.2, flow 2.1, model_fs 2.1, testmux configuration 1.4, detector_delay 1.1, supply 1.1. Longest single run 284 s, 3.07 units (startup at fast, ATEST = 0 V). With the crossing ss_highv (a ninth corner in each leaf's configuration) and the detector's rows at every corner: yardstick 95.0 CPU-s, timed alone on this machine; ``.ci/run`` on a clean clone, idle, empty HOME (f0aeff3): 30 min 5 s wall, 197.9 CPU-min (user 196 min 8 s, sys 1 min 46 s), 125 units (122 for f3e934c an hour before: runs vary by about 3%). Per bench (95-s units, from that run's folders): trim 28.1, full_scale 21.5, startup 13.2, the one-shot's configuration 12.5, hysteresis 7.5, zero_input 7.0, model 6.8, the detector's configuration 1.6. Longest single run 296 s, 3.11 units (startup at fast, ATEST = 0 V).
    * - R25
      - The early-ending packet at slow, 1.98 V was the simulator's: one packet of the full_scale window ended at 0.43 V on the ramp (458.0 kHz against 446.2 at 1.62 V), the latch flipping in one 0.65 ns step with both its inputs inactive.
      - figure wrong: full_scale 2.5% high at slow, 1.98 V

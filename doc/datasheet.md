@@ -252,7 +252,7 @@ one whole window (WINDOW cycles) to read COUNT and the flags and pulse ACK for o
 OVERRUN rises and COUNT holds the newer window. An ACK in the latch cycle leaves READY high for
 the new COUNT. OVERRANGE rises when PULSE re-fires after less than 5 cycles low. Inside the input
 range (to 1.2 uA) PULSE stays low for at least 5 cycles. Above it, OVERRANGE can rise before the
-rate saturates, while COUNT is still I/Q: from the current at which the period less T_P falls under 500 ns, Q / (T_P + 500 ns): 1.34 / 1.4 / 1.28 uA at tt / slow / fast (Q and T_P of the model's parameters above, trim code 64). A raised OVERRANGE says that the
+rate saturates, while COUNT is still I/Q: from the current at which the period less T_P falls under 500 ns, Q / (T_P + 500 ns): 1.34 / 1.40 / 1.28 uA at tt / slow / fast (Q and T_P of the model's parameters above, trim code 64). A raised OVERRANGE says that the
 input went above its range, not that charge was lost; charge goes uncounted only once the rate
 saturates, above about 1.45 uA.
 
@@ -371,7 +371,7 @@ From signoff/pending, as committed with this datasheet:
 | item | what is open |
 |---|---|
 | budget_oneshot_supply | the one-shot draws 3.09 / 2.90 / 4.10 uA (tt / slow / fast, oneshot bench at 500 kHz, extracted, with its trim array and pulls) against its 2.5 uA budget; the core's supply_current row is met (14.1 uA at tt against 24 uA) |
-| ci_cost | the last clean-clone .ci/run took 186.9 CPU-minutes, 121 units of the 92.6 s yardstick, against at most 120: the trim bench (27 units at 33 points) and the one-shot's bits at its eight corners came in on top of the savings made (full_scale 21 us, supply 23 us, one startup run fewer a corner, two printed rows to make targets); the next lever is a cheaper trim bench run A (its test-mode pulses) |
+| ci_cost | the last clean-clone .ci/run took 197.9 CPU-minutes, 125 units of the 95.0 s yardstick (timed alone on the same machine), against at most 120 (122 units for the same circuit an hour before, without the detector's corner rows: runs vary by about 3%): the trim bench (28 units at 33 points), the one-shot's bits at its nine corners and the ninth corner of each leaf's configuration (crossing ss_highv) came in on top of the savings made (full_scale 21 us, supply 23 us, one startup run fewer a corner, two printed rows to make targets); the next lever is a cheaper trim bench run A (its test-mode pulses) |
 | gietally_integrator:spec:ota_phase_margin | the integrator is not drawn yet, so its row cannot be judged on an extracted netlist |
 | drawn_integrator | the integrator is not drawn yet (layout/draw_core.py draws the other four leaves); every whole-circuit row runs it as a schematic |
 | power_down | pin PD, its block states and the rows pd_current, pd_current_stretch, pd_quiet, pd_wake and pd_no_burst (bench powerdown), the model's power-down and the planted fault in the power-down part are not built yet |
