@@ -88,19 +88,17 @@ crossings: gds
 # largest and smallest nominal figures of the corners' and crossings' settings at both supply ends
 # and both temperature ends. Seeds that miss are counted, as make yield counts them.
 HYST_SEEDS ?= 100
-HYST := signoff sim signoff/gietally_detector.toml detector --samples $(HYST_SEEDS)
+HYST_POINTS := "high ss_highv" "low ff_lowv --at temp=0" "skew fs --at vdd=1.98 --at temp=0" \
+               "skewlow sf --at vdd=1.62 --at temp=0"
 hysteresis-seeds: gds
 	rm -rf build/hyst_seeds && mkdir -p build/hyst_seeds
-	$(HYST) --corner ss_highv --out build/hyst_seeds/high > build/hyst_seeds/high.log 2>&1; \
-	  cp build/hyst_seeds/high/spec/values.csv build/hyst_seeds/high.csv || exit 1
-	$(HYST) --corner ff_lowv --at temp=0 --out build/hyst_seeds/low > build/hyst_seeds/low.log 2>&1; \
-	  cp build/hyst_seeds/low/spec/values.csv build/hyst_seeds/low.csv || exit 1
-	$(HYST) --corner fs --at vdd=1.98 --at temp=0 --out build/hyst_seeds/skew > build/hyst_seeds/skew.log 2>&1; \
-	  cp build/hyst_seeds/skew/spec/values.csv build/hyst_seeds/skew.csv || exit 1
-	$(HYST) --corner sf --at vdd=1.62 --at temp=0 --out build/hyst_seeds/skewlow > build/hyst_seeds/skewlow.log 2>&1; \
-	  cp build/hyst_seeds/skewlow/spec/values.csv build/hyst_seeds/skewlow.csv || exit 1
-	python3 doc/make_corners.py yield-hyst build/hyst_seeds/high.csv build/hyst_seeds/low.csv build/hyst_seeds/skew.csv \
-	  build/hyst_seeds/skewlow.csv doc/corners.md
+	for p in $(HYST_POINTS); do \
+	  set -- $$p; name=$$1; corner=$$2; shift 2; \
+	  signoff sim signoff/gietally_detector.toml detector --samples $(HYST_SEEDS) --corner $$corner "$$@" \
+	    --out build/hyst_seeds/$$name > build/hyst_seeds/$$name.log 2>&1; \
+	  cp build/hyst_seeds/$$name/spec/values.csv build/hyst_seeds/$$name.csv || exit 1; \
+	done
+	python3 doc/make_corners.py yield-hyst build/hyst_seeds/{high,low,skew,skewlow}.csv doc/corners.md
 
 # 100 fixed seeds at tt: full_scale (both supply ends), zero_input at 70 C, hysteresis and
 # test_thresholds; signoff sim runs the seeds side by side. A seed that misses its row makes
