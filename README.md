@@ -164,17 +164,17 @@ and fast), `make layout-png` (doc/layout.png), and the review runs of doc/design
 (`make carries`: the trim's major carries timed directly on the drawn one-shot).
 
 CI's cost is counted in units of a yardstick: the CPU time of one `make sim BENCH=steps
-CORNER=tt` on commit d74b438, run alone on the same idle machine (92.6 CPU-seconds on this 8-core
-machine, timed again this session: user 91.9 s, sys 0.8 s). The last `.ci/run`, on a clean clone
-with an empty HOME on this idle machine (commit 64eead9), took 28 minutes 5 s of wall time and
-186.9 CPU-minutes (user 185 min 17 s, sys 1 min 37 s): **121 units, one over the 120 allowed**
-(the run before it, the first with the trim, 125 units; signoff/pending lists the miss). Its
-longest single run (startup at fast, the ATEST = 0 V spell) took 284 s, 3.1 units, against at most
-3.5. It was green: SIGNOFF PASS for the whole circuit (with the model, the counter's benches, its
-flow and four planted faults, all caught) and for each of the four drawn leaves, SIGNOFF OPEN for
-the integrator alone (its row waits for its layout); signoff/pending lists what is still open. The
-per-bench units are in doc/design_review.rst (R23). On two cores the same CPU time would take about
-94 minutes of wall time.
+CORNER=tt` on commit d74b438, run alone on the same idle machine (95.0 CPU-seconds on this 8-core
+machine: user 94.1 s, sys 0.9 s). The last `.ci/run`, on a clean clone with an empty HOME on this
+idle machine (commit f0aeff3), took 30 minutes 5 s of wall time and 197.9 CPU-minutes (user
+196 min 8 s, sys 1 min 46 s): **125 units, over the 120 allowed** (the same circuit an hour
+before, without the detector's rows at every corner, 122 units: runs vary by about 3%;
+signoff/pending lists the miss). Its longest single run (startup at fast, the ATEST = 0 V spell)
+took 296 s, 3.1 units, against at most 3.5. It was green: SIGNOFF PASS for the whole circuit (with
+the model, the counter's benches, its flow and four planted faults, all caught) and for each of
+the four drawn leaves, SIGNOFF OPEN for the integrator alone (its row waits for its layout);
+signoff/pending lists what is still open. The per-bench units are in doc/design_review.rst (R23).
+On two cores the same CPU time would take about 99 minutes of wall time.
 
 ## Layout of the project
 
